@@ -1,0 +1,272 @@
+"""Posts of the plain-deck benches: `python3 -m arutrim.post BENCH` reads BENCH.raw in $SIGNOFF_DIR
+and prints the bench's figures as 'name = number'. Any defect exits non-zero with the reason."""
+import sys
+
+import numpy as np
+
+from . import MeasureError, design, measure, rawfile
+
+T_HIT = 300e-9       # pulse bench: the 1600 e hit
+T_HIT2 = 1.2e-6      # pulse bench: the 3200 e hit
+
+
+def emit(name, value, fmt="{:.6g}"):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = " + fmt.format(value))
+
+
+def currents(plot, t0, t1):
+    """iref_na and ic_ua: time-weighted means over [t0, t1] of the run's transient."""
+    t = plot.scale
+    iref = abs(measure.window_mean(t, plot["iref"], t0, t1)) * 1e9
+    ic = abs(measure.window_mean(t, plot["ic"], t0, t1)) * 1e6
+    design.check_started(iref, ic)
+    return iref, ic
+
+
+def transients(path, count):
+    plots = [p for p in rawfile.read(path) if "transient" in p.name.lower()]
+    if len(plots) != count:
+        raise MeasureError(f"{path}: expected {count} transient plots, found {len(plots)}")
+    return plots
+
+
+def pulse(d):
+    vdd = design.vdd()
+    run1, run2 = transients(d / "pulse.raw", 2)
+    t, amp = run1.scale, run1["v(x1.amp)"]
+    base, a1600, _ = measure.pulse(t, amp, T_HIT)
+    seg = t < T_HIT2 - 20e-9
+    settle = measure.settle(t[seg], amp[seg], T_HIT)
+    under = measure.undershoot(t[seg], amp[seg], T_HIT)
+    rise = measure.rise_time(t[seg], amp[seg], T_HIT)
+    a3200 = measure.amplitude(t, amp, T_HIT2)
+    iref, ic = currents(run1, T_HIT - 15e-9, T_HIT)
+    t2 = run2.scale
+    tot, rises = measure.tot(t2, run2["v(hit)"], vdd, T_HIT - 5e-9)
+    emit("amp_mv", a1600 * 1e3)
+    emit("amp_dc_v", base)
+    emit("amp3200_ratio", a3200 / a1600)
+    emit("undershoot_pct", under * 100)
+    emit("settle_ns", settle * 1e9)
+    emit("rise_ns", rise * 1e9)
+    emit("tot_ns", tot * 1e9)
+    emit("hit_pulses", rises)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+
+
+T_NOISE_HIT = 80e-6  # noise bench: the 1600 e hit after the ramp
+
+# Noise contributions by device, for the split the architecture asks of `noise` (review R7, R14):
+# (group, pattern on ngspice's onoise_total_<device> name). The first pattern that matches wins;
+# what matches none is series noise (HBT collector shot and base resistance, load, follower, disc).
+NOISE_GROUPS = [
+    ("leak", r"xdet\.rn"),
+    ("base", r"xcsa\.xq1\..*_ib"),
+    ("servo", r"xfb\.xsv"),
+    ("mirror", r"xfb\.xm|xdac\.|xbias\."),
+]
+
+
+def noise_split(tot_plot, gain_v_per_e):
+    """ENC of each group of contributions (electrons), from ngspice's per-device integrated noise."""
+    import re
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
+    groups["series"] = 0.0
+    found = False
+    for name in tot_plot.names:
+        low = name.lower()
+        if not low.startswith("onoise_total_"):
+            continue
+        dev = low[len("onoise_total_"):]
+        # per-device totals also come split into their mechanisms (_thermal, _1overf, ...); ngspice
+        # names the device's own sum without a suffix: skip the parts where the sum exists
+        if any(dev.startswith(other + "_") for other in
+               (n.lower()[len("onoise_total_"):] for n in tot_plot.names if n.lower() != low
+                and n.lower().startswith("onoise_total_"))):
+            continue
+        found = True
+        v2 = float(abs(tot_plot[name][0])) ** 2
+        for group, pattern in NOISE_GROUPS:
+            if re.search(pattern, dev):
+                groups[group] += v2
+                break
+        else:
+            groups["series"] += v2
+    if not found:
+        raise MeasureError("the noise run has no per-device totals")
+    return {k: np.sqrt(v) / gain_v_per_e for k, v in groups.items()}
+
+
+def noise(d):
+    vdd = design.vdd()
+    op = rawfile.read_plot(d / "noise_op.raw")
+    spec = rawfile.read_plot(d / "noise_spec.raw")
+    tot = rawfile.read_plot(d / "noise_tot.raw")
+    run1, run2 = transients(d / "noise_tran.raw", 2)
+    sigma = measure.integrate_noise(spec.scale, spec["onoise_spectrum"])
+    t1 = run1.scale
+    base, a_din, _ = measure.pulse(t1, run1["v(x1.din)"], T_NOISE_HIT)
+    iref, ic = currents(run1, T_NOISE_HIT - 15e-9, T_NOISE_HIT)
+    amp_dc = measure.baseline(t1, run1["v(x1.amp)"], T_NOISE_HIT)
+    op_iref, op_ic, op_amp = abs(op["iref"][0]) * 1e9, abs(op["ic"][0]) * 1e6, float(op["amp"][0])
+    dev = max(abs(op_iref / iref - 1), abs(op_ic / ic - 1), abs(op_amp / amp_dc - 1)) * 100
+    t2 = run2.scale
+    vth = float(run2["v(vth)"][-1])
+    slope = measure.slope_at(t2, run2["v(x1.din)"], vth, T_NOISE_HIT)
+    rise = measure.rise_time(t2, run2["v(x1.din)"], T_NOISE_HIT)
+    tot_ns, _ = measure.tot(t2, run2["v(hit)"], vdd, T_NOISE_HIT - 5e-9)
+    gain = a_din / design.ELECTRONS_REF
+    emit("din_amp_mv", a_din * 1e3)
+    emit("rise_ns", rise * 1e9)
+    emit("slope_mv_ns", slope * 1e-6)
+    emit("sigma_mv", sigma * 1e3)
+    emit("jitter_est_ps", measure.jitter(sigma, slope) * 1e12)
+    emit("enc_e", measure.enc(sigma, a_din, design.ELECTRONS_REF))
+    for group, e in noise_split(tot, gain).items():
+        emit(f"noise_{group}_e", e)
+    emit("tot_ns", tot_ns * 1e9)
+    emit("op_iref_na", op_iref)
+    emit("op_ic_ua", op_ic)
+    emit("op_amp_v", op_amp)
+    emit("op_dev_pct", dev)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+    if dev > 5:
+        raise MeasureError(f"the .noise operating point differs from the settled transient by {dev:.1f}% "
+                           "(iref, HBT current or amp level): the noise was not judged on the working channel")
+
+
+def supply(d):
+    run = rawfile.read_plot(d / "supply.raw")
+    t = run.scale
+    idd = measure.window_mean(t, run["idd"], 90e-6, 100e-6) * 1e6
+    iref, ic = currents(run, 90e-6, 100e-6)
+    emit("idd_ua", idd)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+
+
+def loop_gain(freq, y):
+    """Servo crossover (Hz) and phase margin (deg) from the admittance at `in` (see bench/servo.spice)."""
+    f = np.asarray(freq).real
+    hf = (f >= 1e6) & (f <= 10e6)
+    if np.count_nonzero(hf) < 3:
+        raise MeasureError("the .ac run does not cover 1 to 10 MHz")
+    g_f = float(np.median(y[hf].real))
+    c_f = float(np.median(y[hf].imag / (2 * np.pi * f[hf])))
+    if g_f <= 0:
+        raise MeasureError("the feedback conductance read at 1 to 10 MHz is not positive")
+    t = y / (g_f + 2j * np.pi * f * c_f) - 1
+    mag = np.abs(t)
+    cross = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if cross.size != 1:
+        raise MeasureError(f"the servo loop gain crosses unity {cross.size} times")
+    i = int(cross[0])
+    # interpolate in log-frequency
+    k = np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))
+    fc = float(np.exp(np.log(f[i]) + k * (np.log(f[i + 1]) - np.log(f[i]))))
+    ph = np.unwrap(np.angle(t))
+    phc = ph[i] + k * (ph[i + 1] - ph[i])
+    pm = 180.0 + np.degrees(phc)
+    pm = (pm + 180.0) % 360.0 - 180.0
+    return fc, float(pm), g_f, c_f
+
+
+def servo(d):
+    ac = rawfile.read_plot(d / "servo_ac.raw")
+    tr = rawfile.read_plot(d / "servo_tran.raw")
+    vsd = ac["v(x1.xfb.s)"] - ac["v(in)"]
+    if np.any(np.abs(vsd) == 0):
+        raise MeasureError("V(s, in) is zero in the .ac run")
+    y = 1.0 / vsd          # 1 A drawn from `in`: the loop answers with V(s) - V(in) = 1 / Y
+    fc, pm, g_f, c_f = loop_gain(ac.scale, y)
+    t, amp = tr.scale, tr["v(x1.amp)"]
+    t_hit, t_big = 100e-6, 120e-6
+    final = measure.window_mean(t, amp, t_hit - 5e-6, t_hit)
+    pre = t < t_hit
+    out = np.nonzero(np.abs(amp[pre] - final) > 1e-3)[0]
+    if out.size == 0:
+        raise MeasureError("amp never leaves 1 mV of its final level: no start-up seen")
+    if out[-1] >= np.count_nonzero(pre) - 1:
+        raise MeasureError("amp has not settled within 1 mV before the 1600 e hit")
+    startup = t[out[-1] + 1]
+    base, a, _ = measure.pulse(t[t < t_big], amp[t < t_big], t_hit)
+    err2 = abs(float(np.interp(t_hit + 2e-6, t, amp)) - base) / a * 100
+    err10 = abs(float(np.interp(t_hit + 10e-6, t, amp)) - base) / a * 100
+    base8 = measure.baseline(t, amp, t_big)
+    after = t >= t_big
+    out8 = np.nonzero(after & (np.abs(amp - base8) > 1e-3))[0]
+    if out8.size == 0:
+        raise MeasureError("amp does not move after 8000 e")
+    if out8[-1] >= t.size - 1:
+        raise MeasureError("amp has not come back within 1 mV of its baseline by the end of the run")
+    recov = t[out8[-1] + 1] - t_big
+    iref, ic = currents(tr, t_hit - 15e-9, t_hit)
+    emit("servo_fc_khz", fc * 1e-3)
+    emit("servo_pm_deg", pm)
+    emit("servo_gf_ns", g_f * 1e9)
+    emit("servo_cf_ff", c_f * 1e15)
+    emit("tau_f_ns", c_f / g_f * 1e9)
+    emit("startup_us", startup * 1e6)
+    emit("base_err_2us_pct", err2)
+    emit("base_err_10us_pct", err10)
+    emit("recov8000_us", recov * 1e6)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+
+
+def fbdc(d):
+    tr = rawfile.read_plot(d / "fbdc_tran.raw")
+    iref, ic = currents(tr, 150e-9, 200e-9)
+    plots = rawfile.read(d / "fbdc.raw")
+    if len(plots) != 48:
+        raise MeasureError(f"fbdc.raw: expected 48 operating points (16 codes x 3), found {len(plots)}")
+    i_dc, i_net, g_f = [], [], []
+    for k in range(16):
+        p1, p2, p3 = plots[3 * k: 3 * k + 3]
+        if not all(int(round(float(p["code"][0]))) == k for p in (p1, p2, p3)):
+            raise MeasureError(f"fbdc.raw: the operating points of code {k} are out of order")
+        # PMOS output current from s to in, as the model reports it (sign taken from the saturated point)
+        sat = float(p3["isat"][0])
+        sign = 1.0 if sat > 0 else -1.0
+        i_net.append(abs(sat))
+        i_dc.append(sign * float(p1["ich"][0]))
+        g_f.append(sign * (float(p1["icp"][0]) - float(p2["icm"][0])) / 2e-3)
+        if k == 15:
+            ifb15 = float(p1["ifb"][0])
+    for k in range(16):
+        emit(f"i_dc_na_c{k}", i_dc[k] * 1e9)
+        emit(f"i_net_na_c{k}", i_net[k] * 1e9)
+        emit(f"g_f_ns_c{k}", g_f[k] * 1e9)
+    # ToT goes as 1 / I_net: the ToT step of one LSB is 1 - I_net(k) / I_net(k + 1)
+    steps = [abs(1 - i_net[k] / i_net[k + 1]) * 100 for k in range(15)]
+    emit("i_dc_max_na", max(abs(x) for x in i_dc) * 1e9)
+    emit("tot_ratio_0_8", i_net[8] / i_net[0])
+    emit("tot_ratio_15_8", i_net[8] / i_net[15])
+    emit("lsb_tot_max_pct", max(steps))
+    emit("ifb_v_c15", ifb15)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+
+
+BENCHES = {"pulse": pulse, "noise": noise, "supply": supply, "servo": servo, "fbdc": fbdc}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m arutrim.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](design.run_dir())
+    except MeasureError as err:
+        print(f"error: {argv[0]}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

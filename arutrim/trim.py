@@ -1,0 +1,230 @@
+"""The `trim` command bench (architecture, 'Trim search'; review R4, R6, R8, R16).
+
+Run by signoff once per corner and mismatch sample, from the project's root, with $SIGNOFF_DIR,
+$SIGNOFF_HEADER (models, temperature, seed, vdd) and $SIGNOFF_NETLIST (the blocks). Every deck
+instantiates the same channel first, so one seed gives every deck the same mismatch sample.
+
+1. cal:    code 8; the ideal 1600 e pulse at 300 ns and a falling step of INJ_PROBE_V on `inj` at
+           1.5 us. The pulse's din amplitude sets vth (baseline + half); the step's amplitude at amp
+           against the pulse's scales the injection step (a per-die charge calibration).
+2. mid:    code 8 with vth set, the ideal pulse and the calibrated step: ToT before trim (tot_mid),
+           and the calibrated step's amplitude (q_inj_e, its charge in electrons by amplitude).
+3. search: trim_search.sv under d_cosim (Icarus), bench clock 1 GHz inside Icarus, inj stepped
+           from the calibrated level; fails when done never rises.
+4. final:  the ideal 1600 e pulse at the found code: ToT, its distance from the typical ToT,
+           undershoot and settling at amp.
+Prints q_inj_e inj_step_mv code done in_window error tot_ns tot_err_pct tot_mid_ns tot_mid_err_pct
+undershoot_pct settle_ns iref_na ic_ua search_wall_s. Exits non-zero on any failed simulation or
+measurement.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, design, measure, rawfile
+from .post import currents, emit, transients
+
+T_HIT = 300e-9
+T_INJ = 1.5e-6
+INJ_PROBE_V = 0.1          # the first, uncalibrated injection step
+DEAD_CYCLES = 10000        # the search's dead time in bench clocks (bench/trim_cosim.sv)
+SEARCH_STOP = 62e-6        # 2 us start + 5 x (10 us + a count) with margin
+NGSPICE_TIMEOUT = 1800
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set: run under signoff")
+    return value
+
+
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {pdk / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{design.ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, code, lines, control):
+    return "\n".join([
+        f"arutrim_csa trim bench: {title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {design.ROOT / 'bench' / 'fixture.spice'}",
+        *lines,
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        f".param code={code}",
+        ".end", ""])
+
+
+def ngspice(folder, name, text):
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice {name} timed out after {NGSPICE_TIMEOUT} s") from None
+    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    bad = [l for l in (proc.stdout + proc.stderr).splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|singular matrix", l)]
+    if proc.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {name} failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
+    return proc.stdout
+
+
+PROBES = "v(x1.amp) v(x1.din) v(hit) v(vth) iref ic"
+LETS = ["let iref = i(v.x1.viref)", "let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]"]
+SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]"
+
+
+def pulse_deck(title, code, vth, inj_v, stop):
+    """The ideal 1600 e pulse at 300 ns and a falling step of inj_v on `inj` at T_INJ."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xdet in 0 detector q_e=1600 t_hit=300n ileak=1e-10",
+    ]
+    control = [
+        f"alter vth = {vth!r}",
+        f"alter @vinj[pwl] = [ 0 {inj_v!r} {T_INJ!r} {inj_v!r} {T_INJ + 0.5e-9!r} 0 ]",
+        SAVES,
+        f"tran 0.1n {stop!r} 0 0.5n",
+        *LETS,
+        f"write {title}.raw {PROBES}",
+    ]
+    return deck(title, code, lines, control)
+
+
+def amp_of(t, v, t0):
+    return measure.pulse(t, v, t0)[1]
+
+
+def run_search(folder, vdd, vth, inj_v):
+    vvp = folder / "trim.vvp"
+    cmd = ["iverilog", "-g2012", "-I", str(design.ROOT / "rtl"), "-o", str(vvp),
+           str(design.ROOT / "rtl" / "trim_search.sv"), str(design.ROOT / "bench" / "trim_cosim.sv")]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise MeasureError(f"iverilog failed: {proc.stderr.strip()}")
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xdet in 0 detector q_e=0 ileak=1e-10",
+        # hit into the search; the search's code, injection and flags back to the channel
+        "ahit [hit] [hitd] a2d",
+        f".model a2d adc_bridge in_low={vdd / 2!r} in_high={vdd / 2!r} rise_delay=1e-12 fall_delay=1e-12",
+        "asearch [hitd] [d_t3 d_t2 d_t1 d_t0 d_inj d_done d_win d_err] null search",
+        f'.model search d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        "abits [d_t3 d_t2 d_t1 d_t0 d_done d_win d_err] [s_t3 s_t2 s_t1 s_t0 s_done s_win s_err] d2a",
+        f".model d2a dac_bridge out_low=0 out_high={vdd!r} t_rise=0.2n t_fall=0.2n",
+        "ainj [d_inj] [s_inj] d2ainj",
+        f".model d2ainj dac_bridge out_low=0 out_high={inj_v!r} t_rise=0.5n t_fall=0.5n",
+        # the fixture's fixed code and injection sources give way to the search's
+        "ebt0 t0s 0 s_t0 0 1", "ebt1 t1s 0 s_t1 0 1", "ebt2 t2s 0 s_t2 0 1", "ebt3 t3s 0 s_t3 0 1",
+        "ebinj injs 0 s_inj 0 1",
+    ]
+    control = [
+        f"alter vth = {vth!r}",
+        "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp)",
+        f"tran 1n {SEARCH_STOP!r} 0 50n",
+        "write search.raw v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp)",
+    ]
+    text = deck("search", 8, lines, control)
+    # the search drives the channel's code and inj pins: rewire the fixture's sources to it
+    text = text.replace(f".include {design.ROOT / 'bench' / 'fixture.spice'}",
+                        search_fixture())
+    start = time.monotonic()
+    ngspice(folder, "search", text)
+    wall = time.monotonic() - start
+    run = rawfile.read_plot(folder / "search.raw")
+    done = float(run["v(s_done)"][-1]) > vdd / 2
+    if not done:
+        raise MeasureError("the trim search's done never rose")
+    bits = [float(run[f"v(s_t{k})"][-1]) > vdd / 2 for k in range(4)]
+    code = sum(1 << k for k, b in enumerate(bits) if b)
+    return code, float(run["v(s_win)"][-1]) > vdd / 2, float(run["v(s_err)"][-1]) > vdd / 2, wall
+
+
+def search_fixture():
+    """The bench fixture with the channel's code and inj pins on the search's outputs."""
+    text = (design.ROOT / "bench" / "fixture.spice").read_text()
+    text = text.replace(".include netlist/", f".include {design.ROOT}/netlist/")
+    text = text.replace(".include bench/", f".include {design.ROOT}/bench/")
+    out = []
+    for line in text.splitlines():
+        if re.match(r"^(vt[0-3]|vinj)\s", line):
+            continue
+        if line.startswith("x1 "):
+            line = "x1 vdd 0 in injs vbl vth t0s t1s t2s t3s hit arutrim_csa"
+        out.append(line)
+    return "\n".join(out)
+
+
+def main():
+    folder = design.run_dir()
+    vdd = design.vdd()
+    spiceinit(folder)
+    typ = design.tot_typical_ns()
+    # 1. calibration at code 8
+    ngspice(folder, "cal", pulse_deck("cal", 8, vdd, INJ_PROBE_V, 2.2e-6))
+    cal = rawfile.read_plot(folder / "cal.raw")
+    t = cal.scale
+    base_din, a_din, _ = measure.pulse(t, cal["v(x1.din)"], T_HIT)
+    seg = t < T_INJ - 20e-9
+    a_ideal = amp_of(t[seg], cal["v(x1.amp)"][seg], T_HIT)
+    a_probe = amp_of(t, cal["v(x1.amp)"], T_INJ)
+    inj_v = INJ_PROBE_V * a_ideal / a_probe
+    vth = base_din + a_din / 2
+    # 2. before trim, with the threshold and the calibrated step
+    ngspice(folder, "mid", pulse_deck("mid", 8, vth, inj_v, 2.2e-6))
+    mid = rawfile.read_plot(folder / "mid.raw")
+    tm = mid.scale
+    seg = tm < T_INJ - 20e-9
+    tot_mid, _ = measure.tot(tm[seg], mid["v(hit)"][seg], vdd, T_HIT - 5e-9)
+    a_inj = amp_of(tm, mid["v(x1.amp)"], T_INJ)
+    a_mid = amp_of(tm[seg], mid["v(x1.amp)"][seg], T_HIT)
+    q_inj = design.ELECTRONS_REF * a_inj / a_mid
+    # 3. the search
+    code, in_window, error, wall = run_search(folder, vdd, vth, inj_v)
+    # 4. the ideal pulse at the found code
+    ngspice(folder, "final", pulse_deck("final", code, vth, 0.0, 900e-9))
+    fin = rawfile.read_plot(folder / "final.raw")
+    tf = fin.scale
+    tot, _ = measure.tot(tf, fin["v(hit)"], vdd, T_HIT - 5e-9)
+    under = measure.undershoot(tf, fin["v(x1.amp)"], T_HIT)
+    settle = measure.settle(tf, fin["v(x1.amp)"], T_HIT)
+    iref, ic = currents(fin, T_HIT - 15e-9, T_HIT)
+    emit("q_inj_e", q_inj)
+    emit("inj_step_mv", inj_v * 1e3)
+    emit("code", code)
+    emit("done", 1)
+    emit("in_window", int(in_window))
+    emit("error", int(error))
+    emit("tot_ns", tot * 1e9)
+    emit("tot_err_pct", abs(tot * 1e9 - typ) / typ * 100)
+    emit("tot_mid_ns", tot_mid * 1e9)
+    emit("tot_mid_err_pct", abs(tot_mid * 1e9 - typ) / typ * 100)
+    emit("undershoot_pct", under * 100)
+    emit("settle_ns", settle * 1e9)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+    emit("search_wall_s", wall)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as err:
+        print(f"error: trim: {err}", file=sys.stderr)
+        sys.exit(1)

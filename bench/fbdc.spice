@@ -1,0 +1,57 @@
+arutrim_csa fbdc bench: the feedback's DC current, net discharge current and g_f at every code
+* At the channel's own DC point (x1, servo closed): the mirror output's DC current (ideally zero,
+* review R2 and R15) and the ifb level (the DAC's compliance, review R3).
+* A block-level copy of the feedback path (xb2 xd2 xf2) has its amp held at the channel's amp and its
+* in at V(s) - vsd, with its servo's output left to rail: its mirror output current at vsd = +-1 mV
+* gives g_f, and at vsd = 200 mV the net discharge current I_net (saturated).
+* Figures by `python3 -m arutrim.post fbdc`: i_dc_na_cK i_net_na_cK g_f_ns_cK for K = 0..15,
+* i_dc_max_na, tot_ratio_0_8, tot_ratio_15_8, lsb_tot_max_pct, ifb_v_c15, iref_na, ic_ua.
+.include bench/fixture.spice
+vdd vdd 0 {vdd}
+xdet in 0 detector q_e=0 ileak={ileak}
+xb2 vdd 0 vpl2 vcas2 vnsf2 vndi2 vpb2 iref2 bias
+xd2 vdd 0 iref2 t0 t1 t2 t3 ifb2 trimdac
+xf2 vdd 0 in2 amp2 ifb2 vpb2 fb
+eamp2 amp2 0 x1.amp 0 1
+ein2 in2 0 xf2.s vsdn 1
+vsd vsdn 0 0
+.control
+set num_threads=1
+save v(x1.amp) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+tran 1n 200n 0 10n
+let iref = i(v.x1.viref)
+let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+write fbdc_tran.raw v(x1.amp) iref ic
+set appendwrite
+op
+let vddv = v(vdd)
+set vddval = "$&vddv"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b0 = $k - 2 * floor($k / 2)
+  let b1 = floor($k / 2) - 2 * floor($k / 4)
+  let b2 = floor($k / 4) - 2 * floor($k / 8)
+  let b3 = floor($k / 8)
+  alter vt0 = $vddval * b0
+  alter vt1 = $vddval * b1
+  alter vt2 = $vddval * b2
+  alter vt3 = $vddval * b3
+  alter vsd = 0.001
+  op
+  let code = $k
+  let ich = @n.x1.xfb.xmo.nsg13_lv_pmos[ids]
+  let icp = @n.xf2.xmo.nsg13_lv_pmos[ids]
+  let ifb = v(x1.ifb)
+  write fbdc.raw code ich icp ifb
+  alter vsd = -0.001
+  op
+  let code = $k
+  let icm = @n.xf2.xmo.nsg13_lv_pmos[ids]
+  write fbdc.raw code icm
+  alter vsd = 0.2
+  op
+  let code = $k
+  let isat = @n.xf2.xmo.nsg13_lv_pmos[ids]
+  write fbdc.raw code isat
+end
+.endc
+.end

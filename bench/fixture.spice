@@ -1,0 +1,19 @@
+* arutrim_csa bench fixture: the channel (x1) with its baseline, threshold, injection input and trim
+* code, shared by the decks. Each deck adds its own supply `vdd` and its detector `xdet`.
+* The code arrives as the parameter `code` (0 to 15; signoff sets it per run) and drives t3..t0
+* at logic levels 0 / vdd. vbl is the discriminator's common mode (netlist/disc.spice); vth starts
+* 30 mV above it and is set by each deck to baseline + half of its own 1600 e amplitude at din.
+.include netlist/arutrim_csa.spice
+.include bench/detector.spice
+.param code=8 ileak=1e-10
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+vbl vbl 0 {0.65 + 0}
+vth vth 0 {0.68 + 0}
+vinj inj 0 dc 0 pwl(0 0 1 0)
+vt0 t0 0 {vdd*b0}
+vt1 t1 0 {vdd*b1}
+vt2 t2 0 {vdd*b2}
+vt3 t3 0 {vdd*b3}
+x1 vdd 0 in inj vbl vth t0 t1 t2 t3 hit arutrim_csa
+chit hit 0 5f

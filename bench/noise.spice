@@ -1,0 +1,39 @@
+arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter and ENC
+* .op then .noise at din over 1 kHz to 10 GHz (ngspice's own operating point; its iref, HBT current and
+* amp level are kept to compare with the transient's, second review case 4).
+* Run 1: vdd ramps from 0 (as on the chip) and the channel settles; 1600 e at 80 us: din amplitude,
+*        and the threshold vth = din baseline + half of it.
+* Run 2: the same ramp with the threshold set: slope of din where it crosses vth, rise, ToT.
+* Figures by `python3 -m arutrim.post noise`: din_amp_mv rise_ns slope_mv_ns sigma_mv jitter_est_ps
+* (an estimate) enc_e, the split noise_*_e, op_dev_pct, iref_na ic_ua.
+.include bench/fixture.spice
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+xdet in 0 detector q_e=1600 t_hit=80u ileak={ileak}
+.control
+set num_threads=1
+op
+let iref = i(v.x1.viref)
+let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let amp = v(x1.amp)
+write noise_op.raw iref ic amp
+noise v(x1.din) vinj dec 20 1k 10G 1
+setplot noise1
+write noise_spec.raw all
+setplot noise2
+write noise_tot.raw all
+save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+tran 1n 80.6u 0 20n
+let iref = i(v.x1.viref)
+let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
+meas tran dbase avg v(x1.din) from=79.985u to=80u
+meas tran dpeak max v(x1.din) from=80u to=80.3u
+let vthr = dbase + (dpeak - dbase) / 2
+alter vth = vthr
+tran 1n 80.6u 0 20n
+let iref = i(v.x1.viref)
+let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+set appendwrite
+write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
+.endc
+.end

@@ -1,0 +1,7 @@
+// arutrim_csa: the typical time over threshold, the one design constant that the trim search
+// (rtl/trim_search.sv, through the bench wrapper) and the benches (arutrim/design.py) read.
+// 1600 e, trim code 8, tt corner (architecture, 'Budgets': typical ToT). Changing it moves the
+// window of every trimmed channel; the trim range (codes 0 to 15) is sized around it.
+`define ARUTRIM_TOT_TYP_NS 35
+// The search's window: a final count within +-10% of the typical ToT sets in_window.
+`define ARUTRIM_WINDOW_PCT 10
