@@ -16,11 +16,20 @@ def emit(name, value, fmt="{:.6g}"):
     print(f"{name} = " + fmt.format(value))
 
 
+def current(plot, name):
+    """A vector made by `let NAME = ...`: ngspice names it NAME, i(NAME) or v(NAME) in the raw file,
+    after the kind of what it holds."""
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in plot:
+            return plot[key]
+    return plot[name]
+
+
 def currents(plot, t0, t1):
     """iref_na and ic_ua: time-weighted means over [t0, t1] of the run's transient."""
     t = plot.scale
-    iref = abs(measure.window_mean(t, plot["iref"], t0, t1)) * 1e9
-    ic = abs(measure.window_mean(t, plot["ic"], t0, t1)) * 1e6
+    iref = abs(measure.window_mean(t, current(plot, "iref"), t0, t1)) * 1e9
+    ic = abs(measure.window_mean(t, current(plot, "ic"), t0, t1)) * 1e6
     design.check_started(iref, ic)
     return iref, ic
 
@@ -36,8 +45,8 @@ def pulse(d):
     vdd = design.vdd()
     run1, run2 = transients(d / "pulse.raw", 2)
     t, amp = run1.scale, run1["v(x1.amp)"]
-    base, a1600, _ = measure.pulse(t, amp, T_HIT)
-    seg = t < T_HIT2 - 20e-9
+    seg = t < T_HIT2 - 20e-9           # the 1600 e hit's record, before the 3200 e one
+    base, a1600, _ = measure.pulse(t[seg], amp[seg], T_HIT)
     settle = measure.settle(t[seg], amp[seg], T_HIT)
     under = measure.undershoot(t[seg], amp[seg], T_HIT)
     rise = measure.rise_time(t[seg], amp[seg], T_HIT)
@@ -111,7 +120,9 @@ def noise(d):
     base, a_din, _ = measure.pulse(t1, run1["v(x1.din)"], T_NOISE_HIT)
     iref, ic = currents(run1, T_NOISE_HIT - 15e-9, T_NOISE_HIT)
     amp_dc = measure.baseline(t1, run1["v(x1.amp)"], T_NOISE_HIT)
-    op_iref, op_ic, op_amp = abs(op["iref"][0]) * 1e9, abs(op["ic"][0]) * 1e6, float(op["amp"][0])
+    op_iref = abs(current(op, "iref")[0]) * 1e9
+    op_ic = abs(current(op, "ic")[0]) * 1e6
+    op_amp = float(current(op, "amp")[0])
     dev = max(abs(op_iref / iref - 1), abs(op_ic / ic - 1), abs(op_amp / amp_dc - 1)) * 100
     t2 = run2.scale
     vth = float(run2["v(vth)"][-1])
@@ -142,7 +153,7 @@ def noise(d):
 def supply(d):
     run = rawfile.read_plot(d / "supply.raw")
     t = run.scale
-    idd = measure.window_mean(t, run["idd"], 90e-6, 100e-6) * 1e6
+    idd = measure.window_mean(t, current(run, "idd"), 90e-6, 100e-6) * 1e6
     iref, ic = currents(run, 90e-6, 100e-6)
     emit("idd_ua", idd)
     emit("iref_na", iref)

@@ -8,8 +8,8 @@
 .param code=8 ileak=1e-10
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-vbl vbl 0 {0.65 + 0}
-vth vth 0 {0.68 + 0}
+vbl vbl 0 {0.5 + 0}
+vth vth 0 {0.53 + 0}
 vinj inj 0 dc 0 pwl(0 0 1 0)
 vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}

@@ -9,6 +9,9 @@ arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter an
 .include bench/fixture.spice
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xdet in 0 detector q_e=1600 t_hit=80u ileak={ileak}
+* .noise needs an input source with an AC value; this one drives nothing (output noise only)
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
 .control
 set num_threads=1
 op
@@ -16,7 +19,7 @@ let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 let amp = v(x1.amp)
 write noise_op.raw iref ic amp
-noise v(x1.din) vinj dec 20 1k 10G 1
+noise v(x1.din) vnin dec 20 1k 10G 1
 setplot noise1
 write noise_spec.raw all
 setplot noise2
