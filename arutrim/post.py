@@ -69,43 +69,51 @@ def pulse(d):
 T_NOISE_HIT = 80e-6  # noise bench: the 1600 e hit after the ramp
 
 # Noise contributions by device, for the split the architecture asks of `noise` (review R7, R14):
-# (group, pattern on ngspice's onoise_total_<device> name). The first pattern that matches wins;
-# what matches none is series noise (HBT collector shot and base resistance, load, follower, disc).
+# (group, pattern on the device's name in ngspice's onoise_<device> spectra). The first pattern that
+# matches wins; what matches none is series noise (HBT collector shot and base resistance, load,
+# follower, discriminator, bias). The HBT's base shot noise is its own mechanism (_ib).
 NOISE_GROUPS = [
-    ("leak", r"xdet\.rn"),
-    ("base", r"xcsa\.xq1\..*_ib"),
-    ("servo", r"xfb\.xsv"),
-    ("mirror", r"xfb\.xm|xdac\.|xbias\."),
+    ("leak", r"^r\.xdet\.rn$"),
+    ("base", r"xcsa\.xq1\.qnpn13g2_ib$"),
+    ("servo", r"xfb\.x(ms|msd|mb0|mb1|mt|m1|m2|mf|p1|p2|p1o|p2o|q3|q3o)\."),
+    ("mirror", r"xfb\.x(mo|md\d+)\.|xdac\."),
 ]
 
 
-def noise_split(tot_plot, gain_v_per_e):
-    """ENC of each group of contributions (electrons), from ngspice's per-device integrated noise."""
+def noise_split(spec, gain_v_per_e):
+    """ENC of each group of contributions (electrons), integrating ngspice's per-device spectra
+    (its own per-device totals are wrong for the OSDI devices). A device's sum and its mechanisms
+    are both listed: a name whose stem is another listed name is a mechanism, counted only for the
+    base shot noise, which is taken out of the HBT's sum."""
     import re
+    names = {}
+    for name in spec.names:
+        low = name.lower()
+        if low.startswith("onoise_") and low != "onoise_spectrum":
+            names[low[len("onoise_"):]] = name
+    if not names:
+        raise MeasureError("the noise run has no per-device spectra")
+    def is_part(dev):
+        return any(dev[:i] in names for i in range(len(dev)) if dev[i] == "_")
     groups = {name: 0.0 for name, _ in NOISE_GROUPS}
     groups["series"] = 0.0
-    found = False
-    for name in tot_plot.names:
-        low = name.lower()
-        if not low.startswith("onoise_total_"):
+    f = spec.scale
+    for dev, name in names.items():
+        v2 = measure.integrate_noise(f, spec[name]) ** 2
+        part = is_part(dev)
+        if part and not re.search(NOISE_GROUPS[1][1], dev):
             continue
-        dev = low[len("onoise_total_"):]
-        # per-device totals also come split into their mechanisms (_thermal, _1overf, ...); ngspice
-        # names the device's own sum without a suffix: skip the parts where the sum exists
-        if any(dev.startswith(other + "_") for other in
-               (n.lower()[len("onoise_total_"):] for n in tot_plot.names if n.lower() != low
-                and n.lower().startswith("onoise_total_"))):
-            continue
-        found = True
-        v2 = float(abs(tot_plot[name][0])) ** 2
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, dev):
                 groups[group] += v2
                 break
         else:
             groups["series"] += v2
-    if not found:
-        raise MeasureError("the noise run has no per-device totals")
+    # the HBT's own sum also holds its base shot noise: take it out of the series share
+    hbt = [dev for dev in names if re.search(r"xcsa\.xq1\.qnpn13g2$", dev)]
+    if len(hbt) != 1:
+        raise MeasureError("the noise run has no spectrum of the input HBT")
+    groups["series"] = max(0.0, groups["series"] - groups["base"])
     return {k: np.sqrt(v) / gain_v_per_e for k, v in groups.items()}
 
 
@@ -113,7 +121,6 @@ def noise(d):
     vdd = design.vdd()
     op = rawfile.read_plot(d / "noise_op.raw")
     spec = rawfile.read_plot(d / "noise_spec.raw")
-    tot = rawfile.read_plot(d / "noise_tot.raw")
     run1, run2 = transients(d / "noise_tran.raw", 2)
     sigma = measure.integrate_noise(spec.scale, spec["onoise_spectrum"])
     t1 = run1.scale
@@ -136,7 +143,7 @@ def noise(d):
     emit("sigma_mv", sigma * 1e3)
     emit("jitter_est_ps", measure.jitter(sigma, slope) * 1e12)
     emit("enc_e", measure.enc(sigma, a_din, design.ELECTRONS_REF))
-    for group, e in noise_split(tot, gain).items():
+    for group, e in noise_split(spec, gain).items():
         emit(f"noise_{group}_e", e)
     emit("tot_ns", tot_ns * 1e9)
     emit("op_iref_na", op_iref)
@@ -238,16 +245,15 @@ def fbdc(d):
     i_dc, i_net, g_f = [], [], []
     for k in range(16):
         p1, p2, p3 = plots[3 * k: 3 * k + 3]
-        if not all(int(round(float(p["code"][0]))) == k for p in (p1, p2, p3)):
+        if not all(int(round(float(current(p, "code")[0]))) == k for p in (p1, p2, p3)):
             raise MeasureError(f"fbdc.raw: the operating points of code {k} are out of order")
-        # PMOS output current from s to in, as the model reports it (sign taken from the saturated point)
-        sat = float(p3["isat"][0])
-        sign = 1.0 if sat > 0 else -1.0
-        i_net.append(abs(sat))
-        i_dc.append(sign * float(p1["ich"][0]))
-        g_f.append(sign * (float(p1["icp"][0]) - float(p2["icm"][0])) / 2e-3)
+        # PSP's ids is the channel current's magnitude, whatever the direction: the sign is that of the
+        # applied V(s) - V(in) (+1 mV, -1 mV, +200 mV); the DC current's direction is not resolved
+        i_net.append(abs(float(current(p3, "isat")[0])))
+        i_dc.append(abs(float(current(p1, "ich")[0])))
+        g_f.append((abs(float(current(p1, "icp")[0])) + abs(float(current(p2, "icm")[0]))) / 2e-3)
         if k == 15:
-            ifb15 = float(p1["ifb"][0])
+            ifb15 = float(current(p1, "ifb")[0])
     for k in range(16):
         emit(f"i_dc_na_c{k}", i_dc[k] * 1e9)
         emit(f"i_net_na_c{k}", i_net[k] * 1e9)

@@ -14,7 +14,7 @@ instantiates the same channel first, so one seed gives every deck the same misma
 4. final:  the ideal 1600 e pulse at the found code: ToT, its distance from the typical ToT,
            undershoot and settling at amp.
 Prints q_inj_e inj_step_mv code done in_window error tot_ns tot_err_pct tot_mid_ns tot_mid_err_pct
-undershoot_pct settle_ns iref_na ic_ua search_wall_s. Exits non-zero on any failed simulation or
+undershoot_pct settle_ns iref_na ic_ua search_wall_s cosim_reversals cosim_late_ns. Exits non-zero on any failed simulation or
 measurement.
 """
 import os
@@ -77,12 +77,19 @@ def ngspice(folder, name, text):
                               timeout=NGSPICE_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice {name} timed out after {NGSPICE_TIMEOUT} s") from None
-    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    bad = [l for l in (proc.stdout + proc.stderr).splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|singular matrix", l)]
+    text = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(text)
+    # The Icarus shim reports an analog step that ngspice rejected after Icarus had moved on as
+    # 'time reversal (t_digital->t_analog)': Icarus cannot go back, so an input edge inside that
+    # interval would reach the search late. The caller checks hit's edges against the intervals.
+    reversals = [(float(b), float(a)) for a, b in
+                 re.findall(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim", text)]
+    bad = [l for l in text.splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|singular matrix", l)
+           and "in Icarus Shim VPI" not in l]
     if proc.returncode != 0 or bad:
         raise MeasureError(f"ngspice {name} failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
-    return proc.stdout
+    return reversals
 
 
 PROBES = "v(x1.amp) v(x1.din) v(hit) v(vth) iref ic"
@@ -109,6 +116,16 @@ def pulse_deck(title, code, vth, inj_v, stop):
 
 def amp_of(t, v, t0):
     return measure.pulse(t, v, t0)[1]
+
+
+def late_edges(t, hit, vdd, reversals):
+    """How late the search may have seen hit's edges: the longest reversal interval holding an edge."""
+    edges = measure.crossings(t, hit, vdd / 2)
+    late = 0.0
+    for t_ana, t_dig in reversals:
+        if any(t_ana <= e <= t_dig for e in edges):
+            late = max(late, t_dig - t_ana)
+    return late
 
 
 def run_search(folder, vdd, vth, inj_v):
@@ -145,15 +162,20 @@ def run_search(folder, vdd, vth, inj_v):
     text = text.replace(f".include {design.ROOT / 'bench' / 'fixture.spice'}",
                         search_fixture())
     start = time.monotonic()
-    ngspice(folder, "search", text)
+    reversals = ngspice(folder, "search", text)
     wall = time.monotonic() - start
     run = rawfile.read_plot(folder / "search.raw")
     done = float(run["v(s_done)"][-1]) > vdd / 2
     if not done:
         raise MeasureError("the trim search's done never rose")
+    late = late_edges(run.scale, run["v(hit)"], vdd, reversals)
+    if late > 1e-9:
+        raise MeasureError(f"the co-simulation let a hit edge reach the search {late * 1e9:.2f} ns late "
+                           "(more than one bench clock)")
     bits = [float(run[f"v(s_t{k})"][-1]) > vdd / 2 for k in range(4)]
     code = sum(1 << k for k, b in enumerate(bits) if b)
-    return code, float(run["v(s_win)"][-1]) > vdd / 2, float(run["v(s_err)"][-1]) > vdd / 2, wall
+    return (code, float(run["v(s_win)"][-1]) > vdd / 2, float(run["v(s_err)"][-1]) > vdd / 2, wall,
+            len(reversals), late)
 
 
 def search_fixture():
@@ -196,7 +218,7 @@ def main():
     a_mid = amp_of(tm[seg], mid["v(x1.amp)"][seg], T_HIT)
     q_inj = design.ELECTRONS_REF * a_inj / a_mid
     # 3. the search
-    code, in_window, error, wall = run_search(folder, vdd, vth, inj_v)
+    code, in_window, error, wall, n_rev, late = run_search(folder, vdd, vth, inj_v)
     # 4. the ideal pulse at the found code
     ngspice(folder, "final", pulse_deck("final", code, vth, 0.0, 900e-9))
     fin = rawfile.read_plot(folder / "final.raw")
@@ -220,6 +242,8 @@ def main():
     emit("iref_na", iref)
     emit("ic_ua", ic)
     emit("search_wall_s", wall)
+    emit("cosim_reversals", n_rev)
+    emit("cosim_late_ns", late * 1e9)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ arutrim_csa fbdc bench: the feedback's DC current, net discharge current and g_f
 * review R2 and R15) and the ifb level (the DAC's compliance, review R3).
 * A block-level copy of the feedback path (xb2 xd2 xf2) has its amp held at the channel's amp and its
 * in at V(s) - vsd, with its servo's output left to rail: its mirror output current at vsd = +-1 mV
-* gives g_f, and at vsd = 200 mV the net discharge current I_net (saturated).
+* gives g_f, and at vsd = 200 mV the net discharge current I_net (saturated). PSP reports its
+* channel current ids as a magnitude: the direction is that of the applied vsd.
 * Figures by `python3 -m arutrim.post fbdc`: i_dc_na_cK i_net_na_cK g_f_ns_cK for K = 0..15,
 * i_dc_max_na, tot_ratio_0_8, tot_ratio_15_8, lsb_tot_max_pct, ifb_v_c15, iref_na, ic_ua.
 .include bench/fixture.spice
@@ -17,7 +18,7 @@ ein2 in2 0 xf2.s vsdn 1
 vsd vsdn 0 0
 .control
 set num_threads=1
-save v(x1.amp) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+save all @q.x1.xcsa.xq1.qnpn13g2[ic] @n.x1.xfb.xmo.nsg13_lv_pmos[ids] @n.xf2.xmo.nsg13_lv_pmos[ids]
 tran 1n 200n 0 10n
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]

@@ -22,14 +22,12 @@ write noise_op.raw iref ic amp
 noise v(x1.din) vnin dec 20 1k 10G 1
 setplot noise1
 write noise_spec.raw all
-setplot noise2
-write noise_tot.raw all
 save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
 tran 1n 80.6u 0 20n
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
-meas tran dbase avg v(x1.din) from=79.985u to=80u
+meas tran dbase find v(x1.din) at=79.99u
 meas tran dpeak max v(x1.din) from=80u to=80.3u
 let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr

@@ -7,8 +7,9 @@
 * Function:
 *   (1) level shift: 2 x 1 uA PMOS copies of vpb into node s, rppd (36 kOhm) from s down to amp,
 *       so amp = in - dV, dV = 70 mV tt (75 slow, 65 fast).
-*   (2) mirror: K = 24 diode units on ifb, 1 output unit from s to in, all w=0.5u l=2u in weak
-*       inversion, bulk = s: I_net = I_ifb / K = 2.2 / 3.2 / 4.1 nA at codes 0 / 8 / 15;
+*   (2) mirror: K = 20 diode units on ifb, 1 output unit from s to in, all w=0.5u l=2u in weak
+*       inversion, bulk = s: I_net = I_ifb / K = 2.7 / 3.9 / 5.0 nA at codes 0 / 8 / 15 (tt);
+*       K = 20 sets the typical ToT of 35 ns at code 8, tt (K = 24 gave 41.9 ns: trim bench, tt);
 *       g_f = I_net / U_T. The K + 1 gate capacitances (gate to source and bulk, both s) bootstrap
 *       ifb to s on the edge. K is the lead's tuning knob: add or remove XMd lines.
 *   (3) servo: gm-C integrator on V(sf) - V(in) (sf = s low-passed) drives a degenerated PMOS that
@@ -37,8 +38,8 @@ XMls2 s vpb vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * (amp - col >= 0.24 V at fast) and the load (room 3.2x amplitude at slow) saturated; kept short
 * because its own capacitance loads amp (~7 fF here).
 XRls s amp vss rppd w=0.5u l=72u
-* --- mirror, ratio K = 24: diode units (each its own instance for mismatch) ---
-* w=0.5u l=2u: weak inversion up to 4.1 nA per unit; small, because the output unit's drain
+* --- mirror, ratio K = 20: diode units (each its own instance for mismatch) ---
+* w=0.5u l=2u: weak inversion up to 5 nA per unit; small, because the output unit's drain
 * capacitance to s/ifb adds to Cf (~0.7 fF).
 XMd01 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMd02 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -60,10 +61,6 @@ XMd17 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMd18 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMd19 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMd20 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMd21 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMd22 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMd23 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMd24 ifb ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * output unit: V_SD = s - in is 0 at DC (servo), so it returns I_net (1 - exp(-V_SD/U_T)) only on a hit
 XMo in ifb s s sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * --- servo ---
