@@ -1,7 +1,7 @@
 arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter and ENC
 * .op then .noise at din over 1 kHz to 10 GHz (ngspice's own operating point; its iref, HBT current and
 * amp level are kept to compare with the transient's, second review case 4).
-* Run 1: vdd ramps from 0 (as on the chip) and the channel settles; 1600 e at 80 us: din amplitude,
+* Run 1: vdd ramps from 0 from a zero state (uic, as on the chip) and the channel settles; 1600 e at 80 us: din amplitude,
 *        and the threshold vth = din baseline + half of it.
 * Run 2: the same ramp with the threshold set: slope of din where it crosses vth, rise, ToT.
 * Figures by `python3 -m arutrim.post noise`: din_amp_mv rise_ns slope_mv_ns sigma_mv jitter_est_ps
@@ -23,7 +23,7 @@ noise v(x1.din) vnin dec 20 1k 10G 1
 setplot noise1
 write noise_spec.raw all
 save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
-tran 1n 80.6u 0 20n
+tran 1n 80.6u 0 20n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
@@ -31,7 +31,7 @@ meas tran dbase find v(x1.din) at=79.99u
 meas tran dpeak max v(x1.din) from=80u to=80.3u
 let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr
-tran 1n 80.6u 0 20n
+tran 1n 80.6u 0 20n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 set appendwrite

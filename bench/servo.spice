@@ -2,7 +2,7 @@ arutrim_csa servo bench: the DC servo's loop gain, start-up and baseline recover
 * .ac: a current injected at `in`; the admittance the loop presents, Y = i / V(s, in), is the mirror's
 *      g_f + s Cf plus the servo's; g_f and Cf are read where the servo has no gain left (1 to 10 MHz)
 *      and the loop gain is T = Y / (g_f + s Cf) - 1 (crossover and phase margin).
-* Transient: vdd ramps from 0; start-up until amp stays within 1 mV of its final level; 1600 e at
+* Transient: vdd ramps from 0, from a zero state (uic: no operating point); start-up until amp stays within 1 mV of its final level; 1600 e at
 *      100 us (baseline error 2 us and 10 us later, share of amplitude); 8000 e at 120 us (time until
 *      amp is back within 1 mV). Figures by `python3 -m arutrim.post servo`: servo_fc_khz servo_pm_deg
 *      startup_us base_err_2us_pct base_err_10us_pct recov8000_us iref_na ic_ua.
@@ -15,7 +15,7 @@ set num_threads=1
 ac dec 20 100 100Meg
 write servo_ac.raw v(x1.xfb.s) v(in)
 save v(x1.amp) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
-tran 10n 140u 0 50n
+tran 10n 140u 0 50n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 write servo_tran.raw v(x1.amp) iref ic

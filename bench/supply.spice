@@ -1,5 +1,5 @@
 arutrim_csa supply bench: idle supply current after vdd ramps from 0
-* vdd ramps 0 -> vdd in 1 us (review R10: a bias that needs a start-up shows it here); idd_ua is the mean
+* vdd ramps 0 -> vdd in 1 us from a zero state (uic: no operating point) (review R10: a bias that needs a start-up shows it here); idd_ua is the mean
 * supply current over 90 to 100 us, with no hit. Figures by `python3 -m arutrim.post supply`:
 * idd_ua iref_na ic_ua.
 .include bench/fixture.spice
@@ -8,7 +8,7 @@ xdet in 0 detector q_e=0 ileak={ileak}
 .control
 set num_threads=1
 save v(x1.amp) i(vdd) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
-tran 10n 100u 0 200n
+tran 10n 100u 0 200n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 let idd = -i(vdd)
