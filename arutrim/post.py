@@ -238,7 +238,18 @@ def servo(d):
 
 def fbdc(d):
     tr = rawfile.read_plot(d / "fbdc_tran.raw")
-    iref, ic = currents(tr, 150e-9, 200e-9)
+    iref, ic = currents(tr, 1.5e-6, 2e-6)
+    t, ifb = tr.scale, tr["v(x1.ifb)"]
+    t_step = 2e-6
+    before = measure.window_mean(t, ifb, t_step - 0.5e-6, t_step)
+    final = measure.window_mean(t, ifb, t[-1] - 1e-6, t[-1])
+    step = final - before
+    if abs(step) < 1e-4:
+        raise MeasureError("ifb does not move on the code step")
+    out = np.nonzero((t > t_step) & (np.abs(ifb - final) > 0.02 * abs(step)))[0]
+    if out.size == 0 or out[-1] >= t.size - 1:
+        raise MeasureError("ifb has not settled within 2% of its step by the end of the run")
+    ifb_settle = t[out[-1] + 1] - t_step
     plots = rawfile.read(d / "fbdc.raw")
     if len(plots) != 48:
         raise MeasureError(f"fbdc.raw: expected 48 operating points (16 codes x 3), found {len(plots)}")
@@ -265,6 +276,7 @@ def fbdc(d):
     emit("tot_ratio_15_8", i_net[8] / i_net[15])
     emit("lsb_tot_max_pct", max(steps))
     emit("ifb_v_c15", ifb15)
+    emit("ifb_settle_us", ifb_settle * 1e6)
     emit("iref_na", iref)
     emit("ic_ua", ic)
 

@@ -32,8 +32,7 @@ from .post import currents, emit, transients
 T_HIT = 300e-9
 T_INJ = 1.5e-6
 INJ_PROBE_V = 0.1          # the first, uncalibrated injection step
-DEAD_CYCLES = 10000        # the search's dead time in bench clocks (bench/trim_cosim.sv)
-SEARCH_STOP = 62e-6        # 2 us start + 5 x (10 us + a count) with margin
+SEARCH_STOP = 130e-6       # 2 us start + 5 x (25 us dead time + a count) with margin (bench/trim_cosim.sv)
 NGSPICE_TIMEOUT = 1800
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

@@ -5,8 +5,10 @@ arutrim_csa fbdc bench: the feedback's DC current, net discharge current and g_f
 * in at V(s) - vsd, with its servo's output left to rail: its mirror output current at vsd = +-1 mV
 * gives g_f, and at vsd = 200 mV the net discharge current I_net (saturated). PSP reports its
 * channel current ids as a magnitude: the direction is that of the applied vsd.
+* Code step: a transient steps the code from 8 to 9 at 2 us (t0 rises): ifb's settling time after a
+* code change (review R3), to within 2% of its step.
 * Figures by `python3 -m arutrim.post fbdc`: i_dc_na_cK i_net_na_cK g_f_ns_cK for K = 0..15,
-* i_dc_max_na, tot_ratio_0_8, tot_ratio_15_8, lsb_tot_max_pct, ifb_v_c15, iref_na, ic_ua.
+* i_dc_max_na, tot_ratio_0_8, tot_ratio_15_8, lsb_tot_max_pct, ifb_v_c15, ifb_settle_us, iref_na, ic_ua.
 .include bench/fixture.spice
 vdd vdd 0 {vdd}
 xdet in 0 detector q_e=0 ileak={ileak}
@@ -18,11 +20,14 @@ ein2 in2 0 xf2.s vsdn 1
 vsd vsdn 0 0
 .control
 set num_threads=1
+op
+let vdd_now = v(vdd)
 save all @q.x1.xcsa.xq1.qnpn13g2[ic] @n.x1.xfb.xmo.nsg13_lv_pmos[ids] @n.xf2.xmo.nsg13_lv_pmos[ids]
-tran 1n 200n 0 10n
+alter @vt0[pwl] = [ 0 0 2u 0 2.0002u $&vdd_now ]
+tran 2n 14u 0 20n
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
-write fbdc_tran.raw v(x1.amp) iref ic
+write fbdc_tran.raw v(x1.amp) v(x1.ifb) iref ic
 set appendwrite
 op
 let vddv = v(vdd)

@@ -3,12 +3,11 @@
 // one input and one output vector (the d_cosim port rule). In the deck the output vector is listed
 // MSB first: [t3 t2 t1 t0 inj done in_window error].
 // Clocking: the 1 GHz bench clock runs inside Icarus; it forces no analog time point (only hit's
-// crossings and the outputs' changes do), so a ~60 us search costs about what its five pulses cost.
+// crossings and the outputs' changes do), so a ~130 us search costs about what its five pulses cost.
 `timescale 1ns/1ps
 `include "tot_typical.svh"
 module trim_cosim #(
-    parameter int DEAD_CYCLES = 10000,  // 10 us: 5x the slowest settling measured at slow (doc/review.md, R6)
-    parameter int START_NS    = 2000    // first dead time starts after the channel's own settling
+    parameter int START_NS = 2000       // first dead time starts after the channel's own settling
 ) (
     input  wire [0:0] din,              // hit
     output wire [7:0] dout
@@ -22,8 +21,7 @@ module trim_cosim #(
   logic [3:0] code;
   logic inj, done, in_window, error;
   trim_search #(
-      .TOT_TYP_CYCLES(`ARUTRIM_TOT_TYP_NS), .WINDOW_PCT(`ARUTRIM_WINDOW_PCT), .N_SUM(1),
-      .DEAD_CYCLES(DEAD_CYCLES)
+      .TOT_TYP_CYCLES(`ARUTRIM_TOT_TYP_NS), .WINDOW_PCT(`ARUTRIM_WINDOW_PCT), .N_SUM(1)
   ) u_search (
       .clk, .rst_n, .start, .hit(din[0]), .code, .inj, .done, .in_window, .error
   );

@@ -18,7 +18,10 @@ module trim_search #(
     parameter int TOT_TYP_CYCLES = 35,      // typical ToT in clocks (rtl/tot_typical.svh)
     parameter int WINDOW_PCT     = 10,      // in_window: |sum - N_SUM*TOT_TYP| <= N_SUM*TOT_TYP*WINDOW_PCT/100
     parameter int N_SUM          = 1,       // injections summed for each decision
-    parameter int DEAD_CYCLES    = 10000,   // dead time before each injection (>= 5x slowest settling)
+    // dead time before each injection, a design constant: 25 us at 1 GHz is at least 5 time constants
+    // of the slowest settling, the servo at slow, code 15 (34 kHz crossover, tau 4.6 us; servo bench);
+    // the high pass (tau <= 2.9 us) and ifb after a code step (2% in 4.2 us, fbdc bench) settle sooner
+    parameter int DEAD_CYCLES    = 25000,
     parameter int LOW_CYCLES     = 8,       // hit must stay low this long to end a count (deglitch)
     parameter int START_TIMEOUT  = 2000,    // clocks from the injection to hit's first rise
     parameter int CNT_W          = 12       // one count saturates at 2**CNT_W - 1 clocks (4.1 us)

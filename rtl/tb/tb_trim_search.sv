@@ -9,7 +9,7 @@
 `timescale 1ns/1ps
 `include "tot_typical.svh"
 module tb_trim_search;
-  localparam int DEAD = 300;
+  localparam int DEAD = 300;   // the bench shortens the dead time (the pixel model needs none)
   localparam real TYP = `ARUTRIM_TOT_TYP_NS;
 
   logic clk = 0;

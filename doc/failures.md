@@ -13,3 +13,51 @@ of the first cut (not committed; their figures are restated in the block's heade
 - **Hysteresis of 13 mV.** A 1 uA hysteresis current. Fix: a 3 um long source, about 0.35 uA: 7.6 mV.
 - **Wider loads did not lower the offset.** 1 um wide rhigh loads gave 2.43 mV sigma with resistor
   mismatch (1.85 mV MOS only) on 20 samples and a slower 4.95 ns delay; reverted.
+
+## csa and fb (first cut)
+- **Servo offset of 10 mV.** The servo's lv NMOS output mirror at a few nA had an output resistance of
+  about 3 V / I, so the integrator's gain was low; at fast the NMOS V_GS at nA fell below 4 U_T, leaving
+  2.4 to 6.5 mV. Fix: an npn13G2 mirror: at most 0.22 mV at every corner.
+- **Amplitude of 31 mV (effective Cf 8 fF).** Two parasitic paths from s to `in`: 1u/4u mirror units
+  (2.8 fF of gate-drain capacitance) and the servo pair coupling s into `in`. Fix: 0.5u/2u mirror units,
+  an RC low-pass on the pair's s input, a tail capacitor and a smaller cap_cmim.
+- **0.9 mV more offset at fast.** A 16 um2 NMOS gate used as the filter capacitor leaked 0.9 nA. Fix: a
+  cap_cmim.
+- **Servo crossover of 273 kHz.** 7% undershoot and code 0 settling failed. Fix: less tail current, and
+  the integrator capacitor split between vdd and vss to keep the start-up short.
+- **The level shift's rppd loaded amp.** Fix: dV cut to 70 mV (still 3.2x the amplitude of room at slow).
+- **Servo output noise over its budget (open).** A long-channel or degenerated PMOS at 20 to 50 nA is not
+  quiet from 0.1 to 10 MHz: its own channel capacitance (non-quasi-static noise) and gate noise show there.
+
+## bias and trimdac (first cut)
+- **Beta-multiplier spread -30% / +34%.** It is PTAT and follows rppd's spread. Fix: a V_GS/R reference
+  with M1 at l = 15u, whose falling V_GS cancels rppd's spread: -3% / +1%.
+- **Start-up latched off.** The strong start-up device pulled vpb to 0.06 V and starved M2: a stable
+  stuck state at slow. Then a detector on a downstream node switched the start-up off on the supply
+  ramp before the core had started. Fix: inject into the core's node d, with a detector that copies the
+  core current; no zero-current DC solution is left.
+- **Core oscillation near 50 MHz.** Fix: a 1 pF gate capacitor on node d (0.18 to 0.30 MHz crossover,
+  about 90 deg).
+- **Mirror copies 16% off.** Unequal drain voltages at l = 1u. Fix: level shifts and a cascode, so each
+  copy sees its diode's drain voltage.
+- **DAC output moved 20% from ifb 0.25 to 0.9 V.** Fix: a self-cascoded unit.
+- **A series NMOS switch leaked part of I_u.** The unit's gate line sits at 60 mV at fast. Fix: steering,
+  with every off switch at V_GS <= -0.25 V.
+
+## Integration of the channel
+- **HBT V_CE of 0.32 V.** bias gave vcas = V_GS + 0.40 V while the csa's cascode needs V_GS + 0.50 V.
+  Fix: XRCAS from 800u to 1000u.
+- **ToT at code 8, tt, of 41.9 ns.** The mirror ratio K = 24 together with the disc's hysteresis (its
+  falling threshold is 7.6 mV lower) made ToT 20% long. Fix: K = 20: 36.1 ns (trim bench, tt).
+- **pulse bench read 115 mV for 1600 e.** The post took the peak over the whole record, which holds the
+  3200 e hit too. Fix: the 1600 e figures are read before the 3200 e hit.
+- **fbdc read g_f as -1.5 nS.** PSP's ids operating-point value is the channel current's magnitude
+  whatever its direction, so +-1 mV differences cancelled. Fix: signs from the applied V(s) - V(in):
+  82 nS at code 0, tt (I_net / U_T = 85 nS).
+- **noise bench: threshold never set.** `meas avg` over 15 ns found no time point at a 20 ns maximum step.
+  Fix: the baseline for vth is read at one time.
+- **servo bench failed at slow, code 15.** The transient's operating point at vdd = 0 did not converge
+  ('timestep too small'). Fix: ramp transients start from a zero state (uic), as a supply would.
+- **Co-simulation 'time reversal'.** When ngspice rejects a step after Icarus has moved on, Icarus cannot go
+  back; an input edge inside that interval reaches the search late. The trim bench now reads each
+  interval and fails the run only if a hit edge falls inside one longer than one clock (none has).
