@@ -2,7 +2,8 @@
 // 1 / I_net(code) = tot8 * 25 / (17 + code), with optional Gaussian ToT noise. Not synthesised.
 // Cases: (a) noise-free pixels over the untrimmed spread: done, the code whose ToT is nearest the
 // typical one, in_window where such a code exists; (b) a hit that never fires: error and done;
-// (c) a hit that never returns: done, code 15 (saturated count reads too long); (d) pixels beyond
+// (c) a hit that never returns, or returns only after the counter's range: done, code 15 (a
+// saturated count reads too long); (d) pixels beyond
 // either end: codes 0 and 15; (e) 5 ns rms ToT noise (second review, case 1), N_SUM = 64: the final
 // code within one LSB of the noise-free search's; and the same with N_SUM = 1, printed as a share.
 // Prints 'name = number' lines for signoff and a last line 'N passed, N failed'.
@@ -118,6 +119,10 @@ module tb_trim_search;
     mode = 2;
     run_search(c64, w64, e64, c1, w1, e1);
     check("never returns: done, code 15, not in window", done64 && c64 == 4'd15 && !w64);
+    // (c') returns after 4.12 us, past the counter's 4095 clocks: saturated reads too long
+    mode = 3;
+    run_search(c64, w64, e64, c1, w1, e1);
+    check("ToT past the counter's range: code 15", done64 && c64 == 4'd15 && c1 == 4'd15);
     // (d) beyond either end
     mode = 0; tot8 = TYP * 3.0;
     run_search(c64, w64, e64, c1, w1, e1);
@@ -145,7 +150,7 @@ module tb_trim_search;
 endmodule
 
 // The behavioural pixel: hit rises 3.7 ns after inj falls and stays high tot_of(code) plus noise;
-// mode 1 never fires, mode 2 stays high until long after inj has risen again.
+// mode 1 never fires, mode 2 stays high until the case ends, mode 3 stays high 4.12 us.
 module pixel_model (input logic inj, input logic [3:0] code, output logic hit);
   real w;
   initial hit = 1'b0;
@@ -153,7 +158,9 @@ module pixel_model (input logic inj, input logic [3:0] code, output logic hit);
     if (tb_trim_search.mode != 1) begin
       #3.7 hit = 1'b1;
       if (tb_trim_search.mode == 2) begin
-        #50000 hit = 1'b0;
+        wait (tb_trim_search.mode != 2) hit = 1'b0;
+      end else if (tb_trim_search.mode == 3) begin
+        #4120 hit = 1'b0;
       end else begin
         w = tb_trim_search.tot_of(code) + tb_trim_search.noise_ns * tb_trim_search.gauss();
         if (w < 1.0) w = 1.0;
