@@ -1,13 +1,13 @@
 arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter and ENC
 * .op then .noise at din over 1 kHz to 10 GHz (ngspice's own operating point; its iref, HBT current and
 * amp level are kept to compare with the transient's, second review case 4).
-* Run 1: vdd ramps from 0 from a zero state (uic, as on the chip) and the channel settles; 1600 e at 80 us: din amplitude,
-*        and the threshold vth = din baseline + half of it.
+* Run 1: vdd ramps from 0 in 5 us from a zero state (uic, as on the chip) and the channel settles;
+*        1600 e at 80 us: din amplitude, and the threshold vth = din baseline + half of it.
 * Run 2: the same ramp with the threshold set: slope of din where it crosses vth, rise, ToT.
 * Figures by `python3 -m arutrim.post noise`: din_amp_mv rise_ns slope_mv_ns sigma_mv jitter_est_ps
 * (an estimate) enc_e, the split noise_*_e, op_dev_pct, iref_na ic_ua.
 .include bench/fixture.spice
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 xdet in 0 detector q_e=1600 t_hit=80u ileak={ileak}
 * .noise needs an input source with an AC value; this one drives nothing (output noise only)
 vnin nin 0 dc 0 ac 1

@@ -2,12 +2,12 @@ arutrim_csa servo bench: the DC servo's loop gain, start-up and baseline recover
 * .ac: a current injected at `in`; the admittance the loop presents, Y = i / V(s, in), is the mirror's
 *      g_f + s Cf plus the servo's; g_f and Cf are read where the servo has no gain left (1 to 10 MHz)
 *      and the loop gain is T = Y / (g_f + s Cf) - 1 (crossover and phase margin).
-* Transient: vdd ramps from 0, from a zero state (uic: no operating point); start-up until amp stays within 1 mV of its final level; 1600 e at
-*      100 us (baseline error 2 us and 10 us later, share of amplitude); 8000 e at 120 us (time until
-*      amp is back within 1 mV). Figures by `python3 -m arutrim.post servo`: servo_fc_khz servo_pm_deg
+* Transient: vdd ramps from 0 in 5 us from a zero state (uic: no operating point); start-up until amp
+*      stays within 1 mV of its final level; 1600 e at 100 us (baseline error 2 us and 10 us later,
+*      share of amplitude); 8000 e at 120 us (time until amp is back within 1 mV). Figures by `python3 -m arutrim.post servo`: servo_fc_khz servo_pm_deg
 *      startup_us base_err_2us_pct base_err_10us_pct recov8000_us iref_na ic_ua.
 .include bench/fixture.spice
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 xdet in 0 detector q_e=1600 t_hit=100u q2_e=8000 t2_hit=120u ileak={ileak}
 iinj in 0 dc 0 ac 1
 .control

@@ -61,3 +61,6 @@ of the first cut (not committed; their figures are restated in the block's heade
 - **Co-simulation 'time reversal'.** When ngspice rejects a step after Icarus has moved on, Icarus cannot go
   back; an input edge inside that interval reaches the search late. The trim bench now reads each
   interval and fails the run only if a hit edge falls inside one longer than one clock (none has).
+- **noise bench stopped at fast, -20 C ('timestep too small' in an npn13G2 at 0.77 us).** A 1 us supply
+  ramp from a zero state: the HBT's self-heating node at nearly zero current. Fix: a 5 us ramp in the
+  noise, servo and supply benches (the device model is left as the kit gives it).
