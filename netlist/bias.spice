@@ -5,7 +5,7 @@
 *   vpb  gate of a PMOS diode (w=1u l=1u) at 1.0 uA (the core's own diode); fb uses it
 *   vnsf gate of an NMOS diode (sg13_lv_nmos w=1u l=1u, source vss) at 1.0 uA; sfhp sink
 *   vndi the same NMOS reference on its own node; disc
-*   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.40 V at tt, retune with RCAS); csa cascode gate
+*   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
 *   iref 50 nA sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V)
 * Reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
@@ -22,7 +22,9 @@
 *   node        slow (ss, 1.14 V, -20 C)   fast (ff, 1.26 V, 60 C)   tt (1.2 V, 27 C)
 *   vpl / vpb   0.592 / 0.590              0.847 / 0.848             0.716 / 0.717
 *   vnsf = vndi 0.384                      0.239                     0.308
-*   vcas        0.829 (offset 0.445)       0.585 (offset 0.346)      0.706 (offset 0.398)
+*   vcas        0.927                      0.669                     0.800
+*               (vcas with RCAS = 1000u, in the channel: .op at each corner, code 8; the other
+*               rows are the block's own deck with RCAS = 800u, 0.10 V lower vcas)
 *   d / g       0.829 / 0.389              0.551 / 0.289             0.685 / 0.338
 *   a           0.812                      0.508                     0.652
 *   sy          1.095 (start-up off)       1.183                     1.141

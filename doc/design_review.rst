@@ -1,0 +1,57 @@
+Second review of the plan: cases and answers
+=============================================
+
+The cases came from reading the plan and the specification; none had been simulated. Each that held
+for the plan is entered here in short, with the project's answer and the row or bench that keeps it
+answered. Figures name the run that gave them.
+
+1. One ToT count decides each bit
+---------------------------------
+
+*Case.* At about 20 e/ns of fall at the threshold and 100 e rms of noise, one count carries about
+5 ns rms (14% of 35 ns): a noise-free bench passes, real pixels trim to wrong codes.
+
+*Answer: fixed.* ``rtl/trim_search.sv`` sums ``N_SUM`` injections for each decision and for the
+final window check (a parameter; 1 in the transistor bench, whose transient has no noise). The
+search's own bench ``rtl/tb/tb_trim_search.sv`` (signoff bench ``logic``) drives it with a
+behavioural pixel with 5 ns rms Gaussian ToT noise: with 64 injections a decision no search ended
+more than one LSB from the noise-free code (row ``logic_noise64``, limit 10%); with one injection,
+45.8% did (``logic_noise1``, printed). Run: ``signoff sim signoff/arutrim_csa.toml logic``.
+
+2. The ToT model omits clipping and is checked at 1600 e only
+-------------------------------------------------------------
+
+*Case.* At 8000 e ``amp`` clips, charge stays on the input, the base current falls and the servo's
+surplus returns it faster than I_net alone: the model's ToT there is wrong, and a 1600 e comparison
+does not show it.
+
+*Answer: not built yet.* The Verilog-A model is step 3 of the architecture; its pending row
+(``model_verilog_a``) carries the rule: the ``amp`` ceiling and the base-current change in the model,
+and a comparison with the transistors at 1000, 1600, 3200 and 8000 e at codes 0, 8 and 15, errors
+printed.
+
+3. ``hit`` can break into several pulses on the slow falling edge
+-----------------------------------------------------------------
+
+*Case.* Near the falling threshold the signal moves about as fast as its noise; with no hysteresis
+``hit`` falls, rises and falls again, and a user's TDC records a short ToT and a false ToA.
+
+*Answer: fixed in the circuit.* ``disc`` lowers only its falling threshold, by 7.6 mV at tt (7.0 and
+7.8 mV at slow and fast; the disc's block decks, restated in its header), about 2 to 3 times the
+sigma_V at ``din``; the rising threshold stays at ``vth``. The typical ToT and the trim window use this
+falling threshold, as the model will. The pulse bench counts ``hit``'s rising edges per hit (row
+``hit_single``, at most 1). Still to come: a transient with seeded noise sized from .noise, since the
+noise-free transient always shows one pulse.
+
+4. The start-up check does not cover the .noise operating point
+---------------------------------------------------------------
+
+*Case.* A bias with a start-up that acts only on a ramp also has a zero-current DC solution; .noise
+solves its own operating point and may land there, giving near-zero jitter and ENC at one corner,
+while the same bench's transient (ramped) passes the iref and HBT current check.
+
+*Answer: fixed, twice.* The bias start-up acts in DC (it injects into the core while a copy of the
+core current is missing), so .op finds no zero-current state. The noise bench reads ``iref``, the
+HBT current and the ``amp`` level at the .noise operating point and compares them with the transient,
+which ramps vdd from a zero state; the post fails the run beyond 5% (row ``noise_op``, figure
+``op_dev_pct``).
