@@ -12,7 +12,7 @@ TOT_FILE = ROOT / "rtl" / "tot_typical.svh"
 # whose transient shows either under half of its design value fails, so a bias that never started
 # cannot pass a max-only row.
 IREF_NA_DESIGN = 50.0     # bias -> trimdac reference current (netlist/bias.spice)
-IC_UA_DESIGN = 22.0       # HBT collector current (netlist/csa.spice)
+IC_UA_DESIGN = 32.0       # HBT collector current at tt (netlist/csa.spice)
 
 ELECTRONS_REF = 1600.0    # the reference hit
 

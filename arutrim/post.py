@@ -75,7 +75,7 @@ T_NOISE_HIT = 80e-6  # noise bench: the 1600 e hit after the ramp
 NOISE_GROUPS = [
     ("leak", r"^r\.xdet\.rn$"),
     ("base", r"xcsa\.xq1\.qnpn13g2_ib$"),
-    ("servo", r"xfb\.x(ms|msd|mb0|mb1|mt|m1|m2|mf|p1|p2|p1o|p2o|q3|q3o)\."),
+    ("servo", r"xfb\.x(ms|msd|rs\d?|mb0|mb1|mt|m1[a-d]?|m2|mf|p1[a-d]?|p2|p[123]o|q3|q3o|n3|n3o|k3o|kb|nb)\."),
     ("mirror", r"xfb\.x(mo|md\d+)\.|xdac\."),
 ]
 

@@ -19,7 +19,9 @@ measurement.
 """
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 import sys
 import time
 from pathlib import Path
@@ -128,7 +130,18 @@ def late_edges(t, hit, vdd, reversals):
 
 
 def run_search(folder, vdd, vth, inj_v):
-    vvp = folder / "trim.vvp"
+    # ngspice lower-cases the d_cosim path it is given: the compiled search lives in a folder of its
+    # own under /tmp whose name has no capitals, whatever the project's path
+    scratch = Path(tempfile.mkdtemp(prefix="arutrim_trim_", dir="/tmp"))
+    try:
+        return _run_search(folder, scratch / "trim.vvp", vdd, vth, inj_v)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+
+def _run_search(folder, vvp, vdd, vth, inj_v):
+    if str(vvp) != str(vvp).lower():
+        raise MeasureError(f"{vvp}: ngspice would lower-case this path")
     cmd = ["iverilog", "-g2012", "-I", str(design.ROOT / "rtl"), "-o", str(vvp),
            str(design.ROOT / "rtl" / "trim_search.sv"), str(design.ROOT / "bench" / "trim_cosim.sv")]
     proc = subprocess.run(cmd, capture_output=True, text=True)

@@ -15,7 +15,7 @@ set num_threads=1
 ac dec 20 100 100Meg
 write servo_ac.raw v(x1.xfb.s) v(in)
 save v(x1.amp) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
-tran 10n 140u 0 50n uic
+tran 10n 140u 0 20n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 write servo_tran.raw v(x1.amp) iref ic

@@ -8,7 +8,7 @@ xdet in 0 detector q_e=0 ileak={ileak}
 .control
 set num_threads=1
 save v(x1.amp) i(vdd) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
-tran 10n 100u 0 200n uic
+tran 10n 100u 0 20n uic
 let iref = i(v.x1.viref)
 let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
 let idd = -i(vdd)

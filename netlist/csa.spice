@@ -2,43 +2,61 @@
 *
 * Ports: vdd vss in amp vpl vcas
 *   in   : detector node = HBT base (virtual ground); the fb block nulls the DC current here
-*   amp  : output, positive-going (+66 mV for 1600 e at tt); DC = in - dV, set by fb's level shift
-*   vpl  : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA); the load is 20 copies of it
+*   amp  : output, positive-going (+51.8 mV for 1600 e at tt, code 8); DC = in - dV, set by fb's level shift
+*   vpl  : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA); the load is 10 copies of it, and
+*          it also turns on the collector bleed (XMbs), so no bleed flows before the bias starts
 *   vcas : cascode gate; this cascode needs vcas = VGS(NMOS w=1u l=1u at 1 uA) + 0.50 V
-*          (0.81 V tt, 0.88 V slow, 0.74 V fast) for HBT VCE = 0.40 V at every corner
-* Current: 20.1 uA from vdd (load), HBT collector 22.0 uA = load + fb's 2 uA level shift (tt).
-* Charge gain: 1600 e -> 66 / 62 / 71 mV at tt / slow / fast, i.e. Cf_eff = 3.9 fF
-*   (cap_cmim 2.35 fF + the fb mirror output's drain-to-s capacitance + finite open-loop gain).
+*          (0.80 V tt, 0.93 V slow, 0.67 V fast) for HBT VCE = 0.33 to 0.42 V at every corner
+* DEVIATION from the architecture's budget (HBT collector current 20 to 25 uA, csa 25 uA): the
+*   HBT runs at 32 uA (tt; 28.6 slow, 35.5 fast) and csa draws 30.4 uA. Reason: the estimated
+*   jitter missed 150 ps at 60 C (tt 323 ps, slow 595 ps). Slope ~ Q gm / (2 C_in C_out) rises with
+*   I_C, the base shot noise's jitter falls as 1/sqrt(I_C), and the extra 10 uA enters at the
+*   collector (bleed into col), so C_out does not grow with it, as it did with more load fingers.
+*   The channel stays at 58.5 uA (supply bench, tt), within the review's 60 uA (20% margin).
+* Noise bench (signoff sim noise, schematic; -20 / 60 C): estimated jitter 84 / 191 ps tt,
+*   98 / 237 ps slow, 75 / 164 ps fast (first cut 151 / 323, 179 / 595, 127 / 265); ENC 88 / 116,
+*   103 / 139, 76 / 96 e. At 60 C the din edge is now set by sfhp: amp rises 10-90% in 2.3 ns at tt,
+*   60 C, din in 5.1 ns (scratch deck tr.ctl).
+* Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
+*   = load + bleed + fb's 2 uA level shift; the cascode and amp carry only load + level shift.
+* Charge gain: 1600 e -> 51.8 / 51.7 / 54.3 mV at amp at tt / slow / fast, code 8 (49.4 to 55.6 mV
+*   over codes 0-15 at tt; signoff sim pulse, --samples 0); amp3200_ratio 2.14 / 2.07 / 2.18. Cf_eff =
+*   cap_cmim 2.1 fF + fb's mirror output (its gate-channel capacitance to in at V_SD = 0, ~1.5 fF)
+*   + finite open-loop gain.
 *
-* DC ladder (deck /tmp/h_core bench of csa+fb with ideal bias, trim DAC and detector stand-ins,
-* runall.sh -> r_CORNER_8_100p, code 8, ileak 100 pA; ceiling = amp where the load's current
-* falls 5%, deck ceil.cir):
+* DC ladder (scratch deck ceil.ctl: the channel, detector with 100 pA, code 8, .op; ceiling = amp
+* where one load device's current falls 5%, swept at the .op's vpl):
 *   node            tt      slow    fast
-*   in (Vbe)        0.748   0.806   0.704
-*   col (HBT VCE)   0.398   0.398   0.399
-*   vcas            0.808   0.884   0.742
-*   amp DC          0.678   0.731   0.639
-*   amp ceiling     0.988   0.930   1.043   (room 0.31 / 0.20 / 0.40 V = 4.7x / 3.2x / 5.7x amplitude)
+*   in (Vbe)        0.758   0.812   0.718
+*   col (HBT VCE)   0.378   0.418   0.329
+*   vcas            0.800   0.927   0.669
+*   amp DC          0.688   0.712   0.670
+*   amp ceiling     1.006   0.959   1.056   (room 0.32 / 0.25 / 0.39 V = 6.1 / 4.8 / 7.1 x amplitude)
+*   bl (bleed)      1.127   1.091   1.131   (bleed 20.4 / 16.8 / 24.1 uA)
 .subckt csa vdd vss in amp vpl vcas
-* Input HBT, Nx=1: 22 uA gives gm = 0.85 mS (beta ~780 at tt, base current 19-34 nA over corners).
+* Input HBT, Nx=1: 32 uA gives gm = 1.24 mS (beta ~780 at tt; base current 17 to 79 nA over corners
+* and temperature). The kit's model as it is, self-heating included.
 XQ1 col in vss vss npn13G2 Nx=1
-* Cascode: w=8u l=0.3u short for a small source-node pole; VGS(22 uA) tracks the w=1u l=1u reference
-* (+36 mV plus body effect), so vcas = VGS_ref + 0.5 V holds col at 0.40 V at every corner.
-* ng=2 halves the drain diffusion on amp.
-XMc amp vcas col vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-* Load: 20 copies of the vpl reference (w=1u l=1u, 1 uA each) as 10 two-finger devices with shared
-* drains (less junction capacitance on amp); separate instances so each draws its own mismatch.
+* Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
+* width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the
+* GHz. vcas = VGS_ref + 0.5 V holds col at 0.33 to 0.42 V at every corner.
+XMc amp vcas col vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Load: 10 copies of the vpl reference (w=1u l=1u, 1 uA each) as 5 two-finger devices with shared
+* drains; separate instances so each draws its own mismatch. 10, not 20: the load's gate-drain
+* overlap and junctions were ~13 fF of the ~47 fF at amp; the current moved to the bleed.
 XMl01 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl02 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl03 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl04 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl05 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMl06 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMl07 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMl08 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMl09 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMl10 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-* Cf: 1.2u x 1.2u cap_cmim = 2.35 fF (top plate on amp); with ~1.5 fF of feedback parasitics
-* (mainly fb's mirror output device) the effective Cf is 3.9 fF.
-XCf amp in cap_cmim w=1.2u l=1.2u
+* Collector bleed: 20 uA into col, the cascode's low-impedance source, so it raises the HBT's gm
+* without loading amp. rppd 0.5u x 72u (~36 kOhm) sets it from vdd - col; its noise (4kT/R,
+* 10x below a 20 uA PMOS source's) reaches amp like the load's. XMbs is a wide switch in triode
+* (V_SD 70 mV) on vpl: a bare resistor fed col from 0 V up and stalled the fast-corner vdd ramp
+* (servo bench, timestep too small in the HBT at 1.19 us).
+XMbs bl vpl vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XRb bl col vss rppd w=0.5u l=72u
+* Cf: 1.14u x 1.14u cap_cmim (the kit's minimum side) = 2.1 fF, top plate on amp; fb's larger mirror
+* output unit (1u x 4u, for matching) adds its gate-channel capacitance to in.
+XCf amp in cap_cmim w=1.14u l=1.14u
 .ends csa

@@ -19,7 +19,7 @@ def test_typical_tot_file_must_hold_one_definition(tmp_path):
 
 
 def test_a_bias_that_did_not_start_fails_the_run():
-    design.check_started(50.0, 22.0)
+    design.check_started(50.0, 32.0)
     with pytest.raises(MeasureError, match="bias"):
         design.check_started(1e-3, 22.0)
     with pytest.raises(MeasureError, match="HBT"):

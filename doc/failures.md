@@ -64,3 +64,44 @@ of the first cut (not committed; their figures are restated in the block's heade
 - **noise bench stopped at fast, -20 C ('timestep too small' in an npn13G2 at 0.77 us).** A 1 us supply
   ramp from a zero state: the HBT's self-heating node at nearly zero current. Fix: a 5 us ramp in the
   noise, servo and supply benches (the device model is left as the kit gives it).
+
+## Second pass on the core (csa, fb): jitter, ENC and spread
+- **Servo railed at slow, 60 C.** The triode output device capped its current near 54 nA against a
+  57 nA base current; the mirror then carried 2.8 nA and ToT was 85 ns. Fix: an rhigh-degenerated Ms.
+- **More load fingers for more collector current made jitter worse** (381 against 369 ps): each finger
+  adds capacitance on amp. Fix: a bleed of about 20 uA into the collector through an rppd, behind a
+  PMOS switch on vpl.
+- **A bare resistor bleed stalled the fast vdd ramp** ('timestep too small' in the HBT at 1.19 us): it
+  fed the collector from 0 V up. Fix: the PMOS switch on vpl, so no bleed flows before the bias runs.
+- **Servo offset from the npn13G2 mirror.** The kit draws the two devices' emitters 10% apart in area:
+  about 3.9 mV; a bare NMOS mirror at 3.5 nA moved 20% with its drain voltage (6 mV). Fix: a cascoded
+  NMOS mirror with a replica bias: sigma of V(s) - V(in) 5.9 mV -> 1.9 mV on 20 tt samples.
+- **Larger servo diode loads (20u x 8u) put poles near 0.4 MHz**: 49 deg at fast, code 0. Fix: 10u x 4u
+  units and a 0.43 pF integrator.
+- **Mirror units of 0.5u x 8u dropped the amplitude to 37 mV** at slow, 60 C: the output unit's gate
+  capacitance to `in` at V_SD = 0 adds to Cf. Fix: 1u x 4u units (same area).
+- **Two rhigh in series gave singular-matrix warnings** in 3 of 20 trim samples. Fix: one instance.
+- **A long strong-inversion Ms did not quiet the servo output**: PSP's drain noise stayed near 0.7 x 2qI
+  and its gate noise rose. The degeneration resistor is what helped.
+- **Self-heating switched off to pass a solver stall: refused.** `selft=0` on the input HBT would change
+  the kit's device, not the design. The stalls (supply ramp, 'timestep too small' in the HBT at
+  4.4 us, tt) are now met in the benches: a 20 ns largest step in the supply and servo ramps.
+
+## Second pass on the discriminator path (sfhp, disc)
+- **A small input pair (4.8 um2) to unload din gave 2.2 to 3.2 mV of offset.** Fix: a 10 um2 pair with
+  cascodes and a first-stage gain of about 6.5: 1.43 mV sigma on 100 samples.
+- **rppd first-stage loads for matching added 0.5 to 1 ns of delay** (4 to 8 fF an end). Fix: rhigh
+  1 um wide.
+- **A two-stage disc latched high from its operating point**: its mirror diode sat at 0.8 V and the pair
+  device went into triode. Fix: three stages, the mirror sized for its current.
+- **A wider low-trip NMOS, a higher second-stage gain and a wider follower were each slower** (input
+  capacitance, saturated outputs, load on amp). Kept: 0.5u x 0.3u, gain about 1.5, 8u x 0.5u.
+- **Hit-edge kick.** PMOS devices in triode dumped charge onto the disc's bias node at each hit edge: it
+  dipped 19 mV and din jumped 4 mV, which inflated the first cut's amplitude and lowered its ENC by 5 to
+  8%. Fix: an always-on hysteresis source switched between o1b and vss, and a decoupling capacitor.
+- **Single-group mismatch runs did not add up** to the full run (2.4 against 3.2 mV). Offsets are judged
+  on runs with every device's mismatch, 40 samples or more.
+- **Delay over the 3 ns budget (open):** 4.2 to 5.3 ns at 5 mV overdrive; three resistor-loaded stages
+  recover from the -30 mV state in about 0.5 ns each.
+- **The din path does not set the slope.** A faster din edge (rise 3.8 -> 2.8 ns at -20 C) left the
+  estimated jitter unchanged: the slope at the threshold follows amp's own edge.
