@@ -12,6 +12,10 @@ xdet in 0 detector q_e=1600 t_hit=80u ileak={ileak}
 * .noise needs an input source with an AC value; this one drives nothing (output noise only)
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
+* time points every 10 ps over the hit's first 10 ns (a pulse train's corners are breakpoints), so
+* the slope at the threshold is read across 10 ps, not across one solver step; it drives nothing
+vbrk nbrk 0 pulse(0 1m 80u 5p 5p 0 10p 1000)
+rbrk nbrk 0 1k
 .control
 set num_threads=1
 op

@@ -12,15 +12,23 @@
 *   jitter missed 150 ps at 60 C (tt 323 ps, slow 595 ps). Slope ~ Q gm / (2 C_in C_out) rises with
 *   I_C, the base shot noise's jitter falls as 1/sqrt(I_C), and the extra 10 uA enters at the
 *   collector (bleed into col), so C_out does not grow with it, as it did with more load fingers.
-*   The channel stays at 58.5 uA (supply bench, tt), within the review's 60 uA (20% margin).
-* Noise bench (signoff sim noise, schematic; -20 / 60 C): estimated jitter 84 / 191 ps tt,
-*   98 / 237 ps slow, 75 / 164 ps fast (first cut 151 / 323, 179 / 595, 127 / 265); ENC 88 / 116,
-*   103 / 139, 76 / 96 e. At 60 C the din edge is now set by sfhp: amp rises 10-90% in 2.3 ns at tt,
-*   60 C, din in 5.1 ns (scratch deck tr.ctl).
+*   The channel drew 58.5 uA then (supply bench, tt); 69.2 uA after the third pass's 13 uA follower
+*   (sfhp header; signoff sim supply, tt), under the 70 uA allowed for it (limit 75).
+* Noise bench (signoff sim noise, schematic; -20 / 60 C), third pass (sfhp's 1 um2 follower at
+*   13 uA): estimated jitter 74.5 / 120.1 ps tt, 87.7 / 137.9 ps slow, 65.1 / 108.0 ps fast; ENC
+*   101 / 130, 114 / 155, 89 / 108 e. The same bench on this csa with the first sfhp: tt -20 C
+*   did not run ('timestep too small' in the HBT during the ramp) / 148.6, slow 96.1 / 178.5, fast
+*   69.6 / 127.8 ps (the figures once written here, 84 / 191, 98 / 237, 75 / 164, came from an
+*   earlier state and were not reproduced). The follower's gate was a large part of the capacitance
+*   on amp: amp's own 10-90 at slow 60 C 1.83 ns with the first follower, 1.52 ns now, 1.43 ns
+*   with an ideal one (scratch, breakpoints every 20 ps on the edge).
 * Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
 *   = load + bleed + fb's 2 uA level shift; the cascode and amp carry only load + level shift.
 * Charge gain: 1600 e -> 51.8 / 51.7 / 54.3 mV at amp at tt / slow / fast, code 8 (49.4 to 55.6 mV
-*   over codes 0-15 at tt; signoff sim pulse, --samples 0); amp3200_ratio 2.14 / 2.07 / 2.18. Cf_eff =
+*   over codes 0-15 at tt; signoff sim pulse, --samples 0); amp3200_ratio 2.14 / 2.07 / 2.18.
+*   Third pass (signoff sim pulse, tt, --samples 0): 50.4 mV at code 8, 48.4 to 54.2 mV over codes
+*   0-15, amp3200_ratio 2.18; the commit before it gave 50.3 mV at code 8 on the same bench, so the
+*   51.8 above is from an earlier state; slow and fast not re-run. Cf_eff =
 *   cap_cmim 2.1 fF + fb's mirror output (its gate-channel capacitance to in at V_SD = 0, ~1.5 fF)
 *   + finite open-loop gain.
 *

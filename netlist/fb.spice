@@ -7,10 +7,11 @@
 * Function:
 *   (1) level shift: 2 x 1 uA PMOS copies of vpb into node s, rhigh (~37 kOhm) from s down to amp,
 *       so amp = in - dV, dV = 71 mV tt (100 slow, 48 fast: rhigh's corners and -2300 ppm/K).
-*   (2) mirror: K = 16 diode units on ifb, 1 output unit from s to in, all w=1u l=4u in weak
-*       inversion, bulk = s: I_net = I_ifb / K; g_f = I_net / U_T. K = 16 sets the typical ToT at
-*       code 8, tt (K = 18 gave 39.2 ns with the second disc, whose hysteresis is 8.2 mV: trim
-*       bench, tt; K = 20 gave 39.8 ns with these units and the first disc). K is the
+*   (2) mirror: K = 15 diode units on ifb, 1 output unit from s to in, all w=1u l=4u in weak
+*       inversion, bulk = s: I_net = I_ifb / K; g_f = I_net / U_T. K = 15 sets the typical ToT at
+*       code 8, tt (trim bench, tt). K moved with the rest of the channel: 20 (first cut), 18 (second
+*       core), 16 (second disc, 8.2 mV hysteresis), 15 (the faster follower, whose edge crosses the
+*       threshold earlier). K is the
 *       lead's tuning knob: add or remove XMd lines. The K + 1 gate capacitances (gate to source
 *       and bulk, both s) bootstrap ifb to s on the edge.
 *   (3) servo: gm-C integrator on V(sf) - V(in) (sf = s low-passed) drives a degenerated PMOS that
@@ -44,7 +45,7 @@ XMls2 s vpb vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * load (room >= 0.25 V at slow) saturated. rhigh, not rppd: 6 um2 instead of 36 um2, so less
 * capacitance on amp (the 1600 e slope at din rose 12% at slow, 60 C).
 XRls s amp vss rhigh w=0.5u l=11.5u
-* --- mirror, ratio K = 16: diode units (each its own instance for mismatch) ---
+* --- mirror, ratio K = 15: diode units (each its own instance for mismatch) ---
 * w=1u l=4u (4 um2): the output unit's mismatch is 1.1 mV (3% of ToT) instead of 2.2 mV with
 * 0.5u x 2u; weak inversion up to ~6 nA per unit. Its gate-channel capacitance to in at V_SD = 0
 * adds ~1.5 fF to Cf (0.5u x 8u, same area, added more: amplitude 37 mV at slow, 60 C).
@@ -63,7 +64,6 @@ XMd12 ifb ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd13 ifb ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd14 ifb ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd15 ifb ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMd16 ifb ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * output unit: V_SD = s - in is 0 at DC (servo), so it returns I_net (1 - exp(-V_SD/U_T)) only on a hit
 XMo in ifb s s sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * --- servo ---

@@ -1,33 +1,50 @@
 * sfhp: source follower and high pass between the CSA output and the discriminator
 * Ports: vdd vss amp vnsf vbl din
-*   amp  CSA output, DC 0.55 to 0.8 V, positive pulse (1600 e: 60 to 85 mV)
+*   amp  CSA output, DC 0.65 to 0.75 V, positive pulse (1600 e: about 46 to 54 mV, code 8)
 *   vnsf gate of the bias block's NMOS diode reference (w=1u l=1u, 1.0 uA)
 *   vbl  baseline voltage of din (bench, 0.5 V chosen for disc)
 *   din  discriminator input: follower output high-passed by C_hp / R_hp to vbl
-* Current: 5 uA (sink = 5 copies of the vnsf reference).
-* Figures (deck sfhp_tb.cir: ideal 1 uA references, disc attached, amp DC 0.6 V, 70 mV step,
-*   0.8 ns rise, 35 ns linear fall), tt / slow / fast:
-*   gain din/amp 0.776 / 0.768 / 0.771; din rise 10-90 1.12 / 0.95 / 1.18 ns;
-*   tau = R_hp (C_hp + C_din) 1.89 / 2.88 / 1.19 us (.ac corner on vbl -> din);
-*   supply 5.0 / 4.5 / 5.5 uA.
-* Figures with this disc (deck blk.py in the designer's scratch: ideal 1 uA references, amp replayed
-*   from the channel's 1600 e edge at tt 60 C, 57 mV, 10-90 3.83 ns; threshold 24 mV), tt / slow / fast
-*   at 60 C: bandwidth amp -> din 379 / 373 / 388 MHz (first cut 342 / 341 / 346); din rise 10-90
-*   4.25 / 4.24 / 4.18 ns (first cut 4.71 / 4.98 / 4.50), i.e. 1.8 ns added to the edge in quadrature
-*   (first cut 2.7); slope at threshold 10.6 / 10.7 / 10.6 mV/ns (10.2 / 10.1 / 10.1); noise of
-*   follower, high pass and disc at din 0.47 mV (0.49); tau = R_hp (C_hp + C_din) 1.88 / 2.86 / 1.18 us
-*   (tt 27 C, slow -20 C, fast 60 C; .ac corner on vbl -> din).
-* DC ladder (same deck, amp = 0.60 V): follower output sf 0.31 tt, 0.24 slow (ss -20 C 1.14 V),
-*   0.38 fast (ff 60 C 1.26 V); din = vbl; vnsf 0.31 / 0.38 / 0.24 V. At amp 0.55 V the sink's
-*   Vds is 0.20 V slow, 0.33 V fast (it needs ~0.15 V); at amp 0.80 V 0.41 / 0.55 V.
+* Current: 13 uA (sink = 13 copies of the vnsf reference; 11.2 to 14.5 uA over the noise runs'
+*   corners and temperatures). Third pass: +8 uA against the first cut's 5 uA, the whole of the
+*   allowance for the 60 C jitter; the channel draws 69.2 uA, 61.7 uA with the first cut (signoff
+*   sim supply, tt). ToT at code 8, tt: 37.2 ns (trim bench, tot_mid_ns; 35.9 ns with the first cut):
+*   the faster edge crosses earlier and din is 3 % smaller, so the falling threshold (vth - 8 mV)
+*   sits lower on the exponential tail; the search then lands at code 9, in the window. fb's K sets
+*   it back: K = 15 gave 35.6 ns at code 8 in a trial (fb is left at K = 16; the lead's knob).
+* Third pass (estimated jitter at 60 C). The follower's gate, not its output pole, slowed the edge:
+*   with an ideal follower (a VCVS, scratch deck) amp's own 10-90 fell from 1.83 to 1.43 ns at slow 60 C,
+*   i.e. the first cut's 8u x 0.5u gate (4 um2, bulk on vss, so its gate-bulk capacitance is not
+*   bootstrapped) was a large part of the capacitance on amp. A 1 um2 gate at 13 uA recovers most
+*   of it; the rest of the din edge's loss is the disc's input pair (~43 fF, left as it is, since
+*   its area sets the offset). signoff sim noise (schematic), -20 / 60 C, estimated jitter
+*   ps: tt 74.5 / 120.1, slow 87.7 / 137.9, fast 65.1 / 108.0 (first cut, same bench: tt failed
+*   to run / 148.6, slow 96.1 / 178.5, fast 69.6 / 127.8); ENC e: tt 101 / 130, slow 114 / 155,
+*   fast 89 / 108 (first cut - / 124, 106 / 149, 82 / 102: a faster edge also passes more of the
+*   CSA's series noise). din rise 10-90 ns: tt 1.21 / 2.02, slow 1.25 / 1.87, fast 1.25 / 2.33.
+* Gain din/amp (same runs, 1600 e amplitudes): 0.785 at slow 60 C (36.1 / 46.0 mV). Noise of the
+*   follower and high pass at din 0.35 mV of 3.51 mV at slow 60 C (0.33 mV with the first cut).
+* tau = R_hp (C_hp + C_din): not re-measured in this pass; nothing on din changed (C_hp, R_hp and the
+*   disc as before, the follower drives the bottom plate): 1.88 / 2.86 / 1.18 us (tt 27 C, slow -20 C,
+*   fast 60 C; the first cut's .ac corner on vbl -> din).
+* DC ladder (channel .op, noise bench decks, code 8): node       amp     sf      sink Vdsat
+*   slow -20 C (ss 1.14 V)  0.712   0.238   0.112  (sink Vds margin 126 mV)
+*   slow  60 C              0.649   0.232   0.141  (91 mV, the least)
+*   tt   -20 C / 60 C       0.726 / 0.659   0.296 / 0.288   0.113 / 0.142
+*   fast -20 C / 60 C (ff 1.26 V)  0.742 / 0.670   0.355 / 0.342   0.114 / 0.143
+*   din = vbl; vnsf 0.384 / 0.335 slow, 0.336 / 0.286 tt, 0.290 / 0.239 fast (-20 / 60 C).
+* First cut's figures (deck sfhp_tb.cir, 8u x 0.5u follower at 5 uA, no longer true): gain 0.776,
+*   din rise 1.12 ns with an ideal 0.8 ns step; 379 MHz amp -> din with the disc attached.
 .subckt sfhp vdd vss amp vnsf vbl din
-* follower: wide, 0.5 um long so it runs in weak inversion: low Vgs keeps the sink saturated
-* at slow and raises Vsb (less body effect; about 0.81 alone, 0.77 at din); gate area 4 um2 keeps the load on amp small
-* (12u/0.3u ng=4 gave the block 10 % more bandwidth but loaded amp: the channel's slope fell 1-2 %)
-xmf vdd amp sf vss sg13_lv_nmos w=8u l=0.5u ng=2
-* sink: 5 fingers of the w=1u l=1u vnsf reference = 5 uA (the budget); one 5-finger device shares
-* its drains, less junction capacitance on sf than 5 separate copies
-xmsk sf vnsf vss vss sg13_lv_nmos w=5u l=1u ng=5
+* follower: 1 um2 of gate (was 8u x 0.5u = 4 um2): its gate-bulk capacitance sits on amp unbootstrapped
+* (bulk = vss), so the smaller gate speeds amp itself (amp 10-90 1.83 -> 1.52 ns, slow 60 C). 0.25 um,
+* not 0.13 um: the short device's halo raises Vth to 0.50-0.53 V, which left the sink 35 mV of Vds at
+* slow 60 C; at 0.25 um Vth is 0.41 V and the margin 91 mV. (12u/0.3u ng=4 loaded amp more: slope -1-2 %)
+xmf vdd amp sf vss sg13_lv_nmos w=4u l=0.25u ng=2
+* sink: 13 fingers of the w=1u l=1u vnsf reference = 13 uA (5 + the 8 uA allowance): gm for the
+* sf pole against din's ~43 fF (scratch decks, slow 60 C, 20 ps breakpoints on the edge: 5 -> 10 uA
+* with the first follower +2 % slope; with this one, 10 -> 13 uA 142 -> 139 ps); one 13-finger
+* device shares its drains (less junction on sf)
+xmsk sf vnsf vss vss sg13_lv_nmos w=13u l=1u ng=13
 * C_hp: 24.5 um square cap_cmim, about 0.90 pF; large against din's ~43 fF (disc and rhigh at 100 MHz) so the divider
 * loses about 5 %; bottom plate (MINUS) on the low-impedance follower output, top plate on din
 xchp din sf cap_cmim w=24.5u l=24.5u

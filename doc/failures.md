@@ -105,3 +105,16 @@ of the first cut (not committed; their figures are restated in the block's heade
   recover from the -30 mV state in about 0.5 ns each.
 - **The din path does not set the slope.** A faster din edge (rise 3.8 -> 2.8 ns at -20 C) left the
   estimated jitter unchanged: the slope at the threshold follows amp's own edge.
+
+## Third pass (sfhp follower)
+- **The follower's gate slowed amp.** Its bulk is on vss, so it does not cancel its own gate capacitance:
+  amp's 10-90% rise at slow 60 C was 1.83 ns with the 8u x 0.5u follower, 1.43 ns with an ideal one.
+  Fix: a 1 um2 follower (4u x 0.25u, ng 2) with 13 uA of sink: estimated jitter at slow 60 C from 178.5
+  to 137.9 ps (signoff sim noise).
+- **A 0.13 um follower nearly took the sink out of saturation** (its V_T of 0.50 to 0.53 V left 35 mV at
+  slow 60 C). Fix: 0.25 um: 91 mV.
+- **The noise bench read the slope across one solver step** (0.2 to 0.4 ns near the threshold): a 20%
+  better edge showed as 2%. Fix: time points every 10 ps over the hit's first 10 ns.
+- **Ramp runs stopped at random with 'timestep too small'** in the input HBT or the bias node, moving with
+  any netlist change. Fix: the simulator's direct Newton step for the operating point is skipped
+  (`noopiter`, all runs), which the failing trim, fbdc and noise decks then passed.
