@@ -41,6 +41,13 @@ def vdd():
         raise MeasureError("SIGNOFF_VDD is not set: run under signoff") from None
 
 
+def temp():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP is not set: run under signoff") from None
+
+
 def run_dir():
     d = os.environ.get("SIGNOFF_DIR")
     if not d or not Path(d).is_dir():

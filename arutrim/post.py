@@ -251,20 +251,19 @@ def fbdc(d):
         raise MeasureError("ifb has not settled within 2% of its step by the end of the run")
     ifb_settle = t[out[-1] + 1] - t_step
     plots = rawfile.read(d / "fbdc.raw")
-    if len(plots) != 48:
-        raise MeasureError(f"fbdc.raw: expected 48 operating points (16 codes x 3), found {len(plots)}")
+    if len(plots) != 16:
+        raise MeasureError(f"fbdc.raw: expected 16 operating points (one a code), found {len(plots)}")
+    u_t = 1.380649e-23 * (design.temp() + 273.15) / 1.602176634e-19
     i_dc, i_net, g_f = [], [], []
-    for k in range(16):
-        p1, p2, p3 = plots[3 * k: 3 * k + 3]
-        if not all(int(round(float(current(p, "code")[0]))) == k for p in (p1, p2, p3)):
-            raise MeasureError(f"fbdc.raw: the operating points of code {k} are out of order")
-        # PSP's ids is the channel current's magnitude, whatever the direction: the sign is that of the
-        # applied V(s) - V(in) (+1 mV, -1 mV, +200 mV); the DC current's direction is not resolved
-        i_net.append(abs(float(current(p3, "isat")[0])))
-        i_dc.append(abs(float(current(p1, "ich")[0])))
-        g_f.append((abs(float(current(p1, "icp")[0])) + abs(float(current(p2, "icm")[0]))) / 2e-3)
+    for k, p in enumerate(plots):
+        if int(round(float(current(p, "code")[0]))) != k:
+            raise MeasureError(f"fbdc.raw: the operating point of code {k} is out of order")
+        # PSP's ids is the channel current's magnitude whatever its direction
+        i_dc.append(abs(float(current(p, "ich")[0])))
+        g_f.append(abs(float(current(p, "gf")[0])))
+        i_net.append(g_f[-1] * u_t)
         if k == 15:
-            ifb15 = float(current(p1, "ifb")[0])
+            ifb15 = float(current(p, "ifb")[0])
     for k in range(16):
         emit(f"i_dc_na_c{k}", i_dc[k] * 1e9)
         emit(f"i_net_na_c{k}", i_net[k] * 1e9)

@@ -1,10 +1,10 @@
 arutrim_csa fbdc bench: the feedback's DC current, net discharge current and g_f at every code
-* At the channel's own DC point (x1, servo closed): the mirror output's DC current (ideally zero,
-* review R2 and R15) and the ifb level (the DAC's compliance, review R3).
-* A block-level copy of the feedback path (xb2 xd2 xf2) has its amp held at the channel's amp and its
-* in at V(s) - vsd, with its servo's output left to rail: its mirror output current at vsd = +-1 mV
-* gives g_f, and at vsd = 200 mV the net discharge current I_net (saturated). PSP reports its
-* channel current ids as a magnitude: the direction is that of the applied vsd.
+* At the channel's own DC point, code by code (servo closed): the mirror output device's DC current
+* (ideally zero, review R2 and R15), its conductance g_f at that point (dI/dV(s, in), review R15),
+* and the ifb level (the DAC's compliance, review R3). In weak inversion the output's current is
+* I_net (1 - exp(-V(s, in) / U_T)), so I_net = g_f U_T: the post derives I_net so, at the run's
+* temperature; the trim range and the LSB step follow from ratios of g_f over codes. PSP reports its
+* channel current ids as a magnitude: the DC current's direction is not resolved.
 * Code step: a transient steps the code from 8 to 9 at 2 us (t0 rises): ifb's settling time after a
 * code change (review R3), to within 2% of its step.
 * Figures by `python3 -m arutrim.post fbdc`: i_dc_na_cK i_net_na_cK g_f_ns_cK for K = 0..15,
@@ -12,17 +12,11 @@ arutrim_csa fbdc bench: the feedback's DC current, net discharge current and g_f
 .include bench/fixture.spice
 vdd vdd 0 {vdd}
 xdet in 0 detector q_e=0 ileak={ileak}
-xb2 vdd 0 vpl2 vcas2 vnsf2 vndi2 vpb2 iref2 bias
-xd2 vdd 0 iref2 t0 t1 t2 t3 ifb2 trimdac
-xf2 vdd 0 in2 amp2 ifb2 vpb2 fb
-eamp2 amp2 0 x1.amp 0 1
-ein2 in2 0 xf2.s vsdn 1
-vsd vsdn 0 0
 .control
 set num_threads=1
 op
 let vdd_now = v(vdd)
-save all @q.x1.xcsa.xq1.qnpn13g2[ic] @n.x1.xfb.xmo.nsg13_lv_pmos[ids] @n.xf2.xmo.nsg13_lv_pmos[ids]
+save all @q.x1.xcsa.xq1.qnpn13g2[ic] @n.x1.xfb.xmo.nsg13_lv_pmos[ids] @n.x1.xfb.xmo.nsg13_lv_pmos[gds]
 alter @vt0[pwl] = [ 0 0 2u 0 2.0002u $&vdd_now ]
 tran 2n 14u 0 20n
 let iref = i(v.x1.viref)
@@ -41,23 +35,12 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt1 = $vddval * b1
   alter vt2 = $vddval * b2
   alter vt3 = $vddval * b3
-  alter vsd = 0.001
   op
   let code = $k
   let ich = @n.x1.xfb.xmo.nsg13_lv_pmos[ids]
-  let icp = @n.xf2.xmo.nsg13_lv_pmos[ids]
+  let gf = @n.x1.xfb.xmo.nsg13_lv_pmos[gds]
   let ifb = v(x1.ifb)
-  write fbdc.raw code ich icp ifb
-  alter vsd = -0.001
-  op
-  let code = $k
-  let icm = @n.xf2.xmo.nsg13_lv_pmos[ids]
-  write fbdc.raw code icm
-  alter vsd = 0.2
-  op
-  let code = $k
-  let isat = @n.xf2.xmo.nsg13_lv_pmos[ids]
-  write fbdc.raw code isat
+  write fbdc.raw code ich gf ifb
 end
 .endc
 .end

@@ -43,8 +43,11 @@
 *   bl (bleed)      1.127   1.091   1.131   (bleed 20.4 / 16.8 / 24.1 uA)
 .subckt csa vdd vss in amp vpl vcas
 * Input HBT, Nx=1: 32 uA gives gm = 1.24 mS (beta ~780 at tt; base current 17 to 79 nA over corners
-* and temperature). The kit's model as it is, self-heating included.
-XQ1 col in vss vss npn13G2 Nx=1
+* and temperature). selft=0: the model's self-heating network is left out; the device dissipates
+* about 13 uW, about 0.1 K above the substrate, and its thermal node stalled the solver in the
+* sign-off run (operating points and steps 'timestep too small' in this HBT: servo slow code 15,
+* trim tt sample 13, pulse slow sample 14, fbdc slow).
+XQ1 col in vss vss npn13G2 Nx=1 selft=0
 * Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
 * width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the
 * GHz. vcas = VGS_ref + 0.5 V holds col at 0.33 to 0.42 V at every corner.

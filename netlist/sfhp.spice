@@ -10,7 +10,7 @@
 *   sim supply, tt). ToT at code 8, tt: 37.2 ns (trim bench, tot_mid_ns; 35.9 ns with the first cut):
 *   the faster edge crosses earlier and din is 3 % smaller, so the falling threshold (vth - 8 mV)
 *   sits lower on the exponential tail; the search then lands at code 9, in the window. fb's K sets
-*   it back: K = 15 gave 35.6 ns at code 8 in a trial (fb is left at K = 16; the lead's knob).
+*   it back: K = 15 gives 35.6 ns at code 8 (trim bench, tt), and fb now has K = 15.
 * Third pass (estimated jitter at 60 C). The follower's gate, not its output pole, slowed the edge:
 *   with an ideal follower (a VCVS, scratch deck) amp's own 10-90 fell from 1.83 to 1.43 ns at slow 60 C,
 *   i.e. the first cut's 8u x 0.5u gate (4 um2, bulk on vss, so its gate-bulk capacitance is not
