@@ -2,71 +2,113 @@
 
     python3 doc/results.py RUN_NAME            (after `signoff run signoff/arutrim_csa.toml`)
 
-It reads build/signoff/arutrim_csa/spec/values.csv and report.json, and replaces the part of
-README.md between the markers 'results:begin' and 'results:end'. Each figure is the worst over that
-run's corners, temperatures, codes and samples, as signoff judged it; RUN_NAME says which run.
+For each row it reads the figure that each run of the row's bench printed (the post's or command's
+log under build/signoff/arutrim_csa/spec/BENCH/RUN/), takes the worst against the row's limit and
+counts the runs that printed none, and takes the verdict from report.json. It replaces the part of
+README.md between the markers 'results:begin' and 'results:end'; RUN_NAME says which run it was.
 """
-import csv
 import json
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "arutrim_csa"
 
-# (row, what the README calls it): the specification's rows first, then the project's own
-ROWS = [
-    ("jitter", "estimated jitter at 1600 e (an estimate)"),
-    ("enc", "ENC from .noise"),
-    ("amplitude", "CSA output amplitude, 1600 e"),
-    ("tot_trimmed", "ToT after trim, distance from 35 ns"),
-    ("tot_untrimmed", "ToT before trim (code 8), distance from 35 ns"),
-    ("undershoot_codes", "undershoot, every code, tt"),
-    ("settle_codes", "return to 5%, every code, tt"),
-    ("undershoot_trimmed", "undershoot at the searched code"),
-    ("settle_trimmed", "return to 5% at the searched code"),
-    ("supply_current", "supply current, 1.2 V 27 C"),
-    ("model_tot", "model ToT against the transistors"),
-    ("amp3200_ratio", "3200 e / 1600 e amplitude (R1)"),
-    ("din_rise", "rise at din (R7 budget)"),
-    ("servo_crossover", "servo crossover, codes 0 and 15 (R13)"),
-    ("servo_margin", "servo phase margin (R13)"),
-    ("startup", "start-up after the supply ramp (R10)"),
-    ("baseline_2us", "baseline error 2 us after 1600 e (R16)"),
-    ("recovery_8000e", "recovery after 8000 e (R16)"),
-    ("mirror_dc", "mirror DC current (R2, R15)"),
-    ("trim_in_window", "search's own in_window"),
-    ("logic_cases", "search logic bench failures (R6)"),
-    ("noise_op", ".noise operating point vs transient (case 4)"),
-    ("hit_single", "hit pulses per 1600 e hit (case 3)"),
-]
+LABELS = {
+    "jitter": "estimated jitter at 1600 e (an estimate), -20 and 60 C",
+    "enc": "ENC from .noise, -20 and 60 C",
+    "amplitude": "CSA output amplitude, 1600 e, 20 samples",
+    "tot_trimmed": "ToT after trim, distance from 35 ns, 20 samples",
+    "tot_untrimmed": "ToT at code 8 before trim, distance from 35 ns (printed)",
+    "undershoot_codes": "undershoot, every code, both leakages, tt",
+    "settle_codes": "return to 5%, every code, both leakages, tt",
+    "undershoot_trimmed": "undershoot at the searched code",
+    "settle_trimmed": "return to 5% at the searched code",
+    "supply_current": "supply current, 1.2 V 27 C",
+    "model_tot": "model ToT against the transistors",
+    "amp3200_ratio": "3200 e / 1600 e amplitude (R1)",
+    "hit_single": "hit pulses per 1600 e hit (case 3)",
+    "din_rise": "rise at din (R7 budget)",
+    "noise_op": ".noise operating point against the transient (case 4)",
+    "servo_crossover": "servo crossover, codes 0 and 15 (R13)",
+    "servo_margin": "servo phase margin, codes 0 and 15 (R13)",
+    "startup": "start-up after the supply ramp (R10, R16)",
+    "baseline_2us": "baseline error 2 us after 1600 e (R16)",
+    "recovery_8000e": "recovery after 8000 e (R16)",
+    "mirror_dc": "mirror DC current (R2, R15)",
+    "trim_range_low": "ToT(0) / ToT(8) (R5)",
+    "trim_lsb": "ToT step of one LSB (R5)",
+    "trim_in_window": "the search's own in_window, 20 samples",
+    "logic_cases": "search logic bench failures (R6)",
+    "logic_noise64": "searches off by more than an LSB, 5 ns rms, 64 a decision (case 1)",
+}
+
+
+def rows():
+    config = tomllib.loads((ROOT / "signoff" / "arutrim_csa.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "arutrim_csa.limits.toml").read_text())
+    return limits.get("spec", []) + config.get("spec", [])
+
+
+def belongs(spec, run):
+    """Whether a run folder (CORNER, CORNER_sample_N, CORNER_code_0_ileak_0, ...) is one the row judges."""
+    corner = run.split("_")[0]
+    if corner not in spec.get("corners", ["tt", "slow", "fast"]):
+        return False
+    if "_sample_" in run and "samples" not in spec:
+        return False
+    at = any(f"_{k}_" in run + "_" for k in spec.get("at", {}))
+    return at if "at" in spec else "_sample_" in run or run == corner
+
+
+def printed(spec, bench, name):
+    """Every value of `name` printed by the runs of `bench` that the row judges, and how many runs."""
+    folder = RUN / "spec" / bench
+    values, runs = [], 0
+    if not folder.is_dir():
+        return values, runs
+    for run in sorted(p for p in folder.iterdir() if p.is_dir()):
+        if bench not in ("logic",) and not belongs(spec, run.name):
+            continue
+        runs += 1
+        for log in ("post.log", "command.log"):
+            path = run / log
+            if path.is_file():
+                found = re.findall(rf"^{re.escape(name)} = ([-+.\deE]+)\s*$", path.read_text(), re.M)
+                if found:
+                    values.append((float(found[-1]), run.name))
+                    break
+    return values, runs
 
 
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    run_name = argv[1]
-    values = {}
-    with open(RUN / "spec" / "values.csv") as fh:
-        for rec in csv.DictReader(fh):
-            values.setdefault(rec["row"], []).append(rec)
     report = json.loads((RUN / "report.json").read_text())
     items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
-    table = ["| row | limit | worst | where | verdict |", "|---|---|---|---|---|"]
-    for row, label in ROWS:
-        item = items.get(row)
-        recs = values.get(row, [])
-        text = item["text"] if item else "not in this run"
-        limit = ""
-        if "(" in text and ")" in text:
-            limit = text[text.index("(") + 1:text.index(")")]
-        worst = text.split(" (")[0] if recs else "not measured"
-        where = text.split(") at ")[1].split(";")[0] if ") at " in text else ""
-        status = item["status"] if item else "not run"
-        table.append(f"| {label} | {limit} | {worst} | {where} | {status} |")
-    body = "\n".join([f"Run: {run_name}. Generated by doc/results.py from that run's "
-                      "build/signoff/arutrim_csa/spec/values.csv and report.json.", "", *table])
+    table = ["| row | limit | worst | where | runs with a figure | verdict |", "|---|---|---|---|---|---|"]
+    for spec in rows():
+        name = spec["name"]
+        if name not in LABELS:
+            continue
+        bench, figure = spec["figure"].split(".", 1)
+        values, runs = printed(spec, bench, figure)
+        limit = " and ".join(f"{k} {spec[k]:g}" for k in ("min", "max") if k in spec) or "printed"
+        unit = spec.get("unit", "")
+        if values:
+            pick = min if "min" in spec and "max" not in spec else max
+            worst, where = pick(values, key=lambda v: v[0])
+            worst_text = f"{worst:.4g} {unit}".strip()
+        else:
+            worst_text, where = "none", ""
+        status = items[name]["status"] if name in items else ("stretch" if spec.get("stretch") else "not run")
+        table.append(f"| {LABELS[name]} | {limit} {unit} | {worst_text} | {where} | "
+                     f"{len(values)} of {runs} | {status} |")
+    body = "\n".join([f"Run: {argv[1]}. Generated by doc/results.py from that run's logs and report.json;",
+                      "'error' is a row with a run that printed no figure (see signoff/pending).", "", *table])
     readme = (ROOT / "README.md").read_text()
     begin, end = "<!-- results:begin -->", "<!-- results:end -->"
     if begin not in readme or end not in readme:

@@ -2,7 +2,7 @@
 *
 * Ports: vdd vss in amp vpl vcas
 *   in   : detector node = HBT base (virtual ground); the fb block nulls the DC current here
-*   amp  : output, positive-going (+51.8 mV for 1600 e at tt, code 8); DC = in - dV, set by fb's level shift
+*   amp  : output, positive-going (+50.0 mV for 1600 e at tt, code 8); DC = in - dV, set by fb's level shift
 *   vpl  : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA); the load is 10 copies of it, and
 *          it also turns on the collector bleed (XMbs), so no bleed flows before the bias starts
 *   vcas : cascode gate; this cascode needs vcas = VGS(NMOS w=1u l=1u at 1 uA) + 0.50 V
@@ -12,23 +12,16 @@
 *   jitter missed 150 ps at 60 C (tt 323 ps, slow 595 ps). Slope ~ Q gm / (2 C_in C_out) rises with
 *   I_C, the base shot noise's jitter falls as 1/sqrt(I_C), and the extra 10 uA enters at the
 *   collector (bleed into col), so C_out does not grow with it, as it did with more load fingers.
-*   The channel drew 58.5 uA then (supply bench, tt); 69.2 uA after the third pass's 13 uA follower
-*   (sfhp header; signoff sim supply, tt), under the 70 uA allowed for it (limit 75).
-* Noise bench (signoff sim noise, schematic; -20 / 60 C), third pass (sfhp's 1 um2 follower at
-*   13 uA): estimated jitter 74.5 / 120.1 ps tt, 87.7 / 137.9 ps slow, 65.1 / 108.0 ps fast; ENC
-*   101 / 130, 114 / 155, 89 / 108 e. The same bench on this csa with the first sfhp: tt -20 C
-*   did not run ('timestep too small' in the HBT during the ramp) / 148.6, slow 96.1 / 178.5, fast
-*   69.6 / 127.8 ps (the figures once written here, 84 / 191, 98 / 237, 75 / 164, came from an
-*   earlier state and were not reproduced). The follower's gate was a large part of the capacitance
-*   on amp: amp's own 10-90 at slow 60 C 1.83 ns with the first follower, 1.52 ns now, 1.43 ns
-*   with an ideal one (scratch, breakpoints every 20 ps on the edge).
+*   The channel draws 69.2 uA (supply bench, tt; limit 75): 58.5 uA with this csa and the first
+*   follower, 69.2 uA with the 13 uA follower of sfhp's third pass.
+* Noise bench (the whole signoff run named in the README, schematic; -20 / 60 C): estimated
+*   jitter 77.5 / 122.8 ps tt, 88.2 / 140.7 ps slow, - / 108.2 ps fast (the fast -20 C run stops in
+*   its supply ramp); ENC 100.9 / 129.6, 113.0 / 154.6, - / 108.0 e; din rise 1.20 / 2.01 ns tt.
 * Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
 *   = load + bleed + fb's 2 uA level shift; the cascode and amp carry only load + level shift.
-* Charge gain: 1600 e -> 51.8 / 51.7 / 54.3 mV at amp at tt / slow / fast, code 8 (49.4 to 55.6 mV
-*   over codes 0-15 at tt; signoff sim pulse, --samples 0); amp3200_ratio 2.14 / 2.07 / 2.18.
-*   Third pass (signoff sim pulse, tt, --samples 0): 50.4 mV at code 8, 48.4 to 54.2 mV over codes
-*   0-15, amp3200_ratio 2.18; the commit before it gave 50.3 mV at code 8 on the same bench, so the
-*   51.8 above is from an earlier state; slow and fast not re-run. Cf_eff =
+* Charge gain: 1600 e -> 50.0 / 50.8 / 52.5 mV at amp at tt / slow / fast, code 8 (pulse bench,
+*   the same run); 47.2 to 55.2 mV over 20 mismatch samples at each corner; amp3200_ratio
+*   2.19 / 2.07 / 2.22. Cf_eff =
 *   cap_cmim 2.1 fF + fb's mirror output (its gate-channel capacitance to in at V_SD = 0, ~1.5 fF)
 *   + finite open-loop gain.
 *
