@@ -36,9 +36,10 @@ printed.
 *Case.* Near the falling threshold the signal moves about as fast as its noise; with no hysteresis
 ``hit`` falls, rises and falls again, and a user's TDC records a short ToT and a false ToA.
 
-*Answer: fixed in the circuit.* ``disc`` lowers only its falling threshold, by 7.6 mV at tt (7.0 and
-7.8 mV at slow and fast; the disc's block decks, restated in its header), about 2 to 3 times the
-sigma_V at ``din``; the rising threshold stays at ``vth``. The typical ToT and the trim window use this
+*Answer: fixed in the circuit.* ``disc`` lowers only its falling threshold, by 8.2 mV at tt (7.0 and
+8.6 mV at slow and fast; the disc's block decks, restated in its header), about 2.4 to 3.2 times the
+sigma_V at ``din`` (2.5 to 3.4 mV in the noise runs of the README's whole run); the rising threshold
+stays at ``vth``. The typical ToT and the trim window use this
 falling threshold, as the model will. The pulse bench counts ``hit``'s rising edges per hit (row
 ``hit_single``, at most 1). Still to come: a transient with seeded noise sized from .noise, since the
 noise-free transient always shows one pulse.
