@@ -16,9 +16,9 @@
 *       and bulk, both s) bootstrap ifb to s on the edge.
 *   (3) servo: gm-C integrator on V(sf) - V(in) (sf = s low-passed) drives a degenerated PMOS that
 *       sources the HBT base current into in and holds V(s) = V(in), so the mirror carries no DC
-*       current. Loop through g_f (servo bench, signoff sim servo at tt, slow, fast): crossover
-*       87/54, 61/37, 111/70 kHz at tt, slow, fast (codes 0/15); phase margin >= 66 deg; start-up
-*       <= 25 us; 8000 e recovered within 4.53 us (slow, code 0 worst).
+*       current. Loop through g_f (servo bench, the whole signoff run named in the README): crossover
+*       76/47, -/32, 97/60 kHz at tt, slow, fast (codes 0/15; the slow code 0 run stops in its supply
+*       ramp); phase margin 68 to 80 deg; start-up <= 26 us; 8000 e recovered within 4.1 us.
 * Offset (the ToT spread it causes is 4% per mV): V(s) - V(in) sigma 1.9 mV on 20 tt samples
 *   (scratch .op deck, was 5.9 mV), systematic within -1.05..-0.12 mV over tt/slow/fast and both
 *   temperatures; with every fb device's mismatch off the trim bench's untrimmed ToT spread falls
