@@ -196,7 +196,7 @@ def loop_gain(freq, y):
 def servo(d):
     ac = rawfile.read_plot(d / "servo_ac.raw")
     tr = rawfile.read_plot(d / "servo_tran.raw")
-    vsd = ac["v(x1.xfb.s)"] - ac["v(in)"]
+    vsd = ac["v(x1.s)"] - ac["v(in)"]
     if np.any(np.abs(vsd) == 0):
         raise MeasureError("V(s, in) is zero in the .ac run")
     y = 1.0 / vsd          # 1 A drawn from `in`: the loop answers with V(s) - V(in) = 1 / Y

@@ -107,8 +107,8 @@ def _ngspice(folder, name, text):
 
 
 PROBES = "v(x1.amp) v(x1.din) v(hit) v(vth) iref ic"
-LETS = ["let iref = i(v.x1.viref)", "let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]"]
-SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]"
+LETS = ["let iref = i(v.x1.viref)", "let ic = i(v.x1.vie)"]
+SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)"
 
 
 def pulse_deck(title, code, vth, inj_v, stop):

@@ -16,11 +16,11 @@ xdet in 0 detector q_e=0 ileak={ileak}
 set num_threads=1
 op
 let vdd_now = v(vdd)
-save all @q.x1.xcsa.xq1.qnpn13g2[ic] @n.x1.xfb.xmo.nsg13_lv_pmos[ids] @n.x1.xfb.xmo.nsg13_lv_pmos[gds]
+save all i(v.x1.vie) @n.x1.xcore.xfb.xmo.nsg13_lv_pmos[ids] @n.x1.xcore.xfb.xmo.nsg13_lv_pmos[gds]
 alter @vt0[pwl] = [ 0 0 2u 0 2.0002u $&vdd_now ]
 tran 2n 14u 0 20n
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 write fbdc_tran.raw v(x1.amp) v(x1.ifb) iref ic
 set appendwrite
 op
@@ -37,8 +37,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt3 = $vddval * b3
   op
   let code = $k
-  let ich = @n.x1.xfb.xmo.nsg13_lv_pmos[ids]
-  let gf = @n.x1.xfb.xmo.nsg13_lv_pmos[gds]
+  let ich = @n.x1.xcore.xfb.xmo.nsg13_lv_pmos[ids]
+  let gf = @n.x1.xcore.xfb.xmo.nsg13_lv_pmos[gds]
   let ifb = v(x1.ifb)
   write fbdc.raw code ich gf ifb
 end

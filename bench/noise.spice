@@ -20,16 +20,16 @@ rbrk nbrk 0 1k
 set num_threads=1
 op
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 let amp = v(x1.amp)
 write noise_op.raw iref ic amp
 noise v(x1.din) vnin dec 20 1k 10G 1
 setplot noise1
 write noise_spec.raw all
-save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)
 tran 1n 80.6u 0 20n uic
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 meas tran dbase find v(x1.din) at=79.99u
 meas tran dpeak max v(x1.din) from=80u to=80.3u
@@ -37,7 +37,7 @@ let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr
 tran 1n 80.6u 0 20n uic
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 set appendwrite
 write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 .endc

@@ -10,10 +10,10 @@ vdd vdd 0 {vdd}
 xdet in 0 detector q_e=1600 t_hit=300n q2_e=3200 t2_hit=1.2u ileak={ileak}
 .control
 set num_threads=1
-save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)
 tran 0.1n 2.2u 0 0.5n
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 write pulse.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 meas tran dbase avg v(x1.din) from=285n to=300n
 meas tran dpeak max v(x1.din) from=300n to=700n
@@ -21,7 +21,7 @@ let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr
 tran 0.1n 800n 0 0.5n
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 set appendwrite
 write pulse.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 .endc

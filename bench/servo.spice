@@ -13,11 +13,11 @@ iinj in 0 dc 0 ac 1
 .control
 set num_threads=1
 ac dec 20 100 100Meg
-write servo_ac.raw v(x1.xfb.s) v(in)
-save v(x1.amp) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+write servo_ac.raw v(x1.s) v(in)
+save v(x1.amp) i(v.x1.viref) i(v.x1.vie)
 tran 10n 140u 0 20n uic
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 write servo_tran.raw v(x1.amp) iref ic
 .endc
 .end

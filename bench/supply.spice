@@ -7,10 +7,10 @@ vdd vdd 0 pwl(0 0 5u {vdd})
 xdet in 0 detector q_e=0 ileak={ileak}
 .control
 set num_threads=1
-save v(x1.amp) i(vdd) i(v.x1.viref) @q.x1.xcsa.xq1.qnpn13g2[ic]
+save v(x1.amp) i(vdd) i(v.x1.viref) i(v.x1.vie)
 tran 10n 100u 0 20n uic
 let iref = i(v.x1.viref)
-let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]
+let ic = i(v.x1.vie)
 let idd = -i(vdd)
 write supply.raw v(x1.amp) idd iref ic
 .endc

@@ -3,14 +3,16 @@
 * vbl  high-pass baseline, from the bench       vth  discriminator threshold, from the bench
 * t3..t0 trim code, logic levels 0 / vdd       hit  rises at ToA, its width is ToT (rail to rail)
 * The blocks are the leaf cells, one a file (netlist/NAME.spice); this level only wires them.
-* viref is an ammeter (0 V) in the reference current's path: the benches print its current as iref_na.
+* The core (csa, fb, trimdac; netlist/core.spice) is the drawn part; the channel's nets s and ifb are
+* its inner routes, brought out so that the benches probe them on the schematic and the extracted core.
+* viref and vie are ammeters (0 V): the benches print the reference current (iref_na) and the HBT's
+* emitter current (ic_ua; collector plus base, the base under 0.3 %).
 * cw_in and cw_amp are estimated wire loads; they stay until the core is drawn and extracted.
 .subckt arutrim_csa vdd vss in inj vbl vth t0 t1 t2 t3 hit
 xbias vdd vss vpl vcas vnsf vndi vpb irefb bias
 viref irefb iref 0
-xdac vdd vss iref t0 t1 t2 t3 ifb trimdac
-xcsa vdd vss in amp vpl vcas csa
-xfb vdd vss in amp ifb vpb fb
+xcore vdd vss in amp s ifb ve vpl vcas vpb iref t0 t1 t2 t3 core
+vie ve vss 0
 xsf vdd vss amp vnsf vbl din sfhp
 xdisc vdd vss din vth vndi hit disc
 xinj inj in inj

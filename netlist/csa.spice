@@ -1,10 +1,12 @@
 * csa: cascoded npn13G2 common-emitter charge-sensitive amplifier of arutrim_csa
 *
-* Ports: vdd vss in amp vpl vcas
+* Ports: vdd vss in amp vpl vcas ve
 *   in   : detector node = HBT base (virtual ground); the fb block nulls the DC current here
 *   amp  : output, positive-going (+50.0 mV for 1600 e at tt, code 8); DC = in - dV, set by fb's level shift
 *   vpl  : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA); the load is 10 copies of it, and
 *          it also turns on the collector bleed (XMbs), so no bleed flows before the bias starts
+*   ve   : the HBT's emitter (a port added to the architecture's list): the channel grounds it through
+*          an ammeter, so every bench reads the HBT current on the schematic and the extracted core alike
 *   vcas : cascode gate; this cascode needs vcas = VGS(NMOS w=1u l=1u at 1 uA) + 0.50 V
 *          (0.80 V tt, 0.93 V slow, 0.67 V fast) for HBT VCE = 0.33 to 0.42 V at every corner
 * DEVIATION from the architecture's budget (HBT collector current 20 to 25 uA, csa 25 uA): the
@@ -34,13 +36,13 @@
 *   amp DC          0.688   0.712   0.670
 *   amp ceiling     1.006   0.959   1.056   (room 0.32 / 0.25 / 0.39 V = 6.1 / 4.8 / 7.1 x amplitude)
 *   bl (bleed)      1.127   1.091   1.131   (bleed 20.4 / 16.8 / 24.1 uA)
-.subckt csa vdd vss in amp vpl vcas
+.subckt csa vdd vss in amp vpl vcas ve
 * Input HBT, Nx=1: 32 uA gives gm = 1.24 mS (beta ~780 at tt; base current 17 to 79 nA over corners
 * and temperature). selft=0: the model's self-heating network is left out; the device dissipates
 * about 13 uW, about 0.1 K above the substrate, and its thermal node stalled the solver in the
 * sign-off run (operating points and steps 'timestep too small' in this HBT: servo slow code 15,
 * trim tt sample 13, pulse slow sample 14, fbdc slow).
-XQ1 col in vss vss npn13G2 Nx=1 selft=0
+XQ1 col in ve vss npn13G2 Nx=1 selft=0
 * Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
 * width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the
 * GHz. vcas = VGS_ref + 0.5 V holds col at 0.33 to 0.42 V at every corner.

@@ -1,9 +1,11 @@
 * fb: level shift, trimmed PMOS current-mirror feedback and DC servo of arutrim_csa
 *
-* Ports: vdd vss in amp ifb vpb
+* Ports: vdd vss in amp ifb vpb s
 *   in  : CSA input (HBT base); amp: CSA output
 *   ifb : mirror diode node; the trim DAC sinks I_ifb = (17 + code) x 3.1 nA from it
 *   vpb : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA)
+*   s   : the mirror's source, amp + dV (a port added to the architecture's list, so that the benches
+*         probe it on the schematic and on the extracted core alike)
 * Function:
 *   (1) level shift: 2 x 1 uA PMOS copies of vpb into node s, rhigh (~37 kOhm) from s down to amp,
 *       so amp = in - dV, dV = 71 mV tt (100 slow, 48 fast: rhigh's corners and -2300 ppm/K).
@@ -36,7 +38,7 @@
 *   tail (servo pair) 0.525   0.496   0.555
 *   d3 / m3 (mirror)  0.158 / 0.169   0.221 / 0.223   0.106 / 0.127
 *   base current      41.0    43.5    29.9 nA   (78.5 nA at slow and 60 C: n1 0.892, in 0.727)
-.subckt fb vdd vss in amp ifb vpb
+.subckt fb vdd vss in amp ifb vpb s
 * --- level shift ---
 * Two copies of the vpb reference: 2.0 uA into s; they stay saturated up to s = vdd - 0.15 V.
 XMls1 s vpb vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u

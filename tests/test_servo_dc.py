@@ -12,7 +12,7 @@ from arutrim import design, rawfile
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-BLOCKS = ["bias", "trimdac", "csa", "fb", "sfhp", "disc", "inj"]
+BLOCKS = ["bias", "trimdac", "csa", "fb", "core", "sfhp", "disc", "inj"]
 
 
 def deck(root):
@@ -32,10 +32,10 @@ def deck(root):
         "xdet in 0 detector q_e=0 ileak=1e-10",
         ".control",
         "set num_threads=1",
-        "save v(x1.xfb.s) v(in) @q.x1.xcsa.xq1.qnpn13g2[ic]",
+        "save v(x1.s) v(in) i(v.x1.vie)",
         "op",
-        "let vsd = v(x1.xfb.s) - v(in)",
-        "let ic = @q.x1.xcsa.xq1.qnpn13g2[ic]",
+        "let vsd = v(x1.s) - v(in)",
+        "let ic = i(v.x1.vie)",
         "write op.raw vsd ic",
         ".endc",
         ".end", ""])
