@@ -1,13 +1,14 @@
 """Posts of the plain-deck benches: `python3 -m arutrim.post BENCH` reads BENCH.raw in $SIGNOFF_DIR
 and prints the bench's figures as 'name = number'. Any defect exits non-zero with the reason."""
+import re
 import sys
 
 import numpy as np
 
 from . import MeasureError, design, measure, rawfile
 
-T_HIT = 300e-9       # pulse bench: the 1600 e hit
-T_HIT2 = 1.2e-6      # pulse bench: the 3200 e hit
+T_HIT = 100e-9       # pulse and codes benches: the 1600 e hit
+T_HIT2 = 700e-9      # pulse bench: the 3200 e hit
 
 
 def emit(name, value, fmt="{:.6g}"):
@@ -66,7 +67,7 @@ def pulse(d):
     emit("ic_ua", ic)
 
 
-T_NOISE_HIT = 80e-6  # noise bench: the 1600 e hit after the ramp
+T_NOISE_HIT = 1e-6   # noise bench: the 1600 e hit, from the operating point
 
 # Noise contributions by device, for the split the architecture asks of `noise` (review R7, R14):
 # (group, pattern on the device's name in ngspice's onoise_<device> spectra). The first pattern that
@@ -78,14 +79,14 @@ NOISE_GROUPS = [
     ("servo", r"xfb\.x(ms|msd|rs\d?|mb0|mb1|mt|m1[a-d]?|m2|mf|p1[a-d]?|p2|p[123]o|q3|q3o|n3|n3o|k3o|kb|nb)\."),
     ("mirror", r"xfb\.x(mo|md\d+)\.|xdac\."),
 ]
+TOP_DEVICES = 5      # the largest single contributions, printed by name
 
 
 def noise_split(spec, gain_v_per_e):
     """ENC of each group of contributions (electrons), integrating ngspice's per-device spectra
-    (its own per-device totals are wrong for the OSDI devices). A device's sum and its mechanisms
-    are both listed: a name whose stem is another listed name is a mechanism, counted only for the
-    base shot noise, which is taken out of the HBT's sum."""
-    import re
+    (its own per-device totals are wrong for the OSDI devices), and the largest single devices. A
+    device's sum and its mechanisms are both listed: a name whose stem is another listed name is a
+    mechanism, counted only for the base shot noise, which is taken out of the HBT's sum."""
     names = {}
     for name in spec.names:
         low = name.lower()
@@ -97,12 +98,14 @@ def noise_split(spec, gain_v_per_e):
         return any(dev[:i] in names for i in range(len(dev)) if dev[i] == "_")
     groups = {name: 0.0 for name, _ in NOISE_GROUPS}
     groups["series"] = 0.0
+    devices = {}
     f = spec.scale
     for dev, name in names.items():
         v2 = measure.integrate_noise(f, spec[name]) ** 2
         part = is_part(dev)
         if part and not re.search(NOISE_GROUPS[1][1], dev):
             continue
+        devices[dev] = v2
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, dev):
                 groups[group] += v2
@@ -113,24 +116,23 @@ def noise_split(spec, gain_v_per_e):
     hbt = [dev for dev in names if re.search(r"xcsa\.xq1\.qnpn13g2$", dev)]
     if len(hbt) != 1:
         raise MeasureError("the noise run has no spectrum of the input HBT")
+    base = [dev for dev in devices if re.search(NOISE_GROUPS[1][1], dev)]
+    for dev in base:
+        devices[hbt[0]] = max(0.0, devices[hbt[0]] - devices[dev])
     groups["series"] = max(0.0, groups["series"] - groups["base"])
-    return {k: np.sqrt(v) / gain_v_per_e for k, v in groups.items()}
+    top = sorted(devices.items(), key=lambda kv: -kv[1])[:TOP_DEVICES]
+    return ({k: np.sqrt(v) / gain_v_per_e for k, v in groups.items()},
+            [(dev, np.sqrt(v) / gain_v_per_e) for dev, v in top])
 
 
 def noise(d):
     vdd = design.vdd()
-    op = rawfile.read_plot(d / "noise_op.raw")
     spec = rawfile.read_plot(d / "noise_spec.raw")
     run1, run2 = transients(d / "noise_tran.raw", 2)
     sigma = measure.integrate_noise(spec.scale, spec["onoise_spectrum"])
     t1 = run1.scale
     base, a_din, _ = measure.pulse(t1, run1["v(x1.din)"], T_NOISE_HIT)
     iref, ic = currents(run1, T_NOISE_HIT - 15e-9, T_NOISE_HIT)
-    amp_dc = measure.baseline(t1, run1["v(x1.amp)"], T_NOISE_HIT)
-    op_iref = abs(current(op, "iref")[0]) * 1e9
-    op_ic = abs(current(op, "ic")[0]) * 1e6
-    op_amp = float(current(op, "amp")[0])
-    dev = max(abs(op_iref / iref - 1), abs(op_ic / ic - 1), abs(op_amp / amp_dc - 1)) * 100
     t2 = run2.scale
     vth = float(run2["v(vth)"][-1])
     slope = measure.slope_at(t2, run2["v(x1.din)"], vth, T_NOISE_HIT)
@@ -143,18 +145,14 @@ def noise(d):
     emit("sigma_mv", sigma * 1e3)
     emit("jitter_est_ps", measure.jitter(sigma, slope) * 1e12)
     emit("enc_e", measure.enc(sigma, a_din, design.ELECTRONS_REF))
-    for group, e in noise_split(spec, gain).items():
+    groups, top = noise_split(spec, gain)
+    for group, e in groups.items():
         emit(f"noise_{group}_e", e)
+    for dev, e in top:   # named by the device's path, dots as underscores: noise_dev_<path>_e
+        emit("noise_dev_" + re.sub(r"[^a-z0-9]+", "_", dev).strip("_") + "_e", e)
     emit("tot_ns", tot_ns * 1e9)
-    emit("op_iref_na", op_iref)
-    emit("op_ic_ua", op_ic)
-    emit("op_amp_v", op_amp)
-    emit("op_dev_pct", dev)
     emit("iref_na", iref)
     emit("ic_ua", ic)
-    if dev > 5:
-        raise MeasureError(f"the .noise operating point differs from the settled transient by {dev:.1f}% "
-                           "(iref, HBT current or amp level): the noise was not judged on the working channel")
 
 
 def supply(d):
@@ -223,6 +221,16 @@ def servo(d):
         raise MeasureError("amp has not come back within 1 mV of its baseline by the end of the run")
     recov = t[out8[-1] + 1] - t_big
     iref, ic = currents(tr, t_hit - 15e-9, t_hit)
+    # the operating point (.ac's, and .noise's in the noise bench) against the ramp's settled state
+    op = rawfile.read_plot(d / "servo_op.raw")
+    op_iref = abs(current(op, "iref")[0]) * 1e9
+    op_ic = abs(current(op, "ic")[0]) * 1e6
+    op_amp = float(current(op, "amp")[0])
+    dev = max(abs(op_iref / iref - 1), abs(op_ic / ic - 1), abs(op_amp / final - 1)) * 100
+    # the mirror output's DC current: weak inversion, I = I_net (1 - exp(-V_SD / U_T)), I_net = g_f U_T
+    u_t = 1.380649e-23 * (design.temp() + 273.15) / 1.602176634e-19
+    vsd = float(current(op, "vsd")[0])
+    i_dc = abs(g_f * u_t * (1 - np.exp(-vsd / u_t)))
     emit("servo_fc_khz", fc * 1e-3)
     emit("servo_pm_deg", pm)
     emit("servo_gf_ns", g_f * 1e9)
@@ -232,55 +240,20 @@ def servo(d):
     emit("base_err_2us_pct", err2)
     emit("base_err_10us_pct", err10)
     emit("recov8000_us", recov * 1e6)
+    emit("op_iref_na", op_iref)
+    emit("op_ic_ua", op_ic)
+    emit("op_amp_v", op_amp)
+    emit("op_dev_pct", dev)
+    emit("vsd_mv", vsd * 1e3)
+    emit("i_dc_na", i_dc * 1e9)
     emit("iref_na", iref)
     emit("ic_ua", ic)
+    if dev > 5:
+        raise MeasureError(f"the operating point differs from the ramp's settled state by {dev:.1f}% "
+                           "(iref, HBT current or amp level): .ac and .noise would judge another channel")
 
 
-def fbdc(d):
-    tr = rawfile.read_plot(d / "fbdc_tran.raw")
-    iref, ic = currents(tr, 1.5e-6, 2e-6)
-    t, ifb = tr.scale, tr["v(x1.ifb)"]
-    t_step = 2e-6
-    before = measure.window_mean(t, ifb, t_step - 0.5e-6, t_step)
-    final = measure.window_mean(t, ifb, t[-1] - 1e-6, t[-1])
-    step = final - before
-    if abs(step) < 1e-4:
-        raise MeasureError("ifb does not move on the code step")
-    out = np.nonzero((t > t_step) & (np.abs(ifb - final) > 0.02 * abs(step)))[0]
-    if out.size == 0 or out[-1] >= t.size - 1:
-        raise MeasureError("ifb has not settled within 2% of its step by the end of the run")
-    ifb_settle = t[out[-1] + 1] - t_step
-    plots = rawfile.read(d / "fbdc.raw")
-    if len(plots) != 16:
-        raise MeasureError(f"fbdc.raw: expected 16 operating points (one a code), found {len(plots)}")
-    u_t = 1.380649e-23 * (design.temp() + 273.15) / 1.602176634e-19
-    i_dc, i_net, g_f = [], [], []
-    for k, p in enumerate(plots):
-        if int(round(float(current(p, "code")[0]))) != k:
-            raise MeasureError(f"fbdc.raw: the operating point of code {k} is out of order")
-        # PSP's ids is the channel current's magnitude whatever its direction
-        i_dc.append(abs(float(current(p, "ich")[0])))
-        g_f.append(abs(float(current(p, "gf")[0])))
-        i_net.append(g_f[-1] * u_t)
-        if k == 15:
-            ifb15 = float(current(p, "ifb")[0])
-    for k in range(16):
-        emit(f"i_dc_na_c{k}", i_dc[k] * 1e9)
-        emit(f"i_net_na_c{k}", i_net[k] * 1e9)
-        emit(f"g_f_ns_c{k}", g_f[k] * 1e9)
-    # ToT goes as 1 / I_net: the ToT step of one LSB is 1 - I_net(k) / I_net(k + 1)
-    steps = [abs(1 - i_net[k] / i_net[k + 1]) * 100 for k in range(15)]
-    emit("i_dc_max_na", max(abs(x) for x in i_dc) * 1e9)
-    emit("tot_ratio_0_8", i_net[8] / i_net[0])
-    emit("tot_ratio_15_8", i_net[8] / i_net[15])
-    emit("lsb_tot_max_pct", max(steps))
-    emit("ifb_v_c15", ifb15)
-    emit("ifb_settle_us", ifb_settle * 1e6)
-    emit("iref_na", iref)
-    emit("ic_ua", ic)
-
-
-BENCHES = {"pulse": pulse, "noise": noise, "supply": supply, "servo": servo, "fbdc": fbdc}
+BENCHES = {"pulse": pulse, "noise": noise, "supply": supply, "servo": servo}
 
 
 def main(argv=None):

@@ -4,15 +4,17 @@ Run by signoff once per corner and mismatch sample, from the project's root, wit
 $SIGNOFF_HEADER (models, temperature, seed, vdd) and $SIGNOFF_NETLIST (the blocks). Every deck
 instantiates the same channel first, so one seed gives every deck the same mismatch sample.
 
-1. cal:    code 8; the ideal 1600 e pulse at 300 ns and a falling step of INJ_PROBE_V on `inj` at
-           1.5 us. The pulse's din amplitude sets vth (baseline + half); the step's amplitude at amp
+1. cal:    code 8; the ideal 1600 e pulse at 100 ns and a falling step of INJ_PROBE_V on `inj` at
+           600 ns (inj rests at the step's level from the operating point on). The pulse's din amplitude sets vth (baseline + half); the step's amplitude at amp
            against the pulse's scales the injection step (a per-die charge calibration).
 2. mid:    code 8 with vth set, the ideal pulse and the calibrated step: ToT before trim (tot_mid),
            and the calibrated step's amplitude (q_inj_e, its charge in electrons by amplitude).
 3. search: trim_search.sv under d_cosim (Icarus), bench clock 1 GHz inside Icarus, inj stepped
-           from the calibrated level; fails when done never rises.
-4. final:  the ideal 1600 e pulse at the found code: ToT, its distance from the typical ToT,
-           undershoot and settling at amp.
+           from the calibrated level; fails when done has not risen by SEARCH_END.
+4. final:  in the same transient, one dead time after SEARCH_END, the ideal 1600 e pulse at the
+           found code: ToT, its distance from the typical ToT, undershoot and settling at amp. The
+           channel reaches the found code by the search's own steps, so no run solves a cold
+           operating point at a code other than 8.
 Prints q_inj_e inj_step_mv code done in_window error tot_ns tot_err_pct tot_mid_ns tot_mid_err_pct
 undershoot_pct settle_ns iref_na ic_ua search_wall_s cosim_reversals cosim_late_ns. Exits non-zero on any failed simulation or
 measurement.
@@ -31,10 +33,12 @@ import numpy as np
 from . import MeasureError, design, measure, rawfile
 from .post import currents, emit, transients
 
-T_HIT = 300e-9
-T_INJ = 1.5e-6
+T_HIT = 100e-9
+T_INJ = 600e-9
 INJ_PROBE_V = 0.1          # the first, uncalibrated injection step
-SEARCH_STOP = 130e-6       # 2 us start + 5 x (25 us dead time + a count) with margin (bench/trim_cosim.sv)
+SEARCH_END = 130e-6        # 2 us start + 5 x (25 us dead time + a count) with margin (bench/trim_cosim.sv)
+T_FINAL = 155e-6           # the final ideal pulse: one 25 us dead time after SEARCH_END
+FINAL_STOP = T_FINAL + 450e-9   # settle is read over at least 400 ns after the pulse
 NGSPICE_TIMEOUT = 1800
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -55,9 +59,10 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, code, lines, control):
+def deck(title, code, lines, control, bench="trim"):
+    """A deck of a command bench: the run's header and blocks, the bench fixture, then its lines."""
     return "\n".join([
-        f"arutrim_csa trim bench: {title}",
+        f"arutrim_csa {bench} bench: {title}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         f".include {design.ROOT / 'bench' / 'fixture.spice'}",
@@ -111,14 +116,24 @@ LETS = ["let iref = i(v.x1.viref)", "let ic = i(v.x1.vie)"]
 SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)"
 
 
+def breakpoints(t0, t1, step):
+    """PWL corners every `step` from t0 to t1: each corner is a solver breakpoint, so the waveforms
+    there are read across `step`, not across one long solver step. (A pulse train does the same
+    but holds the solver's step down over the whole run.)"""
+    n = int(round((t1 - t0) / step))
+    return "0 0 " + " ".join(f"{t0 + k * step!r} {1e-3 * (k % 2)!r}" for k in range(n + 1))
+
+
 def pulse_deck(title, code, vth, inj_v, stop):
-    """The ideal 1600 e pulse at 300 ns and a falling step of inj_v on `inj` at T_INJ."""
+    """The ideal 1600 e pulse at T_HIT and a falling step of inj_v on `inj` at T_INJ; inj rests at
+    inj_v from the operating point on, so the run starts with no step."""
     lines = [
         "vdd vdd 0 {vdd}",
-        "xdet in 0 detector q_e=1600 t_hit=300n ileak=1e-10",
+        f"xdet in 0 detector q_e=1600 t_hit={T_HIT!r} ileak=1e-10",
     ]
     control = [
         f"alter vth = {vth!r}",
+        f"alter @vinj[dc] = {inj_v!r}",
         f"alter @vinj[pwl] = [ 0 {inj_v!r} {T_INJ!r} {inj_v!r} {T_INJ + 0.5e-9!r} 0 ]",
         SAVES,
         f"tran 0.1n {stop!r} 0 0.5n",
@@ -143,6 +158,7 @@ def late_edges(t, hit, vdd, reversals):
 
 
 def run_search(folder, vdd, vth, inj_v):
+    """The search, then the ideal pulse at the found code, in one transient."""
     # ngspice lower-cases the d_cosim path it is given: the compiled search lives in a folder of its
     # own under /tmp whose name has no capitals, whatever the project's path
     scratch = Path(tempfile.mkdtemp(prefix="arutrim_trim_", dir="/tmp"))
@@ -162,7 +178,10 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
         raise MeasureError(f"iverilog failed: {proc.stderr.strip()}")
     lines = [
         "vdd vdd 0 {vdd}",
-        "xdet in 0 detector q_e=0 ileak=1e-10",
+        f"xdet in 0 detector q_e=1600 t_hit={T_FINAL!r} ileak=1e-10",
+        # time points every 0.5 ns over the final pulse (PWL corners are breakpoints)
+        f"vbrk nbrk 0 pwl({breakpoints(T_FINAL - 20e-9, FINAL_STOP, 0.5e-9)})",
+        "rbrk nbrk 0 1k",
         # hit into the search; the search's code, injection and flags back to the channel
         "ahit [hit] [hitd] a2d",
         f".model a2d adc_bridge in_low={vdd / 2!r} in_high={vdd / 2!r} rise_delay=1e-12 fall_delay=1e-12",
@@ -178,9 +197,12 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
     ]
     control = [
         f"alter vth = {vth!r}",
-        "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp)",
-        f"tran 1n {SEARCH_STOP!r} 0 50n",
-        "write search.raw v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp)",
+        "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) "
+        "i(v.x1.viref) i(v.x1.vie)",
+        f"tran 1n {FINAL_STOP!r} 0 50n",
+        *LETS,
+        "write search.raw v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) "
+        "iref ic",
     ]
     text = deck("search", 8, lines, control)
     # the search drives the channel's code and inj pins: rewire the fixture's sources to it
@@ -190,17 +212,22 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
     reversals = ngspice(folder, "search", text)
     wall = time.monotonic() - start
     run = rawfile.read_plot(folder / "search.raw")
-    done = float(run["v(s_done)"][-1]) > vdd / 2
+    t = run.scale
+    if t[-1] < FINAL_STOP * 0.999:
+        raise MeasureError(f"the search run stopped at {t[-1] * 1e6:.2f} us")
+    at_end = t <= SEARCH_END
+    done = float(run["v(s_done)"][at_end][-1]) > vdd / 2
     if not done:
-        raise MeasureError("the trim search's done never rose")
-    late = late_edges(run.scale, run["v(hit)"], vdd, reversals)
+        raise MeasureError(f"the trim search's done has not risen by {SEARCH_END * 1e6:.0f} us")
+    search = t < T_FINAL - 1e-6
+    late = late_edges(t[search], run["v(hit)"][search], vdd, reversals)
     if late > 1e-9:
         raise MeasureError(f"the co-simulation let a hit edge reach the search {late * 1e9:.2f} ns late "
                            "(more than one bench clock)")
-    bits = [float(run[f"v(s_t{k})"][-1]) > vdd / 2 for k in range(4)]
+    bits = [float(run[f"v(s_t{k})"][at_end][-1]) > vdd / 2 for k in range(4)]
     code = sum(1 << k for k, b in enumerate(bits) if b)
-    return (code, float(run["v(s_win)"][-1]) > vdd / 2, float(run["v(s_err)"][-1]) > vdd / 2, wall,
-            len(reversals), late)
+    flags = [float(run[f"v(s_{k})"][at_end][-1]) > vdd / 2 for k in ("win", "err")]
+    return code, flags[0], flags[1], wall, len(reversals), late, run
 
 
 def search_fixture():
@@ -224,7 +251,7 @@ def main():
     spiceinit(folder)
     typ = design.tot_typical_ns()
     # 1. calibration at code 8
-    ngspice(folder, "cal", pulse_deck("cal", 8, vdd, INJ_PROBE_V, 2.2e-6))
+    ngspice(folder, "cal", pulse_deck("cal", 8, vdd, INJ_PROBE_V, 1.0e-6))
     cal = rawfile.read_plot(folder / "cal.raw")
     t = cal.scale
     base_din, a_din, _ = measure.pulse(t, cal["v(x1.din)"], T_HIT)
@@ -234,7 +261,7 @@ def main():
     inj_v = INJ_PROBE_V * a_ideal / a_probe
     vth = base_din + a_din / 2
     # 2. before trim, with the threshold and the calibrated step
-    ngspice(folder, "mid", pulse_deck("mid", 8, vth, inj_v, 2.2e-6))
+    ngspice(folder, "mid", pulse_deck("mid", 8, vth, inj_v, 1.0e-6))
     mid = rawfile.read_plot(folder / "mid.raw")
     tm = mid.scale
     seg = tm < T_INJ - 20e-9
@@ -243,15 +270,14 @@ def main():
     a_mid = amp_of(tm[seg], mid["v(x1.amp)"][seg], T_HIT)
     q_inj = design.ELECTRONS_REF * a_inj / a_mid
     # 3. the search
-    code, in_window, error, wall, n_rev, late = run_search(folder, vdd, vth, inj_v)
-    # 4. the ideal pulse at the found code
-    ngspice(folder, "final", pulse_deck("final", code, vth, 0.0, 900e-9))
-    fin = rawfile.read_plot(folder / "final.raw")
-    tf = fin.scale
-    tot, _ = measure.tot(tf, fin["v(hit)"], vdd, T_HIT - 5e-9)
-    under = measure.undershoot(tf, fin["v(x1.amp)"], T_HIT)
-    settle = measure.settle(tf, fin["v(x1.amp)"], T_HIT)
-    iref, ic = currents(fin, T_HIT - 15e-9, T_HIT)
+    code, in_window, error, wall, n_rev, late, run = run_search(folder, vdd, vth, inj_v)
+    # 4. the ideal pulse at the found code, in the search's transient
+    tf = run.scale
+    fin = tf >= T_FINAL - 1e-6
+    tot, _ = measure.tot(tf[fin], run["v(hit)"][fin], vdd, T_FINAL - 5e-9)
+    under = measure.undershoot(tf[fin], run["v(x1.amp)"][fin], T_FINAL)
+    settle = measure.settle(tf[fin], run["v(x1.amp)"][fin], T_FINAL)
+    iref, ic = currents(run, T_FINAL - 15e-9, T_FINAL)
     emit("q_inj_e", q_inj)
     emit("inj_step_mv", inj_v * 1e3)
     emit("code", code)

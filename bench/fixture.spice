@@ -1,7 +1,8 @@
 * arutrim_csa bench fixture: the channel (x1) with its baseline, threshold, injection input and trim
 * code, shared by the decks. Each deck adds its own supply `vdd` and its detector `xdet`.
 * The code arrives as the parameter `code` (0 to 15; signoff sets it per run) and drives t3..t0
-* at logic levels 0 / vdd (t0 as a PWL that a deck may alter to step the code). vbl is the discriminator's common mode (netlist/disc.spice); vth starts
+* at logic levels 0 / vdd, each bit a PWL that a deck may alter to step the code within one transient.
+* vbl is the discriminator's common mode (netlist/disc.spice); vth starts
 * 30 mV above it and is set by each deck to baseline + half of its own 1600 e amplitude at din.
 .include netlist/arutrim_csa.spice
 .include bench/detector.spice
@@ -12,8 +13,8 @@ vbl vbl 0 {0.5 + 0}
 vth vth 0 {0.53 + 0}
 vinj inj 0 dc 0 pwl(0 0 1 0)
 vt0 t0 0 dc {vdd*b0} pwl(0 {vdd*b0} 1 {vdd*b0})
-vt1 t1 0 {vdd*b1}
-vt2 t2 0 {vdd*b2}
-vt3 t3 0 {vdd*b3}
+vt1 t1 0 dc {vdd*b1} pwl(0 {vdd*b1} 1 {vdd*b1})
+vt2 t2 0 dc {vdd*b2} pwl(0 {vdd*b2} 1 {vdd*b2})
+vt3 t3 0 dc {vdd*b3} pwl(0 {vdd*b3} 1 {vdd*b3})
 x1 vdd 0 in inj vbl vth t0 t1 t2 t3 hit arutrim_csa
 chit hit 0 5f

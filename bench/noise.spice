@@ -1,41 +1,37 @@
-arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter and ENC
-* .op then .noise at din over 1 kHz to 10 GHz (ngspice's own operating point; its iref, HBT current and
-* amp level are kept to compare with the transient's, second review case 4).
-* Run 1: vdd ramps from 0 in 5 us from a zero state (uic, as on the chip) and the channel settles;
-*        1600 e at 80 us: din amplitude, and the threshold vth = din baseline + half of it.
-* Run 2: the same ramp with the threshold set: slope of din where it crosses vth, rise, ToT.
+arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter and ENC, at code `code`
+* .noise at din over 1 kHz to 10 GHz at the channel's operating point (the bias starts in DC: it has no
+* zero-current solution, and the servo bench compares this operating point with a supply ramp's
+* settled state, row noise_op). The transients start from the same operating point (no supply ramp,
+* review R22):
+* Run 1: 1600 e at 1 us: din amplitude, and the threshold vth = din baseline + half of it.
+* Run 2: the same with the threshold set: slope of din where it crosses vth, rise, ToT.
 * Figures by `python3 -m arutrim.post noise`: din_amp_mv rise_ns slope_mv_ns sigma_mv jitter_est_ps
-* (an estimate) enc_e, the split noise_*_e, op_dev_pct, iref_na ic_ua.
+* (an estimate) enc_e, the split noise_*_e and the five largest device contributions, iref_na ic_ua.
 .include bench/fixture.spice
-vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
-xdet in 0 detector q_e=1600 t_hit=80u ileak={ileak}
+vdd vdd 0 {vdd}
+xdet in 0 detector q_e=1600 t_hit=1u ileak={ileak}
 * .noise needs an input source with an AC value; this one drives nothing (output noise only)
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 * time points every 10 ps over the hit's first 10 ns (a pulse train's corners are breakpoints), so
 * the slope at the threshold is read across 10 ps, not across one solver step; it drives nothing
-vbrk nbrk 0 pulse(0 1m 80u 5p 5p 0 10p 1000)
+vbrk nbrk 0 pulse(0 1m 1u 5p 5p 0 10p 1000)
 rbrk nbrk 0 1k
 .control
 set num_threads=1
-op
-let iref = i(v.x1.viref)
-let ic = i(v.x1.vie)
-let amp = v(x1.amp)
-write noise_op.raw iref ic amp
 noise v(x1.din) vnin dec 20 1k 10G 1
 setplot noise1
 write noise_spec.raw all
 save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)
-tran 1n 80.6u 0 20n uic
+tran 1n 1.3u 0 20n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)
 write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
-meas tran dbase find v(x1.din) at=79.99u
-meas tran dpeak max v(x1.din) from=80u to=80.3u
+meas tran dbase find v(x1.din) at=0.99u
+meas tran dpeak max v(x1.din) from=1u to=1.3u
 let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr
-tran 1n 80.6u 0 20n uic
+tran 1n 1.3u 0 20n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)
 set appendwrite

@@ -8,7 +8,7 @@ xdet in 0 detector q_e=0 ileak={ileak}
 .control
 set num_threads=1
 save v(x1.amp) i(vdd) i(v.x1.viref) i(v.x1.vie)
-tran 10n 100u 0 20n uic
+tran 10n 100u 0 10n uic
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)
 let idd = -i(vdd)

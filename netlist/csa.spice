@@ -42,7 +42,7 @@
 * about 13 uW, about 0.1 K above the substrate, and its thermal node stalled the solver in the
 * sign-off run (operating points and steps 'timestep too small' in this HBT: servo slow code 15,
 * trim tt sample 13, pulse slow sample 14, fbdc slow).
-XQ1 col in ve vss npn13G2 Nx=1 selft=0
+XQ1 col in ve vss npn13G2 Nx=1
 * Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
 * width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the
 * GHz. vcas = VGS_ref + 0.5 V holds col at 0.33 to 0.42 V at every corner.

@@ -123,3 +123,29 @@ of the first cut (not committed; their figures are restated in the block's heade
   self-heating left out (below), and the trim bench tries an operating point that does not converge
   once more with `noopiter` (the same circuit; logged in the run's retries.log). Open: single runs
   still stop (see signoff/pending).
+
+## Benches over five corners (lead)
+- **Runs stopped in the solver ('timestep too small', the input HBT named)** after a hit (servo, fast,
+  code 0, 26 ns after the 1600 e hit; noise, slow_hot, code 0), during the start-up (servo, slow_hot,
+  code 15, where the discriminator switches), and at random as the netlist moved; with and without the
+  HBT's self-heating. Cause: ngspice's charge tolerance chgtol (1e-14 C) is the charge of 125 mV on the
+  80 fF input and of volts on the fF nodes of the feedback, so the step control did not see those
+  nodes; after a fast event the step grew to 7-25 ns and Newton could not close it. A smaller step,
+  another integration method or another order each cleared one case and not another. Fix: chgtol
+  1e-17 C and abstol 1e-14 A (the currents are nA) in the configuration's spice options; the servo
+  and supply benches also take at most 10 ns steps.
+- **A cold operating point at another code failed** (fbdc, slow, code 11: gmin and source stepping
+  both failed in the nA servo loop). Fix: rshunt 1e12 (1 TOhm from every node to ground, 0.75 pA at
+  `in`; the noise figures are unchanged to four digits), and the benches that visit several codes
+  (codes, trim) reach them inside one transient from the operating point at code 8.
+- **A pulse train used as a source of breakpoints held the solver's step down over the whole run:**
+  the trim search with the final pulse in it took 20,800 time points instead of about 7,000 (a test
+  deck: 19,500 against 7,200 with the same corners as a PWL). Fix: PWL corners.
+- **fbdc read the mirror through device probes** (@n...[ids], [gds]), which an extracted netlist does
+  not keep (its devices are renumbered). Fix: the bench is gone; the servo bench gives the mirror's DC
+  current from its V_SD at the operating point and its g_f from .ac (mirror_dc), the codes bench gives
+  the trim range from transient ToT (R24) and ifb's settling after a code step (R3).
+- **The noise bench ramped the supply for 80 us before each of its two transients** and stopped in
+  the ramp at fast -20 C. Fix: it starts from its operating point (the bias starts in DC); the servo
+  bench, which ramps for the start-up row anyway, compares the operating point with the ramp's
+  settled state (noise_op, second review case 4).
