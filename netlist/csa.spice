@@ -38,10 +38,9 @@
 *   bl (bleed)      1.127   1.091   1.131   (bleed 20.4 / 16.8 / 24.1 uA)
 .subckt csa vdd vss in amp vpl vcas ve
 * Input HBT, Nx=1: 32 uA gives gm = 1.24 mS (beta ~780 at tt; base current 17 to 79 nA over corners
-* and temperature). selft=0: the model's self-heating network is left out; the device dissipates
-* about 13 uW, about 0.1 K above the substrate, and its thermal node stalled the solver in the
-* sign-off run (operating points and steps 'timestep too small' in this HBT: servo slow code 15,
-* trim tt sample 13, pulse slow sample 14, fbdc slow).
+* and temperature). The kit's self-heating stays on (selft=1, the default that an extracted device
+* carries, review R21): about 13 uW, 0.1 to 0.15 K; the noise figures at the five corners are those
+* of selft=0 to four digits (signoff sim noise, both ways). The emitter is the port ve (ammeter).
 XQ1 col in ve vss npn13G2 Nx=1
 * Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
 * width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the

@@ -145,6 +145,10 @@ of the first cut (not committed; their figures are restated in the block's heade
   not keep (its devices are renumbered). Fix: the bench is gone; the servo bench gives the mirror's DC
   current from its V_SD at the operating point and its g_f from .ac (mirror_dc), the codes bench gives
   the trim range from transient ToT (R24) and ifb's settling after a code step (R3).
+- **The input HBT ran with its self-heating left out (selft=0)** against those stalls, while an
+  extracted device carries the kit's default, self-heating on (review R21). Fix: the schematic keeps
+  the kit's default too; with the solver settings above every run converges with it, and the noise
+  figures at the five corners equal those with selft=0 to four digits.
 - **The noise bench ramped the supply for 80 us before each of its two transients** and stopped in
   the ramp at fast -20 C. Fix: it starts from its operating point (the bias starts in DC); the servo
   bench, which ramps for the start-up row anyway, compares the operating point with the ramp's
