@@ -50,18 +50,18 @@ def bit_pwl(bit, vdd):
 def sweep_deck(vth, vdd):
     qe = 1600 * Q_E
     ipk = 2 * qe / (0.1e-9 + 1e-9)     # the detector's triangle: 0.1 ns rise, 1 ns fall
-    hits, brk = ["0 0"], []
+    hits, windows = ["0 0"], []
     for j in range(len(SCHEDULE)):
         t0 = j * WINDOW + HIT_AT
         hits.append(f"{t0!r} 0 {t0 + 0.1e-9!r} {ipk!r} {t0 + 1.1e-9!r} 0")
-        brk.append(f"vbrk{j} nbrk{j} 0 pwl({breakpoints(t0 - 10e-9, t0 + 120e-9, 0.5e-9)})")
-        brk.append(f"rbrk{j} nbrk{j} 0 1k")
+        windows.append((t0 - 10e-9, t0 + 120e-9))
     stop = len(SCHEDULE) * WINDOW
     lines = [
         "vdd vdd 0 {vdd}",
         "xdet in 0 detector q_e=0 ileak=1e-10",
         "ihits in 0 pwl(" + " ".join(hits) + ")",
-        *brk,
+        f"vbrk nbrk 0 pwl({breakpoints(*windows)})",
+        "rbrk nbrk 0 1k",
     ]
     control = [f"alter vth = {vth!r}"]
     control += [f"alter @vt{b}[pwl] = [ {bit_pwl(b, vdd)} ]" for b in range(4)]

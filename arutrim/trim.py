@@ -7,8 +7,9 @@ instantiates the same channel first, so one seed gives every deck the same misma
 1. cal:    code 8; the ideal 1600 e pulse at 100 ns and a falling step of INJ_PROBE_V on `inj` at
            600 ns (inj rests at the step's level from the operating point on). The pulse's din amplitude sets vth (baseline + half); the step's amplitude at amp
            against the pulse's scales the injection step (a per-die charge calibration).
-2. mid:    code 8 with vth set, the ideal pulse and the calibrated step: ToT before trim (tot_mid),
-           and the calibrated step's amplitude (q_inj_e, its charge in electrons by amplitude).
+2. mid:    the search's own first injection, at code 8 with vth set and the calibrated step: ToT
+           before trim (tot_mid), and the step's amplitude at amp against the ideal pulse's in cal
+           (q_inj_e, its charge in electrons by amplitude).
 3. search: trim_search.sv under d_cosim (Icarus), bench clock 1 GHz inside Icarus, inj stepped
            from the calibrated level; fails when done has not risen by SEARCH_END.
 4. final:  in the same transient, one dead time after SEARCH_END, the ideal 1600 e pulse at the
@@ -116,12 +117,15 @@ LETS = ["let iref = i(v.x1.viref)", "let ic = i(v.x1.vie)"]
 SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)"
 
 
-def breakpoints(t0, t1, step):
-    """PWL corners every `step` from t0 to t1: each corner is a solver breakpoint, so the waveforms
-    there are read across `step`, not across one long solver step. (A pulse train does the same
-    but holds the solver's step down over the whole run.)"""
-    n = int(round((t1 - t0) / step))
-    return "0 0 " + " ".join(f"{t0 + k * step!r} {1e-3 * (k % 2)!r}" for k in range(n + 1))
+def breakpoints(*windows, step=0.5e-9):
+    """PWL corners every `step` over each window (t0, t1): each corner is a solver breakpoint, so the
+    waveforms there are read across `step`, not across one long solver step. (A pulse train does the
+    same but holds the solver's step down over the whole run.)"""
+    corners = ["0 0"]
+    for t0, t1 in windows:
+        n = int(round((t1 - t0) / step))
+        corners += [f"{t0 + k * step!r} {1e-3 * (k % 2)!r}" for k in range(n + 1)]
+    return " ".join(corners)
 
 
 def pulse_deck(title, code, vth, inj_v, stop):
@@ -179,8 +183,9 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
     lines = [
         "vdd vdd 0 {vdd}",
         f"xdet in 0 detector q_e=1600 t_hit={T_FINAL!r} ileak=1e-10",
-        # time points every 0.5 ns over the final pulse (PWL corners are breakpoints)
-        f"vbrk nbrk 0 pwl({breakpoints(T_FINAL - 20e-9, FINAL_STOP, 0.5e-9)})",
+        # time points every 0.5 ns over the final pulse (PWL corners are breakpoints); the search's own
+        # counts, and the first one read as tot_mid, rest on the solver's steps at hit's edges
+        f"vbrk nbrk 0 pwl({breakpoints((T_FINAL - 20e-9, FINAL_STOP))})",
         "rbrk nbrk 0 1k",
         # hit into the search; the search's code, injection and flags back to the channel
         "ahit [hit] [hitd] a2d",
@@ -197,12 +202,12 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
     ]
     control = [
         f"alter vth = {vth!r}",
-        "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) "
+        "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) v(injs) "
         "i(v.x1.viref) i(v.x1.vie)",
         f"tran 1n {FINAL_STOP!r} 0 50n",
         *LETS,
         "write search.raw v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) "
-        "iref ic",
+        "v(injs) iref ic",
     ]
     text = deck("search", 8, lines, control)
     # the search drives the channel's code and inj pins: rewire the fixture's sources to it
@@ -260,17 +265,15 @@ def main():
     a_probe = amp_of(t, cal["v(x1.amp)"], T_INJ)
     inj_v = INJ_PROBE_V * a_ideal / a_probe
     vth = base_din + a_din / 2
-    # 2. before trim, with the threshold and the calibrated step
-    ngspice(folder, "mid", pulse_deck("mid", 8, vth, inj_v, 1.0e-6))
-    mid = rawfile.read_plot(folder / "mid.raw")
-    tm = mid.scale
-    seg = tm < T_INJ - 20e-9
-    tot_mid, _ = measure.tot(tm[seg], mid["v(hit)"][seg], vdd, T_HIT - 5e-9)
-    a_inj = amp_of(tm, mid["v(x1.amp)"], T_INJ)
-    a_mid = amp_of(tm[seg], mid["v(x1.amp)"][seg], T_HIT)
-    q_inj = design.ELECTRONS_REF * a_inj / a_mid
     # 3. the search
     code, in_window, error, wall, n_rev, late, run = run_search(folder, vdd, vth, inj_v)
+    # 2. before trim: the search's first injection (code 8, the calibrated step)
+    ts = run.scale
+    t_inj1 = measure.first_crossing(ts, run["v(injs)"], inj_v / 2, "fall", 1e-6, "first injection")
+    first = (ts >= t_inj1 - 1e-6) & (ts < t_inj1 + 2e-6)
+    tot_mid, _ = measure.tot(ts[first], run["v(hit)"][first], vdd, t_inj1 - 5e-9)
+    a_inj = amp_of(ts[first], run["v(x1.amp)"][first], t_inj1)
+    q_inj = design.ELECTRONS_REF * a_inj / a_ideal
     # 4. the ideal pulse at the found code, in the search's transient
     tf = run.scale
     fin = tf >= T_FINAL - 1e-6

@@ -17,11 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "arutrim_csa"
 
 LABELS = {
-    "jitter": "estimated jitter at 1600 e (an estimate), -20 and 60 C",
-    "enc": "ENC from .noise, -20 and 60 C",
+    "jitter": "estimated jitter at 1600 e (an estimate), code 8",
+    "jitter_codes": "estimated jitter at 1600 e (an estimate), codes 0 and 15 (R18)",
+    "enc": "ENC from .noise, code 8",
+    "enc_codes": "ENC from .noise, codes 0 and 15 (R18)",
     "amplitude": "CSA output amplitude, 1600 e, 20 samples",
     "tot_trimmed": "ToT after trim, distance from 35 ns, 20 samples",
     "tot_untrimmed": "ToT at code 8 before trim, distance from 35 ns (printed)",
+    "trim_in_window": "the search's own in_window, 20 samples",
+    "trim_code": "searched code at each nominal corner (R17)",
+    "tot_temp": "ToT at code 8, tt, -20 / 27 / 60 C (R17)",
     "undershoot_codes": "undershoot, every code, both leakages, tt",
     "settle_codes": "return to 5%, every code, both leakages, tt",
     "undershoot_trimmed": "undershoot at the searched code",
@@ -30,47 +35,58 @@ LABELS = {
     "model_tot": "model ToT against the transistors",
     "amp3200_ratio": "3200 e / 1600 e amplitude (R1)",
     "hit_single": "hit pulses per 1600 e hit (case 3)",
+    "noisy_hit_single": "hit pulses per hit, 20 noisy hits (case 3)",
+    "noisy_hit_missed": "noisy hits without a hit pulse (case 3)",
+    "noisy_hit_false": "hit pulses from noise alone (case 3)",
     "din_rise": "rise at din (R7 budget)",
-    "noise_op": ".noise operating point against the transient (case 4)",
+    "noise_op": "operating point against the supply ramp (case 4)",
     "servo_crossover": "servo crossover, codes 0 and 15 (R13)",
     "servo_margin": "servo phase margin, codes 0 and 15 (R13)",
     "startup": "start-up after the supply ramp (R10, R16)",
     "baseline_2us": "baseline error 2 us after 1600 e (R16)",
-    "recovery_8000e": "recovery after 8000 e (R16)",
-    "mirror_dc": "mirror DC current (R2, R15)",
-    "trim_range_low": "ToT(0) / ToT(8) (R5)",
-    "trim_lsb": "ToT step of one LSB (R5)",
-    "trim_in_window": "the search's own in_window, 20 samples",
+    "recovery_8000e": "recovery after 8000 e (R16, R23)",
+    "mirror_dc": "mirror DC current, codes 0 and 15 (R2, R15)",
+    "trim_range_low": "ToT(0) / ToT(8) from transients, -20 / 27 / 60 C (R5, R24)",
+    "trim_range_high": "ToT(15) / ToT(8) from transients (printed)",
+    "trim_lsb": "ToT step of one LSB from transients (R5, R24)",
     "logic_cases": "search logic bench failures (R6)",
     "logic_noise64": "searches off by more than an LSB, 5 ns rms, 64 a decision (case 1)",
 }
 
 
 def rows():
+    """The specification's rows and the project's own, and the corners' names."""
     config = tomllib.loads((ROOT / "signoff" / "arutrim_csa.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "arutrim_csa.limits.toml").read_text())
-    return limits.get("spec", []) + config.get("spec", [])
+    corners = [c["name"] for c in limits.get("corner", [])]
+    return limits.get("spec", []) + config.get("spec", []), corners
 
 
-def belongs(spec, run):
-    """Whether a run folder (CORNER, CORNER_sample_N, CORNER_code_0_ileak_0, ...) is one the row judges."""
-    corner = run.split("_")[0]
-    if corner not in spec.get("corners", ["tt", "slow", "fast"]):
+def belongs(spec, run, corners):
+    """Whether a run folder (CORNER, CORNER_sample_N, CORNER_code_0_ileak_0, CORNER_temp_-20, ...) is
+    one the row judges; corner names may hold underscores (slow_hot), so the longest that fits wins."""
+    fits = [c for c in corners if run == c or run.startswith(c + "_")]
+    if not fits:
         return False
-    if "_sample_" in run and "samples" not in spec:
+    corner = max(fits, key=len)
+    rest = run[len(corner):]
+    if corner not in spec.get("corners", corners):
         return False
-    at = any(f"_{k}_" in run + "_" for k in spec.get("at", {}))
-    return at if "at" in spec else "_sample_" in run or run == corner
+    if "_sample_" in rest:
+        return "samples" in spec
+    if "at" in spec:
+        return all(f"_{k}_" in rest + "_" for k in spec["at"])
+    return rest == ""
 
 
-def printed(spec, bench, name):
+def printed(spec, bench, name, corners):
     """Every value of `name` printed by the runs of `bench` that the row judges, and how many runs."""
     folder = RUN / "spec" / bench
     values, runs = [], 0
     if not folder.is_dir():
         return values, runs
     for run in sorted(p for p in folder.iterdir() if p.is_dir()):
-        if bench not in ("logic",) and not belongs(spec, run.name):
+        if bench not in ("logic",) and not belongs(spec, run.name, corners):
             continue
         runs += 1
         for log in ("post.log", "command.log"):
@@ -89,16 +105,21 @@ def main(argv):
         return 2
     report = json.loads((RUN / "report.json").read_text())
     items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
-    table = ["| row | limit | worst | where | runs with a figure | verdict |", "|---|---|---|---|---|---|"]
-    for spec in rows():
+    table = ["| row | limit | worst (or range) | where | runs with a figure | verdict |", "|---|---|---|---|---|---|"]
+    specs, corners = rows()
+    for spec in specs:
         name = spec["name"]
         if name not in LABELS:
             continue
         bench, figure = spec["figure"].split(".", 1)
-        values, runs = printed(spec, bench, figure)
+        values, runs = printed(spec, bench, figure, corners)
         limit = " and ".join(f"{k} {spec[k]:g}" for k in ("min", "max") if k in spec) or "printed"
         unit = spec.get("unit", "")
-        if values:
+        if values and "min" in spec and "max" in spec:
+            lo, hi = min(values, key=lambda v: v[0]), max(values, key=lambda v: v[0])
+            worst_text = f"{lo[0]:.4g} to {hi[0]:.4g} {unit}".strip()
+            where = f"{lo[1]}, {hi[1]}"
+        elif values:
             pick = min if "min" in spec and "max" not in spec else max
             worst, where = pick(values, key=lambda v: v[0])
             worst_text = f"{worst:.4g} {unit}".strip()

@@ -145,6 +145,13 @@ of the first cut (not committed; their figures are restated in the block's heade
   not keep (its devices are renumbered). Fix: the bench is gone; the servo bench gives the mirror's DC
   current from its V_SD at the operating point and its g_f from .ac (mirror_dc), the codes bench gives
   the trim range from transient ToT (R24) and ifb's settling after a code step (R3).
+- **Two benches gave ToT 10 % apart at slow, code 8** (codes bench 31.6 ns, trim bench 28.3 ns, both
+  at 1600 e). Cause: the threshold. One measured the din amplitude with the discriminator firing at
+  the fixture's 30 mV (its edges kick din: 38.6 mV), the other with it idle (39.8 mV); the 0.6 mV of
+  threshold this moved sits on the falling tail's slow knee, where ToT moves about 5 ns per mV at slow.
+  Fix: the fixture starts vth at vdd (discriminator idle), so every bench measures the amplitude the
+  same way before it sets vth. The sensitivity itself is the knee's (review R25), kept in view for
+  the model and the trim window.
 - **The input HBT ran with its self-heating left out (selft=0)** against those stalls, while an
   extracted device carries the kit's default, self-heating on (review R21). Fix: the schematic keeps
   the kit's default too; with the solver settings above every run converges with it, and the noise
