@@ -259,8 +259,8 @@ def main():
     ngspice(folder, "cal", pulse_deck("cal", 8, vdd, INJ_PROBE_V, 1.0e-6))
     cal = rawfile.read_plot(folder / "cal.raw")
     t = cal.scale
-    base_din, a_din, _ = measure.pulse(t, cal["v(x1.din)"], T_HIT)
-    seg = t < T_INJ - 20e-9
+    seg = t < T_INJ - 20e-9            # the ideal pulse's record, before the probe step
+    base_din, a_din, _ = measure.pulse(t[seg], cal["v(x1.din)"][seg], T_HIT)
     a_ideal = amp_of(t[seg], cal["v(x1.amp)"][seg], T_HIT)
     a_probe = amp_of(t, cal["v(x1.amp)"], T_INJ)
     inj_v = INJ_PROBE_V * a_ideal / a_probe

@@ -146,12 +146,15 @@ of the first cut (not committed; their figures are restated in the block's heade
   current from its V_SD at the operating point and its g_f from .ac (mirror_dc), the codes bench gives
   the trim range from transient ToT (R24) and ifb's settling after a code step (R3).
 - **Two benches gave ToT 10 % apart at slow, code 8** (codes bench 31.6 ns, trim bench 28.3 ns, both
-  at 1600 e). Cause: the threshold. One measured the din amplitude with the discriminator firing at
-  the fixture's 30 mV (its edges kick din: 38.6 mV), the other with it idle (39.8 mV); the 0.6 mV of
-  threshold this moved sits on the falling tail's slow knee, where ToT moves about 5 ns per mV at slow.
-  Fix: the fixture starts vth at vdd (discriminator idle), so every bench measures the amplitude the
-  same way before it sets vth. The sensitivity itself is the knee's (review R25), kept in view for
-  the model and the trim window.
+  at 1600 e). Two causes, both in the threshold. (1) The trim bench took the din amplitude for vth as
+  the largest peak of its whole calibration record, which also holds the uncalibrated 0.1 V probe
+  step: at tt the probe is about 1600 e, so it did not show; at slow it is 8 % larger and set vth
+  1.4 mV high (0.5213 against 0.5199 V). Fix: the amplitude is read on the ideal pulse's part of the
+  record alone. (2) The benches measured the din amplitude with the discriminator in different
+  states: firing at the fixture's 30 mV (its edges kick din: 38.6 mV) or idle (39.8 mV). Fix: the
+  fixture starts vth at vdd (discriminator idle), so every bench measures the amplitude the same way
+  before it sets vth. Both mattered because the falling threshold sits on the tail's slow knee, where
+  ToT moves about 2 ns per mV at slow (review R25); earlier trim figures away from tt carry cause (1).
 - **The input HBT ran with its self-heating left out (selft=0)** against those stalls, while an
   extracted device carries the kit's default, self-heating on (review R21). Fix: the schematic keeps
   the kit's default too; with the solver settings above every run converges with it, and the noise
