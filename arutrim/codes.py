@@ -32,7 +32,7 @@ Q_E = 1.602176634e-19
 
 def thr_deck():
     lines = ["vdd vdd 0 {vdd}", f"xdet in 0 detector q_e=1600 t_hit={T_HIT!r} ileak=1e-10"]
-    control = ["save v(x1.din) v(hit)", "tran 0.1n 400n 0 0.5n", "write thr.raw v(x1.din) v(hit)"]
+    control = ["save v(x1.din) v(hit)", "tran 0.1n 400n 0 2n", "write thr.raw v(x1.din) v(hit)"]
     return deck("thr", 8, lines, control, bench="codes")
 
 

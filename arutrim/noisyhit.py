@@ -51,7 +51,7 @@ def size_deck():
         "ac dec 20 1k 10G",
         "write size_ac.raw v(x1.din)",
         "save v(x1.din) v(hit) i(v.x1.viref) i(v.x1.vie)",
-        "tran 0.1n 400n 0 0.5n",
+        "tran 0.1n 400n 0 2n",
         "let iref = i(v.x1.viref)",
         "let ic = i(v.x1.vie)",
         "write size_tran.raw v(x1.din) v(hit) iref ic",

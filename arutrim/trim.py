@@ -140,7 +140,7 @@ def pulse_deck(title, code, vth, inj_v, stop):
         f"alter @vinj[dc] = {inj_v!r}",
         f"alter @vinj[pwl] = [ 0 {inj_v!r} {T_INJ!r} {inj_v!r} {T_INJ + 0.5e-9!r} 0 ]",
         SAVES,
-        f"tran 0.1n {stop!r} 0 0.5n",
+        f"tran 0.1n {stop!r} 0 2n",
         *LETS,
         f"write {title}.raw {PROBES}",
     ]

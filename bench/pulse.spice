@@ -1,6 +1,7 @@
 arutrim_csa pulse bench: 1600 e and 3200 e at the channel, at trim code `code` and leakage `ileak`
-* Run 1: 1600 e at 100 ns and 3200 e at 700 ns, threshold not yet set: amplitude, DC level,
-*        undershoot and settling at amp; the 1600 e amplitude at din sets the threshold.
+* Run 1: 1600 e at 100 ns and 3200 e at 700 ns (its amplitude only: the run ends 100 ns later),
+*        discriminator idle: amplitude, DC level, undershoot and settling at amp; the 1600 e
+*        amplitude at din sets the threshold.
 * Run 2: the same with vth = din baseline + half of that amplitude (800 e): ToT from hit.
 * Figures are printed by `python3 -m arutrim.post pulse` from pulse.raw (architecture, 'Benches
 * and figures'): amp_mv amp_dc_v amp3200_ratio undershoot_pct settle_ns tot_ns rise_ns hit_pulses
@@ -11,7 +12,7 @@ xdet in 0 detector q_e=1600 t_hit=100n q2_e=3200 t2_hit=700n ileak={ileak}
 .control
 set num_threads=1
 save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)
-tran 0.1n 1.4u 0 0.5n
+tran 0.1n 0.8u 0 2n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)
 write pulse.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
@@ -19,7 +20,7 @@ meas tran dbase avg v(x1.din) from=85n to=100n
 meas tran dpeak max v(x1.din) from=100n to=500n
 let vthr = dbase + (dpeak - dbase) / 2
 alter vth = vthr
-tran 0.1n 500n 0 0.5n
+tran 0.1n 500n 0 2n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)
 set appendwrite
