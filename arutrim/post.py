@@ -72,12 +72,17 @@ T_NOISE_HIT = 1e-6   # noise bench: the 1600 e hit, from the operating point
 # Noise contributions by device, for the split the architecture asks of `noise` (review R7, R14):
 # (group, pattern on the device's name in ngspice's onoise_<device> spectra). The first pattern that
 # matches wins; what matches none is series noise (HBT collector shot and base resistance, load,
-# follower, discriminator, bias). The HBT's base shot noise is its own mechanism (_ib).
+# follower, discriminator, bias). The HBT's base shot noise is its own mechanism (_ib). The HBT keeps
+# its name in the extracted core (xcsa_xq1); the extraction renumbers the other devices of the core
+# (xcore.x12), so there the servo and mirror shares cannot be told apart and are printed together as
+# noise_core_e (the split by block is read on the schematic).
+HBT = r"xcsa[._]xq1\.qnpn13g2"
 NOISE_GROUPS = [
     ("leak", r"^r\.xdet\.rn$"),
-    ("base", r"xcsa\.xq1\.qnpn13g2_ib$"),
+    ("base", HBT + r"_ib$"),
     ("servo", r"xfb\.x(ms|msd|rs\d?|mb0|mb1|mt|m1[a-d]?|m2|mf|p1[a-d]?|p2|p[123]o|q3|q3o|n3|n3o|k3o|kb|nb)\."),
     ("mirror", r"xfb\.x(mo|md\d+)\.|xdac\."),
+    ("core", r"xcore\.x\d+\."),
 ]
 TOP_DEVICES = 5      # the largest single contributions, printed by name
 
@@ -86,7 +91,9 @@ def noise_split(spec, gain_v_per_e):
     """ENC of each group of contributions (electrons), integrating ngspice's per-device spectra
     (its own per-device totals are wrong for the OSDI devices), and the largest single devices. A
     device's sum and its mechanisms are both listed: a name whose stem is another listed name is a
-    mechanism, counted only for the base shot noise, which is taken out of the HBT's sum."""
+    mechanism, counted only for the base shot noise, which is taken out of the HBT's sum. Groups that
+    no device of this netlist falls in (servo and mirror on the extracted core, core on the
+    schematic) are left out."""
     names = {}
     for name in spec.names:
         low = name.lower()
@@ -98,6 +105,7 @@ def noise_split(spec, gain_v_per_e):
         return any(dev[:i] in names for i in range(len(dev)) if dev[i] == "_")
     groups = {name: 0.0 for name, _ in NOISE_GROUPS}
     groups["series"] = 0.0
+    seen = set()
     devices = {}
     f = spec.scale
     for dev, name in names.items():
@@ -109,11 +117,12 @@ def noise_split(spec, gain_v_per_e):
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, dev):
                 groups[group] += v2
+                seen.add(group)
                 break
         else:
             groups["series"] += v2
     # the HBT's own sum also holds its base shot noise: take it out of the series share
-    hbt = [dev for dev in names if re.search(r"xcsa\.xq1\.qnpn13g2$", dev)]
+    hbt = [dev for dev in names if re.search(HBT + "$", dev)]
     if len(hbt) != 1:
         raise MeasureError("the noise run has no spectrum of the input HBT")
     base = [dev for dev in devices if re.search(NOISE_GROUPS[1][1], dev)]
@@ -121,7 +130,8 @@ def noise_split(spec, gain_v_per_e):
         devices[hbt[0]] = max(0.0, devices[hbt[0]] - devices[dev])
     groups["series"] = max(0.0, groups["series"] - groups["base"])
     top = sorted(devices.items(), key=lambda kv: -kv[1])[:TOP_DEVICES]
-    return ({k: np.sqrt(v) / gain_v_per_e for k, v in groups.items()},
+    keep = {k: v for k, v in groups.items() if k in seen or k in ("leak", "base", "series")}
+    return ({k: np.sqrt(v) / gain_v_per_e for k, v in keep.items()},
             [(dev, np.sqrt(v) / gain_v_per_e) for dev, v in top])
 
 
