@@ -7,7 +7,9 @@
 * its inner routes, brought out so that the benches probe them on the schematic and the extracted core.
 * viref and vie are ammeters (0 V): the benches print the reference current (iref_na) and the HBT's
 * emitter current (ic_ua; collector plus base, the base under 0.3 %).
-* cw_in and cw_amp are estimated wire loads; they stay until the core is drawn and extracted.
+* cw_in and cw_amp are estimated loads of the wires from the core's pins to the undrawn blocks: `in`
+* to Cinj (about 5 um, 0.5 fF) and `amp` to the follower's gate (about 10 um, 1 fF). The core's own
+* wiring comes from its extraction (on the schematic it is left out).
 .subckt arutrim_csa vdd vss in inj vbl vth t0 t1 t2 t3 hit
 xbias vdd vss vpl vcas vnsf vndi vpb irefb bias
 viref irefb iref 0
@@ -16,6 +18,6 @@ vie ve vss 0
 xsf vdd vss amp vnsf vbl din sfhp
 xdisc vdd vss din vth vndi hit disc
 xinj inj in inj
-cw_in in vss 2f
+cw_in in vss 0.5f
 cw_amp amp vss 1f
 .ends arutrim_csa
