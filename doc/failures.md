@@ -123,3 +123,53 @@ of the first cut (not committed; their figures are restated in the block's heade
   self-heating left out (below), and the trim bench tries an operating point that does not converge
   once more with `noopiter` (the same circuit; logged in the run's retries.log). Open: single runs
   still stop (see signoff/pending).
+
+## Servo noise (fb)
+Runs named `signoff sim` are `signoff sim signoff/arutrim_csa.toml BENCH ... -j 2` on the schematic;
+"scratch" decks are the channel with a variant of fb (.op, .noise at din, a short transient for the
+gain), not committed. Noise figures are the bench's split, in electrons.
+- **Servo output noise 84 e against 91 e of base shot noise** (slow_hot, code 8; 87 against 100 e at
+  code 0, scratch). Cause: the output device Ms's channel noise above ~1 MHz. Its degeneration
+  holds only while Z(n1) >> 1/gm, and n1 carried the single rhigh instance's lumped end capacitance
+  (~40 fF), Ms's gate-source (7 fF, to the integrator node, an AC ground) and its well (bulk = n1);
+  PSP's drain noise was 1.46 x 2qI_B at V_GT +20 mV, V_SD just over V_DSsat. Fix: Ms 0.5u x 0.5u
+  with its bulk on vdd (the source sees gm + gmb, small capacitances), and the 840 um of rhigh as
+  four instances in series (one instance puts half its capacitance on n1; four spread it as the
+  drawn bar has it): 66.5 e at code 8, 69.4 e at code 0 (signoff sim noise, slow_hot).
+- **A quarter of 2qI_B is out of reach with this output (open).** The degeneration's own 4kT/R is
+  2qI_B x 2U_T/(R I_B) = 0.23 x 2qI_B at slow_hot, where R I_B is 0.25 V of the 0.41 V between vdd
+  and in; and rhigh at its minimum width has ~3e-20 F of capacitance per Ohm, so the chain's
+  admittance at 10 MHz is ~1.4 uS against gm + gmb = 2.1 uS of Ms: above a few MHz Ms's noise comes
+  through whatever R is. A longer chain (4 x 240 um, 0.28 V drop) gave 69.3 e (its noise falls, Ms's
+  rises); an ideal 3.15 MOhm resistor without capacitance and the former Ms (scratch) left 61 e.
+- **Ideas that did not lower it** (scratch, slow_hot, code 0, against 69.0 e): a 5 MOhm, 0.2 pF
+  low-pass between u and Ms's gate, 68.8 e (the pair and copies are ~10 e; u is not the source); a
+  PMOS cascode between Ms and in, 72.0 e (at high frequency its own noise is not degenerated); a long
+  strong-inversion Ms with no resistor, 71 to 77 e (PSP's drain noise 0.7 x 2qI at V_GT 0.2 V); half
+  the resistor and a strong-inversion Ms, 65 to 67 e but u at 0.33 to 0.41 V at slow_hot (too close
+  to its 0.25 V floor), not kept.
+- **recovery_8000e 5.11 us at slow_hot, code 0** (limit 5 us; 5.38 us once Ms's bulk went to vdd,
+  which lowers the output stage's transconductance from 1/R to about 1/(nR): crossover 59 -> 53
+  kHz). Cause: during the 0.4 us that the 8000 e pulse takes to discharge at code 0 the pair is
+  driven to its limit and pushes u by ~3 mV; the amp baseline then sits 4 to 5 mV low and returns
+  with the loop's time constant (2.9 us with 0.43 pF). Fix: integrator 0.43 -> 0.24 pF (2 x 9u x 9u): crossover 89 kHz,
+  recovery 4.03 us at slow_hot, code 0; the fastest loop, fast code 0, 149 kHz and 65.7 deg
+  (signoff sim servo). A stronger low-pass on sf does not help: the integrator sees the pulse's area.
+- **Runs stopping in the supply ramp** ('timestep too small' in the input HBT or the bias node a): 3
+  of 15 runs of `signoff sim noise --corner tt,slow,slow_hot,fast,fast_cold --at code=0,8,15` (slow
+  code 0, slow_hot code 15, fast_cold code 8) and fast_cold code 0 of the servo bench; the clean fb
+  stopped in the noise bench at slow_hot, code 8. One reproduced (fast_cold, code 8: at 4.21 us, as
+  in reaches V_BE and the HBT turns on): the clean fb, the clean fb with 0.24 pF and three variants
+  of this one pass that same deck, so which run stops moves with any netlist change. Not fixed in fb; benches that start from
+  their operating point would leave the ramp out.
+- **fbdc at slow, code 13 read 5.98 nA of mirror DC current** (row limit 0.5 nA; every other code
+  and corner <= 0.23 nA). Cause: the .op landed on an unstable state (amp at its 1.01 V ceiling,
+  V(s) - V(in) = 268 mV, the mirror carrying part of the base current); a transient from that state
+  returns to the servoed point within 10 us (scratch), so it is the solver's, not a latch. The clean
+  fb's .op at slow fails outright at some codes (scratch, one fresh .op per code: 5 of 16 for the
+  clean fb, 1 of 16 wrong for this one). Open: a bench that takes the DC point from a settled
+  transient would read it.
+- **Offset unchanged and over its 1 mV budget (open).** V(s) - V(in) sigma 2.59 mV on 20 tt samples
+  of every kit mismatch library (scratch .op deck, seeds 1 to 20), the same for the clean fb (2.59
+  mV); the servo's output stage does not enter it. The pair's in-side unit (2u x 2u, 6.4 fF on in)
+  cannot grow without slowing the edge.
