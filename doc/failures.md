@@ -169,6 +169,11 @@ gain), not committed. Noise figures are the bench's split, in electrons.
   fb's .op at slow fails outright at some codes (scratch, one fresh .op per code: 5 of 16 for the
   clean fb, 1 of 16 wrong for this one). Open: a bench that takes the DC point from a settled
   transient would read it.
+- **Singular-matrix warning at the trim bench's .op** (tt nominal of `signoff sim trim --corner tt
+  --samples 2`: 'check node n.x1.xcore.xfb.xrs3.nr1#i2'), as the first cut's two rhigh in series
+  gave. Cause: the inner contact nodes of the series rhigh instances at the first Newton step.
+  The .op then converged by gmin stepping and the search found code 8 (35.6 ns, as with the clean
+  fb); kept, since one instance puts ~40 fF on n1 in the model. Open if it ever stops a run.
 - **Offset unchanged and over its 1 mV budget (open).** V(s) - V(in) sigma 2.59 mV on 20 tt samples
   of every kit mismatch library (scratch .op deck, seeds 1 to 20), the same for the clean fb (2.59
   mV); the servo's output stage does not enter it. The pair's in-side unit (2u x 2u, 6.4 fF on in)
