@@ -142,6 +142,13 @@ gain), not committed. Noise figures are the bench's split, in electrons.
   admittance at 10 MHz is ~1.4 uS against gm + gmb = 2.1 uS of Ms: above a few MHz Ms's noise comes
   through whatever R is. A longer chain (4 x 240 um, 0.28 V drop) gave 69.3 e (its noise falls, Ms's
   rises); an ideal 3.15 MOhm resistor without capacitance and the former Ms (scratch) left 61 e.
+- **Servo over the base shot noise at fast and fast_cold (open).** noise_servo_e against noise_base_e
+  (signoff sim noise): 55.5/53.4 e at fast, code 0, 51.9/48.3 e at code 8; 38.2/32.8 e at fast_cold,
+  code 0 (code 8 there: 36.5/29.9 e on the scratch deck, the bench run stopped); the clean fb had
+  58.6/48.0 e and 42.7/29.8 e (scratch, code 8). Cause: the base current is 17 to 30 nA there, so
+  the fixed 4kT/R is about 2qI_B x 2U_T/(R I_B) ~ 1 x 2qI_B, and Ms's gm (~0.6 uS) holds its noise
+  down over an even narrower band. A larger R would need more than the 0.41 V between vdd and in at
+  slow_hot, where I_B is 79 nA. ENC there is 84 to 106 e.
 - **Ideas that did not lower it** (scratch, slow_hot, code 0, against 69.0 e): a 5 MOhm, 0.2 pF
   low-pass between u and Ms's gate, 68.8 e (the pair and copies are ~10 e; u is not the source); a
   PMOS cascode between Ms and in, 72.0 e (at high frequency its own noise is not degenerated); a long
