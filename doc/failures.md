@@ -150,25 +150,26 @@ gain), not committed. Noise figures are the bench's split, in electrons.
   down over an even narrower band. A larger R would need more than the 0.41 V between vdd and in at
   slow_hot, where I_B is 79 nA. ENC there is 84 to 106 e.
 - **Ideas that did not lower it** (scratch, slow_hot, code 0, against 69.0 e): a 5 MOhm, 0.2 pF
-  low-pass between u and Ms's gate, 68.8 e (the pair and copies are ~10 e; u is not the source); a
+  low-pass between u and Ms's gate, 68.8 e without the filter resistor's own noise (the pair and
+  copies are ~10 e; u is not the source); a
   PMOS cascode between Ms and in, 72.0 e (at high frequency its own noise is not degenerated); a long
   strong-inversion Ms with no resistor, 71 to 77 e (PSP's drain noise 0.7 x 2qI at V_GT 0.2 V); half
-  the resistor and a strong-inversion Ms, 65 to 67 e but u at 0.33 to 0.41 V at slow_hot (too close
+  the resistor and a strong-inversion Ms, 65 to 67 e but u at 0.26 to 0.41 V at slow_hot (too close
   to its 0.25 V floor), not kept.
 - **recovery_8000e 5.11 us at slow_hot, code 0** (limit 5 us; 5.38 us once Ms's bulk went to vdd,
   which lowers the output stage's transconductance from 1/R to about 1/(nR): crossover 59 -> 53
   kHz). Cause: during the 0.4 us that the 8000 e pulse takes to discharge at code 0 the pair is
   driven to its limit and pushes u by ~3 mV; the amp baseline then sits 4 to 5 mV low and returns
-  with the loop's time constant (2.9 us with 0.43 pF). Fix: integrator 0.43 -> 0.24 pF (2 x 9u x 9u): crossover 89 kHz,
-  recovery 4.03 us at slow_hot, code 0; the fastest loop, fast code 0, 149 kHz and 65.7 deg
-  (signoff sim servo). A stronger low-pass on sf does not help: the integrator sees the pulse's area.
+  with the loop's time constant (2.9 us with 0.43 pF). Fix: integrator 0.43 -> 0.24 pF (2 x 9u x
+  9u): crossover 89 kHz, recovery 4.03 us at slow_hot, code 0; the fastest loop, fast code 0, 149 kHz
+  and 65.7 deg (signoff sim servo). A stronger low-pass on sf does not help: the integrator sees the pulse's area.
 - **Runs stopping in the supply ramp** ('timestep too small' in the input HBT or the bias node a): 3
   of 15 runs of `signoff sim noise --corner tt,slow,slow_hot,fast,fast_cold --at code=0,8,15` (slow
   code 0, slow_hot code 15, fast_cold code 8) and fast_cold code 0 of the servo bench; the clean fb
   stopped in the noise bench at slow_hot, code 8. One reproduced (fast_cold, code 8: at 4.21 us, as
   in reaches V_BE and the HBT turns on): the clean fb, the clean fb with 0.24 pF and three variants
-  of this one pass that same deck, so which run stops moves with any netlist change. Not fixed in fb; benches that start from
-  their operating point would leave the ramp out.
+  of this one pass that same deck, so which run stops moves with any netlist change. Not fixed in
+  fb; benches that start from their operating point would leave the ramp out.
 - **fbdc at slow, code 13 read 5.98 nA of mirror DC current** (row limit 0.5 nA; every other code
   and corner <= 0.23 nA). Cause: the .op landed on an unstable state (amp at its 1.01 V ceiling,
   V(s) - V(in) = 268 mV, the mirror carrying part of the base current); a transient from that state
