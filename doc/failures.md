@@ -162,8 +162,8 @@ gain), not committed. Noise figures are the bench's split, in electrons.
   driven to its limit and pushes u by ~3 mV; the amp baseline then sits 4 to 5 mV low and returns
   with the loop's time constant (2.9 us with 0.43 pF). Fix: integrator 0.43 -> 0.24 pF (2 x 9u x
   9u): crossover 89 kHz, recovery 4.03 us at slow_hot, code 0; the fastest loop, fast code 0, 149 kHz
-  and 65.7 deg (signoff sim servo). A stronger low-pass on sf would not help: the integrator sees the
-  pulse's area either way.
+  and 65.7 deg (signoff sim servo). A stronger low-pass on sf (not simulated) should not help: the
+  integrator sees the pulse's area either way.
 - **Runs stopping in the supply ramp** ('timestep too small' in the input HBT or the bias node a): 3
   of 15 runs of `signoff sim noise --corner tt,slow,slow_hot,fast,fast_cold --at code=0,8,15` (slow
   code 0, slow_hot code 15, fast_cold code 8) and fast_cold code 0 of the servo bench; the clean fb
