@@ -36,13 +36,18 @@ printed.
 *Case.* Near the falling threshold the signal moves about as fast as its noise; with no hysteresis
 ``hit`` falls, rises and falls again, and a user's TDC records a short ToT and a false ToA.
 
-*Answer: fixed in the circuit.* ``disc`` lowers only its falling threshold, by 8.2 mV at tt (7.0 and
-8.6 mV at slow and fast; the disc's block decks, restated in its header), about 2.4 to 3.2 times the
-sigma_V at ``din`` (2.5 to 3.4 mV in the noise runs of the README's whole run); the rising threshold
-stays at ``vth``. The typical ToT and the trim window use this
-falling threshold, as the model will. The pulse bench counts ``hit``'s rising edges per hit (row
-``hit_single``, at most 1). Still to come: a transient with seeded noise sized from .noise, since the
-noise-free transient always shows one pulse.
+*Answer: fixed in the circuit, and shown on a noisy edge.* ``disc`` lowers only its falling
+threshold, by 8.2 mV at tt (7.0 and 8.6 mV at slow and fast; the disc's block decks, restated in its
+header), about 2.4 to 3.2 times the sigma_V at ``din``; the rising threshold stays at ``vth``. The
+typical ToT and the trim window use this falling threshold, as the model will. The pulse bench counts
+``hit``'s rising edges per hit (row ``hit_single``, at most 1). The command bench ``noisyhit``
+(``arutrim/noisyhit.py``) sizes a seeded Gaussian current at ``in`` (ngspice's trrandom, a new value
+every 1 ns, seeded by the run) from the run's own .noise: through the channel's .ac transfer it gives
+``din`` the sigma_V of .noise. It then drives 20 hits of 1600 e and counts ``hit``'s rising edges in
+each hit's window and before the first hit (rows ``noisy_hit_single``, ``noisy_hit_missed``,
+``noisy_hit_false``, at tt and slow_hot, the corner with the most noise). The README's results name
+the run; the din noise it shows over the 300 ns before the first hit is printed beside sigma_V
+(``din_noise_mv``: a short window misses the noise below a few MHz).
 
 4. The start-up check does not cover the .noise operating point
 ---------------------------------------------------------------
@@ -52,7 +57,8 @@ solves its own operating point and may land there, giving near-zero jitter and E
 while the same bench's transient (ramped) passes the iref and HBT current check.
 
 *Answer: fixed, twice.* The bias start-up acts in DC (it injects into the core while a copy of the
-core current is missing), so .op finds no zero-current state. The noise bench reads ``iref``, the
-HBT current and the ``amp`` level at the .noise operating point and compares them with the transient,
-which ramps vdd from a zero state; the post fails the run beyond 5% (row ``noise_op``, figure
-``op_dev_pct``).
+core current is missing), so .op finds no zero-current state. The servo bench, which ramps vdd from a
+zero state for its start-up row, also solves the operating point that .ac and .noise use and compares
+its ``iref``, HBT current and ``amp`` level with the ramp's settled state; the post fails the run
+beyond 5% (row ``noise_op``, figure ``servo.op_dev_pct``, codes 0 and 15 at every corner). The noise
+bench itself now starts from that operating point rather than from its own supply ramp (review R22).
