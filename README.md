@@ -9,11 +9,10 @@ carries no DC current. The blocks are hand-written SPICE on the kit's devices (n
 MOS, rppd, rhigh, cap_cmim); the trim search is synthesisable SystemVerilog, simulated with the
 transistors under ngspice's d_cosim.
 
-Status: the whole channel works on transistors at the typical corner and is judged at every corner,
-on the schematic. Every row that printed a figure meets its limit but the architecture's 1.2 ns rise
-budget at `din`; three runs of 175 stop in the simulator (fast -20 C noise, slow code 0 servo, one
-operating point of fbdc at slow), so their rows stay open. The core is not drawn yet and the
-Verilog-A model is not built. `signoff/pending` lists every open row and part.
+Status: see the results below and `signoff/pending`, which CI prints: every row of the
+specification is judged at the five corners, the rows marked "extracted layout" on the drawn and
+extracted core (csa, fb and trimdac as one cell, `layout/core.py`). The Verilog-A model, the search's
+OpenROAD flow and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -27,6 +26,7 @@ Verilog-A model is not built. `signoff/pending` lists every open row and part.
                      +------ mirror output (PMOS pair on s) -- ifb --[trimdac]-- t3..t0 <-- trim search
                      +------ DC servo: nulls V(s) - V(in), sources the base current
                              bias (rppd reference, start-up): vpl vcas vnsf vndi vpb iref
+                     [ csa + fb + trimdac: the drawn core, netlist/core.spice, layout/core.py ]
 ```
 
 | block | file | what it is |
@@ -34,10 +34,11 @@ Verilog-A model is not built. `signoff/pending` lists every open row and part.
 | csa | netlist/csa.spice | npn13G2 common emitter (32 uA), NMOS cascode, PMOS load, collector bleed, Cf |
 | fb | netlist/fb.spice | level shift, PMOS mirror feedback (ratio 15), DC servo into `in` |
 | trimdac | netlist/trimdac.spice | fixed 17 units plus binary 1 2 4 8, each unit its own instance |
-| bias | netlist/bias.spice | V_GS/R rppd reference with a DC-acting start-up, its mirrors |
+| bias | netlist/bias.spice | V_GS/R rppd reference with a DC-acting start-up, its mirrors; the DAC's reference with the temperature slope that ToT needs |
 | sfhp | netlist/sfhp.spice | NMOS source follower (13 uA), high pass (cap_cmim, rhigh) to `vbl` |
 | disc | netlist/disc.spice | PMOS differential stages, inverter to `hit`; hysteresis on the falling edge |
 | inj | netlist/inj.spice | Cinj, 2.5 fF |
+| core | netlist/core.spice | csa, fb and trimdac as one drawn cell (layout/core.py), so its extraction holds the routes of `in`, `amp`, `s` and `ifb` |
 | arutrim_csa | netlist/arutrim_csa.spice | the channel: wires the blocks |
 | trim search | rtl/trim_search.sv | successive approximation on the ToT count; typical ToT in rtl/tot_typical.svh |
 
@@ -85,32 +86,37 @@ Run: whole signoff run of commit 3186d7e, 2026-12-22 02:33 to 02:50 UTC, schemat
 
 ## Commands
 
-The main job, the sign-off of the channel (every row, every corner, every sample, and the planted
-faults; about 17 minutes on 8 cores):
+The main job, the sign-off (`make signoff`): it draws the core (`make layout`, KLayout with the kit's
+PCells; the GDS is built, never committed), signs the core's layout off (`signoff run
+signoff/core.toml`: DRC, LVS, C extraction, one row on the core alone), then the channel
+(`signoff run signoff/arutrim_csa.toml`: every row, every corner, every sample, on the extracted
+core, and the planted faults):
 
-    make signoff          # signoff run signoff/arutrim_csa.toml
+    make signoff
 
-The tests (pytest on the measuring package, then the same sign-off run); CI runs this through
-`.ci/run`:
+The tests (pytest on the measuring package, then the same sign-off); CI runs this through `.ci/run`:
 
     make test
 
-One bench at the typical corner while designing: `make sim-pulse` (or noise, supply, servo, fbdc,
-trim, logic).
+One bench at the typical corner while designing: `make sim-pulse` (or noise, supply, servo, codes,
+noisyhit, trim, logic). The time of the whole run and its sum of run times are stated with the
+results above.
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command on this machine (`signoff help`). Its last line is the verdict,
   and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on
   `signoff/pending`.
-- ngspice 45 with the kit's OSDI models (IHP SG13G2 under `$PDK_ROOT`), Icarus Verilog (the trim
-  search under d_cosim, and its own bench), Verilator and Yosys (`make rtl`), Python 3 with numpy
-  and pytest.
+- ngspice 45 with the kit's OSDI models (IHP SG13G2 under `$PDK_ROOT`), KLayout (the core's layout
+  script), Icarus Verilog (the trim search under d_cosim, and its own bench), Verilator and Yosys
+  (`make rtl`), Python 3 with numpy and pytest.
 
 ## Layout of the project
 
-`netlist/` the blocks and the channel; `bench/` the decks, the detector model and the bench
-fixture; `arutrim/` the Python that reads ngspice raw files and measures, and the trim command
-bench; `tests/` its pytest cases and the planted faults; `rtl/` the trim search and its own bench;
-`signoff/` the locked limits copy, the project's configuration and `pending`; `doc/` the review
-tables (`review.md`, `design_review.rst`) and the design failures (`failures.md`).
+`netlist/` the blocks, the drawn core and the channel; `bench/` the decks, the detector model and the
+bench fixture; `arutrim/` the Python that reads ngspice raw files and measures, and the command
+benches (trim, codes, noisyhit); `tests/` its pytest cases and the planted faults; `rtl/` the trim
+search and its own bench; `layout/` the core's klayout.db script and its picture's generator;
+`signoff/` the locked limits copy, the project's configurations (the channel, the core) and `pending`;
+`doc/` the review tables (`review.md`, `design_review.rst`), the design failures (`failures.md`), the
+results table's generator and the core's picture.
