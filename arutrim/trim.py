@@ -77,19 +77,7 @@ def deck(title, code, lines, control, bench="trim"):
 
 
 def ngspice(folder, name, text):
-    """Run one deck. An operating point that does not converge ('Transient op failed') is tried once
-    more with the direct Newton step skipped (noopiter), the same circuit; the retry is logged."""
-    try:
-        return _ngspice(folder, name, text)
-    except MeasureError as err:
-        if "op failed" not in str(err).lower() and "operating point" not in str(err).lower():
-            raise
-        retry = text.replace(".control\n", ".option noopiter\n.control\n", 1)
-        (folder / "retries.log").open("a").write(f"{name}: {err}\n")
-        return _ngspice(folder, name, retry)
-
-
-def _ngspice(folder, name, text):
+    """Run one deck; any error, a stopped solver or a non-zero exit fails the run."""
     path = folder / f"{name}.spice"
     path.write_text(text)
     try:
