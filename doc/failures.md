@@ -121,8 +121,9 @@ of the first cut (not committed; their figures are restated in the block's heade
   any netlist change. Skipping the direct Newton step for every operating point (`noopiter`) cleared
   the runs that failed then but broke every operating point at slow; withdrawn. Now: the HBT's
   self-heating left out (below), and the trim bench tries an operating point that does not converge
-  once more with `noopiter` (the same circuit; logged in the run's retries.log). Open: single runs
-  still stop (see signoff/pending).
+  once more with `noopiter` (the same circuit; logged in the run's retries.log). Open then; closed
+  by the solver settings of 'Benches over five corners', after which no run needed the retry, so it
+  is gone.
 
 ## Benches over five corners (lead)
 - **Runs stopped in the solver ('timestep too small', the input HBT named)** after a hit (servo, fast,
