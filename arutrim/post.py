@@ -210,7 +210,7 @@ def servo(d):
     y = 1.0 / vsd          # 1 A drawn from `in`: the loop answers with V(s) - V(in) = 1 / Y
     fc, pm, g_f, c_f = loop_gain(ac.scale, y)
     t, amp = tr.scale, tr["v(x1.amp)"]
-    t_hit, t_big = 100e-6, 120e-6
+    t_hit, t_big = 60e-6, 80e-6
     final = measure.window_mean(t, amp, t_hit - 5e-6, t_hit)
     pre = t < t_hit
     out = np.nonzero(np.abs(amp[pre] - final) > 1e-3)[0]
