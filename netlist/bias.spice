@@ -31,6 +31,7 @@
 *   bir / iref  0.589 / 0.235              0.228 / 0.085             0.397 / 0.154
 *   supply      5.93 uA                    5.69 uA                   5.84 uA
 .subckt bias vdd vss vpl vcas vnsf vndi vpb iref
+.param LRP=158u MBO=40 LPO=30u WCM=4u
 * --- core: V_GS/R reference ---
 XM1 d g vss vss sg13_lv_nmos w=1u l=15u
 * M1: long so that V_GS1(T, corner)/R is flat (weak-moderate inversion at 0.25 uA)
@@ -84,9 +85,35 @@ XRCAS vcas cd vss rppd w=0.5u l=1000u
 * the HBT's V_CE at 0.40 V at every corner (csa header); 800u (0.40 V) left 0.32 V at tt. Retune here.
 XNCA cd cd vss vss sg13_lv_nmos w=1u l=1u
 * NCA: V_GS of the w=1u l=1u NMOS at 1 uA (same density as the csa cascode)
-* --- iref: 50 nA into trimdac ---
-XPIR bir vpb vdd vdd sg13_lv_pmos w=1u l=22.5u
-* PIR: 1/20 of M3 by length (49 nA tt, 52 slow, 46 fast)
+* --- iref: PTAT core (Delta-V_BE over rhigh) ---
+XPA pq gp vdd vdd sg13_lv_pmos w=4u l=4u
+XPB gp gp vdd vdd sg13_lv_pmos w=4u l=4u
+XQ1 pq pq vss vss npn13G2 Nx=1 selft=0
+XQ2a gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2b gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2c gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2d gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2e gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2f gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2g gp pq pe vss npn13G2 Nx=1 selft=0
+XQ2h gp pq pe vss npn13G2 Nx=1 selft=0
+XRP pe vss vss rhigh w=1u l={LRP}
+XCP vdd gp vdd vdd sg13_lv_pmos w=4u l=4u
+* start-up of the PTAT core: a constant few nA from the main core into pq
+XSS2 pq vpb vdd vdd sg13_lv_pmos w=0.15u l=20u
+* --- base-current extractor: Q3 at 4 P, its base current supplied by MB ---
+XPC1 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
+XPC2 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
+XPC3 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
+XPC4 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
+XQ3 c3 b3 vss vss npn13G2 Nx=1 selft=0
+XN2 gb c3 n2s vss sg13_lv_nmos w=0.3u l=4u
+XN2s n2s n2s vss vss sg13_lv_nmos w=0.3u l=4u
+XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
+XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
+XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m={MBO}
+XCM c3 b3 cap_cmim w={WCM} l={WCM}
+* --- P share ---
+XPO bir gp vdd vdd sg13_lv_pmos w=1u l={LPO}
 XLIR bir bir iref vss sg13_lv_nmos w=0.3u l=1u
-* LIR: level shift so PIR's V_SD stays near 0.5 V whatever trimdac's diode voltage
 .ends

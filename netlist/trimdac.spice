@@ -57,6 +57,28 @@ XDB14 yd14 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT14 iref iref yd14 vss sg13_lv_nmos w=3u l=2u
 XDB15 yd15 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT15 iref iref yd15 vss sg13_lv_nmos w=3u l=2u
+XDB16 yd16 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT16 iref iref yd16 vss sg13_lv_nmos w=3u l=2u
+XDB17 yd17 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT17 iref iref yd17 vss sg13_lv_nmos w=3u l=2u
+XDB18 yd18 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT18 iref iref yd18 vss sg13_lv_nmos w=3u l=2u
+XDB19 yd19 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT19 iref iref yd19 vss sg13_lv_nmos w=3u l=2u
+XDB20 yd20 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT20 iref iref yd20 vss sg13_lv_nmos w=3u l=2u
+XDB21 yd21 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT21 iref iref yd21 vss sg13_lv_nmos w=3u l=2u
+XDB22 yd22 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT22 iref iref yd22 vss sg13_lv_nmos w=3u l=2u
+XDB23 yd23 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT23 iref iref yd23 vss sg13_lv_nmos w=3u l=2u
+XDB24 yd24 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT24 iref iref yd24 vss sg13_lv_nmos w=3u l=2u
+XDB25 yd25 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT25 iref iref yd25 vss sg13_lv_nmos w=3u l=2u
+XDB26 yd26 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT26 iref iref yd26 vss sg13_lv_nmos w=3u l=2u
 * fixed part: 17 cells to ifb (mandatory)
 XFB00 yf00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XFT00 ifb iref yf00 vss sg13_lv_nmos w=3u l=2u
@@ -134,4 +156,5 @@ XB3B7 y3_7 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XB3T7 z3 iref y3_7 vss sg13_lv_nmos w=3u l=2u
 XSN3 ifb t3 z3 vss sg13_lv_nmos w=0.3u l=0.5u
 XSP3 z3 t3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XCIFB ifb vss cap_cmim w=8u l=8u
 .ends
