@@ -31,7 +31,7 @@
 *   bir / iref  0.589 / 0.235              0.228 / 0.085             0.397 / 0.154
 *   supply      5.93 uA                    5.69 uA                   5.84 uA
 .subckt bias vdd vss vpl vcas vnsf vndi vpb iref
-.param LRP=158u MBO=40 LPO=30u WCM=4u
+.param LRP=158u MBO=37 LPO=32u WCM=4u
 * --- core: V_GS/R reference ---
 XM1 d g vss vss sg13_lv_nmos w=1u l=15u
 * M1: long so that V_GS1(T, corner)/R is flat (weak-moderate inversion at 0.25 uA)
