@@ -1,30 +1,46 @@
-* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/16 (~3.1 nA).
+* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/27 (~2.3 nA at
+* tt, 27 C; 1.1 nA at fast_cold to 4.3 nA at slow_hot, following bias's iref).
 * Ports: vdd vss iref t0 t1 t2 t3 ifb  (t3 the MSB; logic 0 / vdd)
 * Cell: every unit is its own instance pair, a long bottom B (w=0.5u l=20u, mismatch) under a
 *   wide top T (w=3u l=2u, gate also on iref): a self-cascoded (Sooch) composite in weak
-*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 16 such cells,
-*   so the output bottoms sit near the reference's V_DS: I_ifb moves 2.5% from ifb 0.25 to 0.9 V
+*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 27 such cells,
+*   so the output bottoms sit near the reference's V_DS: I_ifb moves 2 to 4% from ifb 0.25 to 0.9 V
 *   (a plain w=0.5u l=20u unit moved 20%).
+*   Reference diode of 27 cells (16 in the first cut): bias's iref now rises with temperature
+*   (35 to 87 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere (30 nA at
+*   fast_cold); 27 cells keep iref there while I_u is what ToT at code 8 needs.
 *   Fixed part 17 cells straight to ifb; binary parts 1 2 4 8 cells, steered: bit high -> to
 *   ifb (XSN), bit low -> to vdd (XSP). No node floats; the cells never stop conducting.
-* Supply current (from vdd, the steered-off units only): 48 nA at code 0, 0 at code 15 (tt);
-*   iref (50 nA) comes from bias.
-* Figures (tb_dacc.cir; iref from bias; units = I_ifb/(iref/16); ifb 0.25 V / 0.9 V):
-*   tt:   code 0 17.16/17.57, 1 18.16/18.60, 8 25.22/25.83, 15 32.25/33.05
-*   slow: code 0 17.02/17.54, 1 18.02/18.57, 8 25.03/25.76, 15 32.03/32.95
-*   fast: code 0 18.50/18.93, 1 19.51/20.02, 8 27.06/27.77, 15 34.36/35.44 (+8% gain, see below)
-*   Mismatch (tb_mm.cir, mos_tt_mismatch, 20 samples, seeds 0..19): sigma(I_u) 2.7%,
-*   code 0 0.9%, code 8 0.7%.  Settling after code 7 -> 8 with ifb held at 0.4 V (tb_settle.cir, tt): 1.2 us
-*   to 1%, 3.1 us to 0.25% (charge kicked into the iref gate line through the tops' C_gd).
-*   ifb capacitance ~0.1 pF at code 15 (tops' drains), stated for fb's bootstrap.
-* DC ladder (tb_dacc.cir): iref (gate line) 0.235 V slow, 0.085 V fast, 0.154 V tt; cell
-*   midpoint y ~0.07 to 0.1 V. At fast, iref (85 mV) leaves the reference tops barely
+*   XCIFB: a designed 96 fF cap_cmim from ifb to vss (8u x 8u), beside the tops' and switches'
+*   drains (~0.1 pF at code 15). ifb lags s on a hit and relaxes with about C_ifb n U_T / I_ifb,
+*   so this capacitance sets part of ToT and of its temperature drift (review R25): with an ideal
+*   iref, 0.1 pF more gave 30.7 ns at 27 C and a drift of 1.45x from -20 to 60 C, 0.4 pF more
+*   27.8 ns and 1.38x (scratch pulse deck, tt, code 8); 0.1 pF keeps iref (and its 25 nA floor)
+*   high for 35 ns and the relaxation short. It is drawn, so layout adds to it, never replaces it.
+* Supply current (from vdd, the steered-off units only): 15 x I_u = 34 nA at code 0, 0 at code 15
+*   (tt); iref comes from bias.
+* Figures (scratch .op deck: bias and trimdac, loads as in bias's interface; units =
+*   I_ifb/(iref/27); ifb 0.25 V / 0.9 V):
+*   tt:        code 0 17.20/17.61, 1 18.20/18.65, 8 25.27/25.89, 15 32.31/33.13
+*   slow:      code 0 17.05/17.57, 1 18.05/18.61, 8 25.07/25.81, 15 32.08/33.02
+*   slow_hot:  code 0 17.12/17.54, 1 18.12/18.57, 8 25.17/25.77, 15 32.22/32.98
+*   fast:      code 0 18.63/19.06, 1 19.64/20.16, 8 27.27/27.98, 15 34.63/35.72 (+8% gain, below)
+*   fast_cold: code 0 17.25/17.72, 1 18.18/18.76, 8 25.24/26.03, 15 32.03/33.28
+*   ToT per code from the transient (pulse bench, tt, 27 C, ileak 100 pA): 44.36 / 35.66 /
+*   31.05 ns at codes 0 / 8 / 15: ToT(0)/ToT(8) 1.24, ToT(15)/ToT(8) 0.87 (run: signoff sim
+*   signoff/arutrim_csa.toml pulse --corner tt --samples 0 --at code=0,8,15 --at ileak=1e-10 -j 2).
+*   Not rerun with the 27-cell diode and XCIFB (first-cut figures, 16 cells): mismatch (20 tt
+*   samples) sigma(I_u) 2.7%, code 0 0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held
+*   at 0.4 V, 1.2 us to 1%, 3.1 us to 0.25% (charge kicked into the iref gate line through the
+*   tops' C_gd).
+* DC ladder (same deck, code 8, ifb 0.4 V): iref (gate line) 0.215 V slow, 0.082 V fast, 0.144 V
+*   tt; cell midpoint y ~0.07 to 0.1 V. At fast, iref (82 mV) leaves the reference tops barely
 *   saturated: the +8% gain there is systematic (the trim absorbs it; a higher gate line fixes it).
 .subckt trimdac vdd vss iref t0 t1 t2 t3 ifb
 * B w=0.5u l=20u: 10 um2 for ~3% sigma per unit at nA (A_VT 3.9 mV um), weak inversion
 * T w=3u l=2u: S_T/S_B = 60 puts y ~3 U_T; l=2u limits its DIBL (output slope ~1%/0.1 V)
 * SN/SP w=0.3u l=0.5u: steering switches, small C on ifb; off leak << I_u (V_GS <= -0.25 V)
-* reference diode: 16 cells, gates and top drains on iref
+* reference diode: 27 cells, gates and top drains on iref
 XDB00 yd00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT00 iref iref yd00 vss sg13_lv_nmos w=3u l=2u
 XDB01 yd01 iref vss vss sg13_lv_nmos w=0.5u l=20u
@@ -157,4 +173,5 @@ XB3T7 z3 iref y3_7 vss sg13_lv_nmos w=3u l=2u
 XSN3 ifb t3 z3 vss sg13_lv_nmos w=0.3u l=0.5u
 XSP3 z3 t3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XCIFB ifb vss cap_cmim w=8u l=8u
+* CIFB: 96 fF (1.5 fF/um2), the designed part of ifb's capacitance (header)
 .ends

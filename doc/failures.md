@@ -123,3 +123,40 @@ of the first cut (not committed; their figures are restated in the block's heade
   self-heating left out (below), and the trim bench tries an operating point that does not converge
   once more with `noopiter` (the same circuit; logged in the run's retries.log). Open: single runs
   still stop (see signoff/pending).
+
+## Reference for the DAC (temperature)
+Runs named are scratch decks (not committed) or `signoff sim` runs; the blocks' headers restate the
+figures that stand.
+- **ToT at a fixed code moved 1.54x from -20 to 60 C** (pulse, tt, code 8: 28.1 / 36.6 / 43.4 ns).
+  Cause: iref (V_GS/R) fell 12% while the channel at a fixed current drifts about +45%. An ideal
+  iref of 50 nA x (T/300 K)^2.5 with 0.1 pF on ifb left 29.8 / 30.7 / 31.8 ns (scratch pulse deck):
+  a slope near T^2.5 is needed. Fix: the base-current reference below.
+- **A Delta-V_BE/rhigh current alone has the slope but the wrong spread.** It rises 1.6x over the
+  range, but goes with 1/rhigh: x0.80 at slow and x1.33 at fast, while the channel at a fixed
+  current is already 11% longer at slow and 13% shorter at fast (ideal-source runs at the five
+  corners): the search would end beyond code 15 at slow and under 0 at fast (estimate). Fix: iref
+  from the base current of an npn13G2 that carries a multiple of that PTAT current. The HBT's beta
+  falls with temperature and at wcs (ibei x1.33, is x0.74), so I_B rises 2.7x over the range and
+  goes x1.40 at slow, x0.73 at fast, against rhigh's spread. ToT at code 8 then spans 31.8 to
+  34.6 ns over the five corners (trim bench, tot_mid_ns).
+- **Detector start-up held on at -20 C.** The PTAT core's first start-up copied the core current
+  against a w=0.15u l=40u pull-down with its gate at vdd, as the main core's; that pull-down drew
+  0.5 to 0.7 uA at -20 C, the injector stayed on and moved P by 12%. With a weak pull-down instead,
+  the .op at slow did not converge (gmin and source stepping failed; the fallback transient op left
+  the extractor unsettled, iref 16 or 800 nA). Fix: a constant 7 to 15 nA from a vpb copy into Q1's
+  node (XSS2): with it the PTAT core has one DC solution; P moves about 1%.
+- **NMOS follower base drive had no headroom at slow.** A follower from Q3's collector to its base
+  stacks V_BE (0.72 V) and a body-affected V_GS: Q3's collector needed about 1.2 V at 1.14 V and
+  -20 C; the extractor stayed off. Fix: a common-source sense (XN2 with a diode level shift XN2s),
+  collector at 2 V_GS.
+- **Current-source load on the base-drive gate (three high-impedance nodes).** The loop gain of the
+  extractor is about beta; with the base node's r_pi C pole and two more high-impedance nodes, it
+  needed nF of compensation (estimate). Fix: a diode load XPD (20 I_B) on gb, so only Q3's
+  collector and base are slow, and a Miller capacitor across Q3.
+- **150 fF Miller capacitor: iref overshot to 141 nA after the vdd ramp and settled with a 10 us
+  tail** (bias start-up deck). Fix: 24 fF: settled within 11 us; 13.5 fF overshot 3 to 4% on a
+  0.1 nA kick into the base at fast_cold (scratch step deck).
+- **The bias start-up test cannot load the new bias.** tests/test_bias_startup.py loads the MOS,
+  resistor and capacitor libraries only; the bias now holds npn13G2: 'unknown subckt ...
+  npn13g2'. With the HBT library added to that deck (scratch copy) the test passes on the clean
+  copy and fails with the planted fault. Open: the test deck needs the HBT line (lead).
