@@ -160,7 +160,7 @@ XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
 * PD: diode on gb at 20 I_B (29 nA tt): gb stays a fast node, so only c3 and b3 are slow (XCM splits them)
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
-XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=37
+XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=36
 * MBo: 37 x I_B to iref (53 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%

@@ -95,6 +95,8 @@ XDB25 yd25 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT25 iref iref yd25 vss sg13_lv_nmos w=3u l=2u
 XDB26 yd26 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT26 iref iref yd26 vss sg13_lv_nmos w=3u l=2u
+XDB27 yd27 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT27 iref iref yd27 vss sg13_lv_nmos w=3u l=2u
 * fixed part: 17 cells to ifb (mandatory)
 XFB00 yf00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XFT00 ifb iref yf00 vss sg13_lv_nmos w=3u l=2u
