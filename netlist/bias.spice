@@ -8,8 +8,9 @@
 *   vnsf gate of an NMOS diode (sg13_lv_nmos w=1u l=1u, source vss) at 1.0 uA; sfhp sink
 *   vndi the same NMOS reference on its own node; disc
 *   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
-*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 62 nA at tt, 27 C; it rises
-*        with temperature (35 / 62 / 87 nA at -20 / 27 / 60 C, tt) and is higher at slow than at fast
+*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 61 nA at tt, 27 C; it rises
+*        with temperature (34 / 61 / 85 nA at -20 / 27 / 60 C, tt) and is higher at slow than at
+*   fast
 * 1 uA reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
 *   (L1 = 15u chosen so that I is flat over tt/slow/fast, within -4%/+1%).
@@ -25,9 +26,9 @@
 *   diode XPD and its 1/20 copy XMB, feeds Q3's base until Q3 carries 4 P, so XMB carries
 *   I_B = 4 P / beta. beta falls with temperature and at wcs (ibei x1.33, is x0.74): I_B rises
 *   2.7x from -20 to 60 C, x1.40 at slow and x0.73 at fast, against P's spread.
-*   iref = 37 I_B (XMBo) + P/32 (XPO): 53 + 9 nA at tt. The channel at a fixed current drifts
+*   iref = 36 I_B (XMBo) + P/32 (XPO): 52 + 9 nA at tt. The channel at a fixed current drifts
 *   about +45% over the range and is ~11% longer at slow, ~13% shorter at fast; this iref holds
-*   ToT at code 8 between 31.8 and 34.6 ns at the five corners (trim bench, tot_mid_ns, below).
+*   ToT at code 8 between 32.7 and 35.6 ns at the five corners (trim bench, tot_mid_ns, below).
 *   Start-up: XSS2, a constant 7 to 15 nA from the main core (vpb) into Q1's node: the PTAT core
 *   then has one DC solution; the extractor has none at zero (Q3 off -> its collector rises ->
 *   XN2, XPD, XMB feed the base). With the main core off (XSI cut) XSS2 carries no current and
@@ -36,16 +37,18 @@
 *   within 3% at 11 us and 0.03% at 16 us (bias start-up test deck with the HBT library, tt); a
 *   0.1 nA step into Q3's base settles without overshoot at the five corners (scratch step deck).
 * Figures (signoff sim, schematic, runs named):
-*   iref_na at tt over temperature, 35.1 / 62.0 / 86.9 nA at -20 / 27 / 60 C, and ToT at code 8
-*   36.9 / 35.7 / 35.3 ns:
+*   iref_na at tt over temperature, 34.4 / 60.6 / 84.8 nA at -20 / 27 / 60 C, and ToT at code 8
+*   38.0 / 36.7 / 36.3 ns:
 *     signoff sim signoff/arutrim_csa.toml pulse --corner tt --samples 0 --at code=8
 *       --at ileak=1e-10 --at temp=-20,27,60 -j 2
 *   iref_na, searched code (tot_err_pct) and tot_mid_ns at the five corners:
-*     tt 62.0 nA, code 7 (1.3%), 34.6 ns; slow 44.8, code 5 (5.2%), 34.2; slow_hot 115.5, code 4
-*     (1.6%), 31.8; fast 70.8, code 4 (4.8%), 32.5; fast_cold 30.3, code 5 (2.0%), 32.9:
-*     signoff sim signoff/arutrim_csa.toml trim --corner tt,slow,slow_hot,fast,fast_cold --samples 0 -j 2
-*   Supply of the channel at tt 70.66 uA (supply bench, tt; 69.16 before this reference).
-* Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (62 nA), the PTAT core (2 P), Q3 (4 P)
+*     tt 60.6 nA, code 8 (1.7%), 35.6 ns; slow 43.8, code 7 (2.7%), 35.2; slow_hot 112.6, code 5
+*     (1.4%), 32.7; fast 69.3, code 5 (3.6%), 33.2; fast_cold 29.7, code 6 (1.7%), 33.8:
+*     signoff sim signoff/arutrim_csa.toml trim --corner tt,slow,slow_hot,fast,fast_cold --samples 0
+*   -j 2
+*   Supply of the channel at tt 70.65 uA (signoff sim signoff/arutrim_csa.toml supply --corner tt
+*   --samples 0 -j 2; 69.16 before this reference).
+* Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (61 nA), the PTAT core (2 P), Q3 (4 P)
 *   and the start-up currents, excluding consumers; 6.81 uA slow, 8.11 uA fast (scratch .op deck).
 * DC ladder (scratch .op deck, no initial conditions; loads as in the interface, trimdac at code 8
 * on iref, ifb 0.4 V):
@@ -60,9 +63,9 @@
 *   pe (dV_BE)  0.047                      0.063                     0.056
 *   c3 / b3     0.625 / 0.725              0.283 / 0.625             0.453 / 0.665
 *   gb / n2s    0.829 / 0.296              1.124 / 0.138             0.977 / 0.216
-*   bir / iref  0.563 / 0.215              0.241 / 0.082             0.394 / 0.144
-*   iref        44.8 nA                    70.8 nA                   62.0 nA
-*   (slow_hot 115.5 nA, fast_cold 30.3 nA; gp stays >= pq - 0.1 V, so Q2 never saturates; at fast
+*   bir / iref  0.560 / 0.213              0.238 / 0.080             0.391 / 0.142
+*   iref        43.8 nA                    69.3 nA                   60.6 nA
+*   (slow_hot 112.6 nA, fast_cold 29.7 nA; gp stays >= pq - 0.1 V, so Q2 never saturates; at fast
 *   Q3's base-collector is 0.34 V forward, its current negligible there)
 .subckt bias vdd vss vpl vcas vnsf vndi vpb iref
 * --- core: V_GS/R reference ---
@@ -115,12 +118,14 @@ XPCA vcas vpb vdd vdd sg13_lv_pmos w=1u l=1u
 * PCA: 1:1 copy of M3 (1.0 uA)
 XRCAS vcas cd vss rppd w=0.5u l=1000u
 * RCAS: THE 0.50 V OFFSET (509 kOhm rppd at 1.0 uA): the csa's cascode needs V_GS + 0.50 V to hold
-* the HBT's V_CE at 0.40 V at every corner (csa header); 800u (0.40 V) left 0.32 V at tt. Retune here.
+* the HBT's V_CE at 0.40 V at every corner (csa header); 800u (0.40 V) left 0.32 V at tt. Retune
+*   here.
 XNCA cd cd vss vss sg13_lv_nmos w=1u l=1u
 * NCA: V_GS of the w=1u l=1u NMOS at 1 uA (same density as the csa cascode)
 * --- iref: PTAT core, P = U_T ln(8) / R_P (Delta-V_BE over rhigh) ---
 XPA pq gp vdd vdd sg13_lv_pmos w=4u l=4u
-* PA: copy of PB into Q1; 16 um2 for matching, W/L = 1 keeps V_SG low (gp >= 0.70 V at slow, so Q2 stays out of saturation)
+* PA: copy of PB into Q1; 16 um2 for matching, W/L = 1 keeps V_SG low (gp >= 0.70 V at slow, so Q2
+*   stays out of saturation)
 XPB gp gp vdd vdd sg13_lv_pmos w=4u l=4u
 * PB: the core's PMOS diode (P = 240 nA tt); its gate line gp feeds every copy of P
 XQ1 pq pq vss vss npn13G2 Nx=1 selft=0
@@ -133,35 +138,42 @@ XQ2e gp pq pe vss npn13G2 Nx=1 selft=0
 XQ2f gp pq pe vss npn13G2 Nx=1 selft=0
 XQ2g gp pq pe vss npn13G2 Nx=1 selft=0
 XQ2h gp pq pe vss npn13G2 Nx=1 selft=0
-* Q2a-h: eight emitters, each its own instance: Delta-V_BE = U_T ln 8 (46 mV at -20 C, 62 mV at 60 C)
+* Q2a-h: eight emitters, each its own instance: Delta-V_BE = U_T ln 8 (46 mV at -20 C, 62 mV at 60
+*   C)
 XRP pe vss vss rhigh w=1u l=158u
-* RP: ~230 kOhm rhigh (1 um wide for matching): P = 240 nA tt; its -2300 ppm/K lifts P to 1.6x from -20 to 60 C
+* RP: ~230 kOhm rhigh (1 um wide for matching): P = 240 nA tt; its -2300 ppm/K lifts P to 1.6x from
+*   -20 to 60 C
 XCP vdd gp vdd vdd sg13_lv_pmos w=4u l=4u
 * CP: ~0.2 pF on gp to vdd: keeps P steady while vdd moves (copies see their V_SG, not vdd)
 * start-up of the PTAT core: a constant current from the main core (vpb) into pq
 XSS2 pq vpb vdd vdd sg13_lv_pmos w=0.15u l=20u
 * SS2: 7 to 15 nA over corners (P shifts ~1%). With it the core has one DC solution, so .op and a
 *   vdd ramp both start it once the main core runs; it carries no current while the main core is off
-*   (the planted fault that cuts XSI leaves both cores off). A detector-switched injector (as XSD/XSI)
+*   (the planted fault that cuts XSI leaves both cores off). A detector-switched injector (as
+*   XSD/XSI)
 *   stopped the .op from converging at slow (design failures, 'Reference for the DAC').
 * --- base-current extractor: Q3 at 4 P; I_B = 4 P / beta ---
 XPC1 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
 XPC2 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
 XPC3 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
 XPC4 c3 gp vdd vdd sg13_lv_pmos w=4u l=4u
-* PC1-4: four copies of PB, Q3's collector current 4 P (0.96 uA tt): a larger I_B, so a smaller copy ratio
+* PC1-4: four copies of PB, Q3's collector current 4 P (0.96 uA tt): a larger I_B, so a smaller copy
+*   ratio
 XQ3 c3 b3 vss vss npn13G2 Nx=1 selft=0
 * Q3: its base current is the reference: beta falls with T and at wcs (ibei x1.33, is x0.74)
 XN2 gb c3 n2s vss sg13_lv_nmos w=0.3u l=4u
 XN2s n2s n2s vss vss sg13_lv_nmos w=0.3u l=4u
-* N2, N2s: sense c3 (c3 = 2 V_GS: 0.28 V fast to 0.63 V slow, vdd - c3 >= 0.5 V so the PC copies stay
-*   saturated); narrow and long so c3 is not lower still at fast (Q3's base-collector only 0.34 V forward)
+* N2, N2s: sense c3 (c3 = 2 V_GS: 0.28 V fast to 0.63 V slow, vdd - c3 >= 0.5 V so the PC copies
+*   stay
+*   saturated); narrow and long so c3 is not lower still at fast (Q3's base-collector only 0.34 V
+*   forward)
 XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
-* PD: diode on gb at 20 I_B (29 nA tt): gb stays a fast node, so only c3 and b3 are slow (XCM splits them)
+* PD: diode on gb at 20 I_B (29 nA tt): gb stays a fast node, so only c3 and b3 are slow (XCM splits
+*   them)
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
 XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=36
-* MBo: 37 x I_B to iref (53 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
+* MBo: 36 x I_B to iref (52 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%
 *   overshoot on a 0.1 nA step into b3 at fast_cold; 24 fF: none; 150 fF: a 10 us tail after the
