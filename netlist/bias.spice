@@ -34,7 +34,7 @@
 *   XN2, XPD, XMB feed the base). With the main core off (XSI cut) XSS2 carries no current and
 *   iref stays near 3 nA (bias start-up test, planted fault).
 *   Extractor loop: first order through the Miller capacitor XCM. After the 5 us vdd ramp iref is
-*   within 3% at 11 us and 0.03% at 16 us (bias start-up test deck with the HBT library, tt); a
+*   within 3% at 11 us and 0.04% at 16 us (bias start-up test deck with the HBT library, tt); a
 *   0.1 nA step into Q3's base settles without overshoot at the five corners (scratch step deck).
 * Figures (signoff sim, schematic, runs named):
 *   iref_na at tt over temperature, 34.4 / 60.6 / 84.8 nA at -20 / 27 / 60 C, and ToT at code 8
