@@ -10,7 +10,7 @@
 *   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
 *   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 61 nA at tt, 27 C; it rises
 *        with temperature (34 / 61 / 85 nA at -20 / 27 / 60 C, tt) and is higher at slow than at
-*   fast
+*        fast. A deck that includes this block needs the kit's HBT library (npn13G2).
 * 1 uA reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
 *   (L1 = 15u chosen so that I is flat over tt/slow/fast, within -4%/+1%).
@@ -44,8 +44,8 @@
 *   iref_na, searched code (tot_err_pct) and tot_mid_ns at the five corners:
 *     tt 60.6 nA, code 8 (1.7%), 35.6 ns; slow 43.8, code 7 (2.7%), 35.2; slow_hot 112.6, code 5
 *     (1.4%), 32.7; fast 69.3, code 5 (3.6%), 33.2; fast_cold 29.7, code 6 (1.7%), 33.8:
-*     signoff sim signoff/arutrim_csa.toml trim --corner tt,slow,slow_hot,fast,fast_cold --samples 0
-*   -j 2
+*     signoff sim signoff/arutrim_csa.toml trim --corner tt,slow,slow_hot,fast,fast_cold
+*       --samples 0 -j 2
 *   Supply of the channel at tt 70.65 uA (signoff sim signoff/arutrim_csa.toml supply --corner tt
 *   --samples 0 -j 2; 69.16 before this reference).
 * Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (61 nA), the PTAT core (2 P), Q3 (4 P)
@@ -129,7 +129,8 @@ XPA pq gp vdd vdd sg13_lv_pmos w=4u l=4u
 XPB gp gp vdd vdd sg13_lv_pmos w=4u l=4u
 * PB: the core's PMOS diode (P = 240 nA tt); its gate line gp feeds every copy of P
 XQ1 pq pq vss vss npn13G2 Nx=1 selft=0
-* Q1: one emitter, diode-connected (V_BE 0.58 to 0.69 V over corners)
+* Q1: one emitter, diode-connected (V_BE 0.58 to 0.69 V over corners); selft=0 in every bias HBT:
+*   at 0.03 to 1 uA (under 0.6 uW) their self-heating is under 10 mK
 XQ2a gp pq pe vss npn13G2 Nx=1 selft=0
 XQ2b gp pq pe vss npn13G2 Nx=1 selft=0
 XQ2c gp pq pe vss npn13G2 Nx=1 selft=0
