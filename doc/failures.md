@@ -160,3 +160,14 @@ figures that stand.
   resistor and capacitor libraries only; the bias now holds npn13G2: 'unknown subckt ...
   npn13g2'. With the HBT library added to that deck (scratch copy) the test passes on the clean
   copy and fails with the planted fault. Open: the test deck needs the HBT line (lead).
+- **Searched codes at 4 to 7 at every corner, none near the middle.** The first magnitude set the
+  pulse bench's ToT at code 8, tt, to 35.7 ns, but the trim bench reads about 1 ns less at the same
+  code (tot_mid_ns 34.6), and the hot corners sit lowest. Fix: a 28-cell reference diode in trimdac
+  and a 36x copy (was 27 and 37): codes 8, 7, 5, 5, 6 at tt, slow, slow_hot, fast, fast_cold
+  (trim bench, nominal); pulse bench 36.7 ns at code 8, tt.
+- **Open: the hot corners keep 2 to 3 codes under tt** (iref slightly over-compensates the
+  temperature: 38.0 / 36.7 / 36.3 ns at -20 / 27 / 60 C, tt). At slow_hot, 2 of 20 mismatch samples
+  end at code 0 (still in the window; trim bench, 20 samples).
+- **Open: ToT(15)/ToT(8) is 0.87, not about 0.75.** With the fixed part of 17 units, code 15 gives
+  32/25 of code 8's current; 0.75 would need a fixed part of about 4 units, and then ToT(0)/ToT(8)
+  would be about 2 (limit 1.5). The DAC's structure was kept.
