@@ -173,7 +173,7 @@ XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
 *   them)
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
-XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=36
+XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=42
 * MBo: 36 x I_B to iref (52 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%

@@ -100,6 +100,14 @@ XDB26 yd26 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT26 iref iref yd26 vss sg13_lv_nmos w=3u l=2u
 XDB27 yd27 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT27 iref iref yd27 vss sg13_lv_nmos w=3u l=2u
+XDB28 yd28 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT28 iref iref yd28 vss sg13_lv_nmos w=3u l=2u
+XDB29 yd29 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT29 iref iref yd29 vss sg13_lv_nmos w=3u l=2u
+XDB30 yd30 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT30 iref iref yd30 vss sg13_lv_nmos w=3u l=2u
+XDB31 yd31 iref vss vss sg13_lv_nmos w=0.5u l=20u
+XDT31 iref iref yd31 vss sg13_lv_nmos w=3u l=2u
 * fixed part: 17 cells to ifb (mandatory)
 XFB00 yf00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XFT00 ifb iref yf00 vss sg13_lv_nmos w=3u l=2u
