@@ -8,8 +8,8 @@
 *   vnsf gate of an NMOS diode (sg13_lv_nmos w=1u l=1u, source vss) at 1.0 uA; sfhp sink
 *   vndi the same NMOS reference on its own node; disc
 *   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
-*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 61 nA at tt, 27 C; it rises
-*        with temperature (34 / 61 / 85 nA at -20 / 27 / 60 C, tt) and is higher at slow than at
+*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 69 nA at tt, 27 C; it rises
+*        with temperature (39 / 69 / 97 nA at -20 / 27 / 60 C, tt) and is higher at slow than at
 *        fast. A deck that includes this block needs the kit's HBT library (npn13G2).
 * 1 uA reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
@@ -26,30 +26,33 @@
 *   diode XPD and its 1/20 copy XMB, feeds Q3's base until Q3 carries 4 P, so XMB carries
 *   I_B = 4 P / beta. beta falls with temperature and at wcs (ibei x1.33, is x0.74): I_B rises
 *   2.7x from -20 to 60 C, x1.40 at slow and x0.73 at fast, against P's spread.
-*   iref = 36 I_B (XMBo) + P/32 (XPO): 52 + 9 nA at tt. The channel at a fixed current drifts
+*   iref = 42 I_B (XMBo) + P/32 (XPO): 60 + 9 nA at tt. The channel at a fixed current drifts
 *   about +45% over the range and is ~11% longer at slow, ~13% shorter at fast; this iref holds
-*   ToT at code 8 between 32.7 and 35.6 ns at the five corners (trim bench, tot_mid_ns, below).
+*   ToT at code 8 between 32.5 and 35.6 ns at the five corners (trim bench, tot_mid_ns, below).
 *   Start-up: XSS2, a constant 7 to 15 nA from the main core (vpb) into Q1's node: the PTAT core
 *   then has one DC solution; the extractor has none at zero (Q3 off -> its collector rises ->
 *   XN2, XPD, XMB feed the base). With the main core off (XSI cut) XSS2 carries no current and
-*   iref stays near 3 nA (bias start-up test, planted fault).
+*   iref stays near 3.5 nA (bias start-up test, planted fault).
 *   Extractor loop: first order through the Miller capacitor XCM. After the 5 us vdd ramp iref is
-*   within 3% at 11 us and 0.04% at 16 us (bias start-up test deck with the HBT library, tt); a
+*   within 3% at 11 us and 0.02% at 16 us (bias start-up test deck with the HBT library, tt); a
 *   0.1 nA step into Q3's base settles without overshoot at the five corners (scratch step deck).
 * Figures (signoff sim, schematic, runs named):
-*   iref_na at tt over temperature, 34.4 / 60.6 / 84.8 nA at -20 / 27 / 60 C, and ToT at code 8
-*   38.0 / 36.7 / 36.3 ns:
+*   iref_na at tt over temperature, 39.0 / 69.2 / 97.2 nA at -20 / 27 / 60 C, and ToT at code 8
+*   38.1 / 36.7 / 36.3 ns:
 *     signoff sim signoff/arutrim_csa.toml pulse --corner tt --samples 0 --at code=8
 *       --at ileak=1e-10 --at temp=-20,27,60 -j 2
 *   iref_na, searched code (tot_err_pct) and tot_mid_ns at the five corners:
-*     tt 60.6 nA, code 8 (1.7%), 35.6 ns; slow 43.8, code 7 (2.7%), 35.2; slow_hot 112.6, code 5
-*     (1.4%), 32.7; fast 69.3, code 5 (3.6%), 33.2; fast_cold 29.7, code 6 (1.7%), 33.8:
+*     tt 69.2 nA, code 8 (1.7%), 35.6 ns; slow 50.2, code 6 (5.3%), 35.1; slow_hot 130.0, code 4
+*     (4.2%), 32.5; fast 78.4, code 5 (4.0%), 33.4; fast_cold 33.1, code 6 (3.1%), 34.2:
 *     signoff sim signoff/arutrim_csa.toml trim --corner tt,slow,slow_hot,fast,fast_cold
 *       --samples 0 -j 2
-*   Supply of the channel at tt 70.65 uA (signoff sim signoff/arutrim_csa.toml supply --corner tt
-*   --samples 0 -j 2; 69.16 before this reference).
-* Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (61 nA), the PTAT core (2 P), Q3 (4 P)
-*   and the start-up currents, excluding consumers; 6.81 uA slow, 8.11 uA fast (scratch .op deck).
+*   Supply of the channel 70.66 uA at tt, 63.91 uA at slow (signoff sim signoff/arutrim_csa.toml
+*   supply --corner tt,slow --samples 0 -j 2; 69.16 at tt before this reference).
+*   Mismatch, 20 samples (trim bench, --samples 20, at the 36x copy and 28-cell diode, iref 13%
+*   lower than now): every sample in the window at slow_hot and at fast, tot_err_pct at most 6.3%,
+*   codes 0 to 14; iref spread -17% / +7% about nominal (the 1/20 copy XMB's 2 um2 dominates).
+* Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (69 nA), the PTAT core (2 P), Q3 (4 P)
+*   and the start-up currents, excluding consumers; 6.82 uA slow, 8.12 uA fast (scratch .op deck).
 * DC ladder (scratch .op deck, no initial conditions; loads as in the interface, trimdac at code 8
 * on iref, ifb 0.4 V):
 *   node        slow (ss, 1.14 V, -20 C)   fast (ff, 1.26 V, 60 C)   tt (1.2 V, 27 C)
@@ -63,9 +66,9 @@
 *   pe (dV_BE)  0.047                      0.063                     0.056
 *   c3 / b3     0.625 / 0.725              0.283 / 0.625             0.453 / 0.665
 *   gb / n2s    0.829 / 0.296              1.124 / 0.138             0.977 / 0.216
-*   bir / iref  0.560 / 0.213              0.238 / 0.080             0.391 / 0.142
-*   iref        43.8 nA                    69.3 nA                   60.6 nA
-*   (slow_hot 112.6 nA, fast_cold 29.7 nA; gp stays >= pq - 0.1 V, so Q2 never saturates; at fast
+*   bir / iref  0.565 / 0.213              0.243 / 0.079             0.396 / 0.142
+*   iref        50.2 nA                    78.4 nA                   69.2 nA
+*   (slow_hot 130.0 nA, fast_cold 33.1 nA; gp stays >= pq - 0.1 V, so Q2 never saturates; at fast
 *   Q3's base-collector is 0.34 V forward, its current negligible there)
 .subckt bias vdd vss vpl vcas vnsf vndi vpb iref
 * --- core: V_GS/R reference ---
@@ -174,7 +177,7 @@ XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
 XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=42
-* MBo: 36 x I_B to iref (52 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
+* MBo: 42 x I_B to iref (60 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%
 *   overshoot on a 0.1 nA step into b3 at fast_cold; 24 fF: none; 150 fF: a 10 us tail after the

@@ -1,14 +1,15 @@
-* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/28 (~2.2 nA at
-* tt, 27 C; 1.1 nA at fast_cold to 4.0 nA at slow_hot, following bias's iref).
+* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/32 (~2.2 nA at
+* tt, 27 C; 1.0 nA at fast_cold to 4.1 nA at slow_hot, following bias's iref).
 * Ports: vdd vss iref t0 t1 t2 t3 ifb  (t3 the MSB; logic 0 / vdd)
 * Cell: every unit is its own instance pair, a long bottom B (w=0.5u l=20u, mismatch) under a
 *   wide top T (w=3u l=2u, gate also on iref): a self-cascoded (Sooch) composite in weak
-*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 28 such cells,
+*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 32 such cells,
 *   so the output bottoms sit near the reference's V_DS: I_ifb moves 2 to 4% from ifb 0.25 to 0.9 V
 *   (a plain w=0.5u l=20u unit moved 20%).
-*   Reference diode of 28 cells (16 in the first cut): bias's iref now rises with temperature
-*   (34 to 85 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere (29.7 nA at
-*   fast_cold); 28 cells keep iref there while I_u is what ToT at code 8 needs.
+*   Reference diode of 32 cells (16 in the first cut): bias's iref now rises with temperature
+*   (39 to 97 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere, mismatch included
+*   (33.1 nA nominal at fast_cold, about -17% at worst over samples); 32 cells keep iref there
+*   while I_u is what ToT at code 8 needs.
 *   Fixed part 17 cells straight to ifb; binary parts 1 2 4 8 cells, steered: bit high -> to
 *   ifb (XSN), bit low -> to vdd (XSP). No node floats; the cells never stop conducting.
 *   XCIFB: a designed 96 fF cap_cmim from ifb to vss (8u x 8u), beside the tops' and switches'
@@ -21,29 +22,29 @@
 * Supply current (from vdd, the steered-off units only): 15 x I_u = 32 nA at code 0, 0 at code 15
 *   (tt); iref comes from bias.
 * Figures (scratch .op deck: bias and trimdac, loads as in bias's interface; units =
-*   I_ifb/(iref/28); ifb 0.25 V / 0.9 V):
-*   tt:        code 0 17.21/17.62, 1 18.21/18.66, 8 25.29/25.91, 15 32.33/33.15
+*   I_ifb/(iref/32); ifb 0.25 V / 0.9 V):
+*   tt:        code 0 17.21/17.62, 1 18.21/18.66, 8 25.29/25.90, 15 32.33/33.15
 *   slow:      code 0 17.05/17.58, 1 18.05/18.61, 8 25.07/25.81, 15 32.09/33.02
-*   slow_hot:  code 0 17.13/17.55, 1 18.13/18.58, 8 25.18/25.79, 15 32.23/33.00
-*   fast:      code 0 18.74/19.17, 1 19.75/20.28, 8 27.42/28.14, 15 34.81/35.92 (+8% gain, below)
+*   slow_hot:  code 0 17.13/17.55, 1 18.13/18.58, 8 25.18/25.78, 15 32.23/32.99
+*   fast:      code 0 18.75/19.18, 1 19.76/20.29, 8 27.44/28.16, 15 34.84/35.95 (+8% gain, below)
 *   fast_cold: code 0 17.26/17.73, 1 18.18/18.77, 8 25.25/26.05, 15 32.03/33.30
 *   ToT per code from the transient (pulse bench, tt, 27 C, ileak 100 pA): 45.74 / 36.68 /
-*   31.93 ns at codes 0 / 8 / 15: ToT(0)/ToT(8) 1.25, ToT(15)/ToT(8) 0.87; every step of one
-*   code 1.6 to 3.5% (largest 0 -> 1), monotonic; return to 5% 148 ns at code 0 (run: signoff sim
-*   signoff/arutrim_csa.toml pulse --corner tt --samples 0
-*   --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at ileak=1e-10 -j 2).
-*   Not rerun with the 28-cell diode and XCIFB (first-cut figures, 16 cells): mismatch (20 tt
+*   31.94 ns at codes 0 / 8 / 15: ToT(0)/ToT(8) 1.25, ToT(15)/ToT(8) 0.87; return to 5% 148 ns
+*   at code 0 (signoff sim signoff/arutrim_csa.toml pulse --corner tt --samples 0
+*   --at code=0,8,15 --at ileak=1e-10 -j 2). Every step of one code 1.6 to 3.5% (largest 0 -> 1),
+*   monotonic: the same run over codes 0 to 15 at the 28-cell diode and 36x copy (I_u 0.6% apart).
+*   Not rerun with the 32-cell diode and XCIFB (first-cut figures, 16 cells): mismatch (20 tt
 *   samples) sigma(I_u) 2.7%, code 0 0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held
 *   at 0.4 V, 1.2 us to 1%, 3.1 us to 0.25% (charge kicked into the iref gate line through the
 *   tops' C_gd).
-* DC ladder (same deck, code 8, ifb 0.4 V): iref (gate line) 0.213 V slow, 0.080 V fast, 0.142 V
-*   tt; cell midpoint y ~0.07 to 0.1 V. At fast, iref (80 mV) leaves the reference tops barely
+* DC ladder (same deck, code 8, ifb 0.4 V): iref (gate line) 0.213 V slow, 0.079 V fast, 0.142 V
+*   tt; cell midpoint y ~0.07 to 0.1 V. At fast, iref (79 mV) leaves the reference tops barely
 *   saturated: the +8% gain there is systematic (the trim absorbs it; a higher gate line fixes it).
 .subckt trimdac vdd vss iref t0 t1 t2 t3 ifb
 * B w=0.5u l=20u: 10 um2 for ~3% sigma per unit at nA (A_VT 3.9 mV um), weak inversion
 * T w=3u l=2u: S_T/S_B = 60 puts y ~3 U_T; l=2u limits its DIBL (output slope ~1%/0.1 V)
 * SN/SP w=0.3u l=0.5u: steering switches, small C on ifb; off leak << I_u (V_GS <= -0.25 V)
-* reference diode: 28 cells, gates and top drains on iref
+* reference diode: 32 cells, gates and top drains on iref
 XDB00 yd00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT00 iref iref yd00 vss sg13_lv_nmos w=3u l=2u
 XDB01 yd01 iref vss vss sg13_lv_nmos w=0.5u l=20u

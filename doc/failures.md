@@ -171,3 +171,8 @@ figures that stand.
 - **Open: ToT(15)/ToT(8) is 0.87, not about 0.75.** With the fixed part of 17 units, code 15 gives
   32/25 of code 8's current; 0.75 would need a fixed part of about 4 units, and then ToT(0)/ToT(8)
   would be about 2 (limit 1.5). The DAC's structure was kept.
+- **iref near its 25 nA floor under mismatch.** At the 36x copy and 28-cell diode, iref spread
+  -17% / +7% over 20 samples (slow_hot, fast; the 2 um2 copy XMB dominates); fast_cold's nominal
+  29.7 nA would then reach about 25 nA. Fix: a 42x copy and a 32-cell reference diode (I_u
+  unchanged): 33.1 nA nominal at fast_cold, 69.2 nA at tt (the start-up test allows up to 75).
+  A larger XMB unit (less spread) was not tried: it slows the gate node gb.
