@@ -137,7 +137,7 @@ figures that stand.
   corners): the search would end beyond code 15 at slow and under 0 at fast (estimate). Fix: iref
   from the base current of an npn13G2 that carries a multiple of that PTAT current. The HBT's beta
   falls with temperature and at wcs (ibei x1.33, is x0.74), so I_B rises 2.7x over the range and
-  goes x1.40 at slow, x0.73 at fast, against rhigh's spread. ToT at code 8 then spans 32.7 to
+  goes x1.40 at slow, x0.73 at fast, against rhigh's spread. ToT at code 8 then spans 32.5 to
   35.6 ns over the five corners (trim bench, tot_mid_ns).
 - **Detector start-up held on at -20 C.** The PTAT core's first start-up copied the core current
   against a w=0.15u l=40u pull-down with its gate at vdd, as the main core's; that pull-down drew
