@@ -22,6 +22,7 @@ def deck(root):
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
 .option method=gear reltol=1e-4
 .temp 27
 .include {root}/netlist/bias.spice
