@@ -284,3 +284,15 @@ figures that stand.
   29.7 nA would then reach about 25 nA. Fix: a 42x copy and a 32-cell reference diode (I_u
   unchanged): 33.1 nA nominal at fast_cold, 69.2 nA at tt (the start-up test allows up to 75).
   A larger XMB unit (less spread) was not tried: it slows the gate node gb.
+
+## Integration of the reference and the servo (lead)
+- **The faster servo and the new reference together failed at fast_cold.** With the servo's 0.24 pF
+  integrator (Servo noise, above) and the DAC's reference that rises with temperature, the pulse at
+  fast_cold code 6 (the searched code) undershot to -6.3 % and was still falling 450 ns after the
+  hit, and the servo's crossover rose past 200 kHz: at -20 C the reference gives the mirror its
+  smallest g_f (81 nS at code 0), and the servo's crossover goes as its fixed gain over g_f. Fix for
+  now: the 0.43 pF integrator again: settle 187 ns and undershoot 4.1 % at fast_cold code 6, 8000 e
+  recovered in 4.25 us at slow_hot (the review's R23 figure, 5.11 us, came from the old reference's
+  low g_f at 60 C). Open: the margin at fast_cold code 0 is 54 deg (at least 60): g_f now spans 3.7x
+  over corners and codes, which no fixed servo gain covers within 20 to 200 kHz and 60 deg; the
+  servo's tail current should follow the reference (a copy of the mirror's own current).
