@@ -296,3 +296,9 @@ figures that stand.
   low g_f at 60 C). Open: the margin at fast_cold code 0 is 54 deg (at least 60): g_f now spans 3.7x
   over corners and codes, which no fixed servo gain covers within 20 to 200 kHz and 60 deg; the
   servo's tail current should follow the reference (a copy of the mirror's own current).
+- **A servo tail that follows the mirror (tried, not kept).** Eight more mirror units (gate ifb,
+  source s) feed the servo's bias diode in place of the vpb copy, so its gain goes as I_net. Tail
+  mirror ratio 10: crossover 114 to 200 kHz, margin 47 deg at fast_cold code 0; ratio 4: crossover
+  40 to 62 kHz and margin at least 70 deg at every corner and code, but 8000 e recovered in 6.8 us at
+  slow code 0 and the 2 us baseline error 2.2 % at fast_cold code 0 (signoff sim servo, five corners,
+  scratch tree). A ratio between them, with the layout's eight more units, is the next step.
