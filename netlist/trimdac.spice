@@ -1,50 +1,39 @@
-* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/32 (~2.2 nA at
-* tt, 27 C; 1.0 nA at fast_cold to 4.1 nA at slow_hot, following bias's iref).
+* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/24 (~2.9 nA at
+* tt, 27 C; 1.4 nA at fast_cold to 5.4 nA at slow_hot, following bias's iref).
 * Ports: vdd vss iref t0 t1 t2 t3 ifb  (t3 the MSB; logic 0 / vdd)
 * Cell: every unit is its own instance pair, a long bottom B (w=0.5u l=20u, mismatch) under a
 *   wide top T (w=3u l=2u, gate also on iref): a self-cascoded (Sooch) composite in weak
-*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 32 such cells,
+*   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 24 such cells,
 *   so the output bottoms sit near the reference's V_DS: I_ifb moves 2 to 4% from ifb 0.25 to 0.9 V
 *   (a plain w=0.5u l=20u unit moved 20%).
-*   Reference diode of 32 cells (16 in the first cut): bias's iref now rises with temperature
-*   (39 to 97 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere, mismatch included
-*   (33.1 nA nominal at fast_cold, about -17% at worst over samples); 32 cells keep iref there
-*   while I_u is what ToT at code 8 needs.
+*   Reference diode of 24 cells (16 in the first cut): bias's iref rises with temperature (39 to
+*   97 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere, mismatch included (33.2 nA
+*   nominal at fast_cold); the cell count sets I_u, and with it ToT at code 8, at that iref.
 *   Fixed part 17 cells straight to ifb; binary parts 1 2 4 8 cells, steered: bit high -> to
 *   ifb (XSN), bit low -> to vdd (XSP). No node floats; the cells never stop conducting.
-*   XCIFB: a designed 96 fF cap_cmim from ifb to vss (8u x 8u), beside the tops' and switches'
-*   drains (~0.1 pF at code 15). ifb lags s on a hit and relaxes with about C_ifb n U_T / I_ifb,
-*   so this capacitance sets part of ToT and of its temperature drift (review R25): with an ideal
-*   fixed 50 nA iref and the 16-cell diode, 0.1 pF more gave 30.7 ns at 27 C and a drift of 1.45x
-*   from -20 to 60 C, 0.4 pF more 27.8 ns and 1.38x (scratch pulse deck, tt, code 8). 0.1 pF was
-*   kept: a larger one needs less current for 35 ns (iref nearer its 25 nA floor at fast_cold)
-*   and relaxes more slowly. It is drawn, so layout adds to it, never replaces it.
-* Supply current (from vdd, the steered-off units only): 15 x I_u = 32 nA at code 0, 0 at code 15
+*   ifb's capacitance is that of the tops' and switches' drains (~0.1 pF at code 15) and the drawn
+*   core's wiring (extraction); no capacitor is added. ifb lags s on a hit and relaxes with about
+*   C_ifb n U_T / I_ifb, so that capacitance sets part of ToT and its drift (review R25), and it
+*   decouples the mirror output's gate from s: a designed 96 fF more cut the effective feedback
+*   capacitance and raised the estimated jitter by 11 % at fast and 7 % at slow_hot, code 0
+*   (doc/failures.md, 'Integration of the reference and the servo').
+* Supply current (from vdd, the steered-off units only): 15 x I_u = 43 nA at code 0, 0 at code 15
 *   (tt); iref comes from bias.
-* Figures (scratch .op deck: bias and trimdac, loads as in bias's interface; units =
-*   I_ifb/(iref/32); ifb 0.25 V / 0.9 V):
-*   tt:        code 0 17.21/17.62, 1 18.21/18.66, 8 25.29/25.90, 15 32.33/33.15
-*   slow:      code 0 17.05/17.58, 1 18.05/18.61, 8 25.07/25.81, 15 32.09/33.02
-*   slow_hot:  code 0 17.13/17.55, 1 18.13/18.58, 8 25.18/25.78, 15 32.23/32.99
-*   fast:      code 0 18.75/19.18, 1 19.76/20.29, 8 27.44/28.16, 15 34.84/35.95 (+8% gain, below)
-*   fast_cold: code 0 17.26/17.73, 1 18.18/18.77, 8 25.25/26.05, 15 32.03/33.30
-*   ToT per code from the transient (pulse bench, tt, 27 C, ileak 100 pA): 45.74 / 36.68 /
-*   31.94 ns at codes 0 / 8 / 15: ToT(0)/ToT(8) 1.25, ToT(15)/ToT(8) 0.87; return to 5% 148 ns
-*   at code 0 (signoff sim signoff/arutrim_csa.toml pulse --corner tt --samples 0
-*   --at code=0,8,15 --at ileak=1e-10 -j 2). Every step of one code 1.6 to 3.5% (largest 0 -> 1),
-*   monotonic: the same run over codes 0 to 15 at the 28-cell diode and 36x copy (I_u 0.6% apart).
-*   Not rerun with the 32-cell diode and XCIFB (first-cut figures, 16 cells): mismatch (20 tt
-*   samples) sigma(I_u) 2.7%, code 0 0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held
-*   at 0.4 V, 1.2 us to 1%, 3.1 us to 0.25% (charge kicked into the iref gate line through the
-*   tops' C_gd).
-* DC ladder (same deck, code 8, ifb 0.4 V): iref (gate line) 0.213 V slow, 0.079 V fast, 0.142 V
-*   tt; cell midpoint y ~0.07 to 0.1 V. At fast, iref (79 mV) leaves the reference tops barely
-*   saturated: the +8% gain there is systematic (the trim absorbs it; a higher gate line fixes it).
+* Figures: ToT per code from transients (codes bench, tt, 27 C; signoff sim signoff/arutrim_csa.toml
+*   codes --corner tt, the 25-cell diode, I_u 4 % under this one): ToT(0)/ToT(8) 1.37, ToT(15)/ToT(8)
+*   0.81, every step of one code under 4.9 %, monotonic. The whole sign-off run named in the README
+*   gives them for these sizes.
+*   First-cut figures (16 cells, not rerun): mismatch (20 tt samples) sigma(I_u) 2.7%, code 0
+*   0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held at 0.4 V, 1.2 us to 1%, 3.1 us to
+*   0.25% (charge kicked into the iref gate line through the tops' C_gd).
+* DC ladder (16-cell first cut, code 8, ifb 0.4 V): iref (gate line) 0.213 V slow, 0.079 V fast,
+*   0.142 V tt; cell midpoint y ~0.07 to 0.1 V. At fast, iref leaves the reference tops barely
+*   saturated: a few % of systematic gain there (the trim absorbs it; a higher gate line fixes it).
 .subckt trimdac vdd vss iref t0 t1 t2 t3 ifb
 * B w=0.5u l=20u: 10 um2 for ~3% sigma per unit at nA (A_VT 3.9 mV um), weak inversion
 * T w=3u l=2u: S_T/S_B = 60 puts y ~3 U_T; l=2u limits its DIBL (output slope ~1%/0.1 V)
 * SN/SP w=0.3u l=0.5u: steering switches, small C on ifb; off leak << I_u (V_GS <= -0.25 V)
-* reference diode: 32 cells, gates and top drains on iref
+* reference diode: 24 cells, gates and top drains on iref
 XDB00 yd00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT00 iref iref yd00 vss sg13_lv_nmos w=3u l=2u
 XDB01 yd01 iref vss vss sg13_lv_nmos w=0.5u l=20u
@@ -93,22 +82,6 @@ XDB22 yd22 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT22 iref iref yd22 vss sg13_lv_nmos w=3u l=2u
 XDB23 yd23 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XDT23 iref iref yd23 vss sg13_lv_nmos w=3u l=2u
-XDB24 yd24 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT24 iref iref yd24 vss sg13_lv_nmos w=3u l=2u
-XDB25 yd25 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT25 iref iref yd25 vss sg13_lv_nmos w=3u l=2u
-XDB26 yd26 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT26 iref iref yd26 vss sg13_lv_nmos w=3u l=2u
-XDB27 yd27 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT27 iref iref yd27 vss sg13_lv_nmos w=3u l=2u
-XDB28 yd28 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT28 iref iref yd28 vss sg13_lv_nmos w=3u l=2u
-XDB29 yd29 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT29 iref iref yd29 vss sg13_lv_nmos w=3u l=2u
-XDB30 yd30 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT30 iref iref yd30 vss sg13_lv_nmos w=3u l=2u
-XDB31 yd31 iref vss vss sg13_lv_nmos w=0.5u l=20u
-XDT31 iref iref yd31 vss sg13_lv_nmos w=3u l=2u
 * fixed part: 17 cells to ifb (mandatory)
 XFB00 yf00 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XFT00 ifb iref yf00 vss sg13_lv_nmos w=3u l=2u
@@ -186,6 +159,4 @@ XB3B7 y3_7 iref vss vss sg13_lv_nmos w=0.5u l=20u
 XB3T7 z3 iref y3_7 vss sg13_lv_nmos w=3u l=2u
 XSN3 ifb t3 z3 vss sg13_lv_nmos w=0.3u l=0.5u
 XSP3 z3 t3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XCIFB ifb vss cap_cmim w=8u l=8u
-* CIFB: 96 fF (1.5 fF/um2), the designed part of ifb's capacitance (header)
 .ends

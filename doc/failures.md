@@ -296,6 +296,14 @@ figures that stand.
   low g_f at 60 C). Open: the margin at fast_cold code 0 is 54 deg (at least 60): g_f now spans 3.7x
   over corners and codes, which no fixed servo gain covers within 20 to 200 kHz and 60 deg; the
   servo's tail current should follow the reference (a copy of the mirror's own current).
+- **The designed 96 fF on ifb cost jitter.** It holds the mirror's gates while s rises, so the
+  output unit's gate capacitance to `in` no longer counts in the feedback: the amplitude at din rose
+  14 %, the edge slowed (rise at tt 1.6 to 2.4 ns), the slope at the threshold stayed (it follows
+  g_m / (C_in C_out)) and sigma_V rose with the gain: estimated jitter 145.4 ps at fast code 0 and
+  140.5 ps at slow_hot code 0, against 130.5 and 130.9 ps without it (signoff sim noise, schematic).
+  Fix: no capacitor beyond the DAC's drains and the drawn wiring; the reference diode 32 -> 24 cells
+  puts ToT at code 8 back near 35 ns (25 cells gave 38.6 / 36.9 / 37.0 ns at -20 / 27 / 60 C, tt;
+  searched codes 8 to 10 at the five corners).
 - **A servo tail that follows the mirror (tried, not kept).** Eight more mirror units (gate ifb,
   source s) feed the servo's bias diode in place of the vpb copy, so its gain goes as I_net. Tail
   mirror ratio 10: crossover 114 to 200 kHz, margin 47 deg at fast_cold code 0; ratio 4: crossover
