@@ -27,8 +27,9 @@
 *   I_B = 4 P / beta. beta falls with temperature and at wcs (ibei x1.33, is x0.74): I_B rises
 *   2.7x from -20 to 60 C, x1.40 at slow and x0.73 at fast, against P's spread.
 *   iref = 42 I_B (XMBo) + P/32 (XPO): 60 + 9 nA at tt. The channel at a fixed current drifts
-*   about +45% over the range and is ~11% longer at slow, ~13% shorter at fast; this iref holds
-*   ToT at code 8 between 32.5 and 35.6 ns at the five corners (trim bench, tot_mid_ns, below).
+*   about +45% over the range and is ~11% longer at slow, ~13% shorter at fast; this iref, with
+*   the DAC's 24-cell diode, holds ToT at code 8 near 35 ns over temperature and the corners (the
+*   whole sign-off run named in the README: rows tot_temp and trim_code).
 *   Start-up: XSS2, a constant 7 to 15 nA from the main core (vpb) into Q1's node: the PTAT core
 *   then has one DC solution; the extractor has none at zero (Q3 off -> its collector rises ->
 *   XN2, XPD, XMB feed the base). With the main core off (XSI cut) XSS2 carries no current and
@@ -36,7 +37,9 @@
 *   Extractor loop: first order through the Miller capacitor XCM. After the 5 us vdd ramp iref is
 *   within 3% at 11 us and 0.02% at 16 us (bias start-up test deck with the HBT library, tt); a
 *   0.1 nA step into Q3's base settles without overshoot at the five corners (scratch step deck).
-* Figures (signoff sim, schematic, runs named):
+* Figures (signoff sim, schematic, runs named; iref is the same now, the ToT figures and codes were
+* taken with the DAC's earlier 32-cell diode, a 96 fF capacitor on ifb and the earlier threshold
+* rule, all since changed, so they show the reference's slope, not today's ToT):
 *   iref_na at tt over temperature, 39.0 / 69.2 / 97.2 nA at -20 / 27 / 60 C, and ToT at code 8
 *   38.1 / 36.7 / 36.3 ns:
 *     signoff sim signoff/arutrim_csa.toml pulse --corner tt --samples 0 --at code=8
