@@ -40,7 +40,8 @@ INJ_PROBE_V = 0.1          # the first, uncalibrated injection step
 SEARCH_END = 130e-6        # 2 us start + 5 x (25 us dead time + a count) with margin (bench/trim_cosim.sv)
 T_FINAL = 155e-6           # the final ideal pulse: one 25 us dead time after SEARCH_END
 FINAL_STOP = T_FINAL + 450e-9   # settle is read over at least 400 ns after the pulse
-NGSPICE_TIMEOUT = 1800
+TOT_SPAN = 80e-9           # the final pulse's ToT lies inside this span after T_FINAL (38.5 ns at most in window)
+TMAX_SEARCH = 250e-9       # the search transient's largest step: the dead times are the servo's us settling
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -81,10 +82,9 @@ def ngspice(folder, name, text):
     path = folder / f"{name}.spice"
     path.write_text(text)
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice {name} timed out after {NGSPICE_TIMEOUT} s") from None
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except OSError as err:
+        raise MeasureError(f"ngspice {name} could not start: {err}") from None
     text = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(text)
     # The Icarus shim reports an analog step that ngspice rejected after Icarus had moved on as
@@ -106,13 +106,15 @@ SAVES = "save v(x1.amp) v(x1.din) v(hit) v(vth) i(v.x1.viref) i(v.x1.vie)"
 
 
 def breakpoints(*windows, step=0.5e-9):
-    """PWL corners every `step` over each window (t0, t1): each corner is a solver breakpoint, so the
-    waveforms there are read across `step`, not across one long solver step. (A pulse train does the
-    same but holds the solver's step down over the whole run.)"""
+    """PWL corners every `step` over each window (t0, t1) or (t0, t1, own step): each corner is a
+    solver breakpoint, so the waveforms there are read across that step, not across one long solver
+    step. (A pulse train does the same but holds the solver's step down over the whole run.)"""
     corners = ["0 0"]
-    for t0, t1 in windows:
-        n = int(round((t1 - t0) / step))
-        corners += [f"{t0 + k * step!r} {1e-3 * (k % 2)!r}" for k in range(n + 1)]
+    for window in windows:
+        t0, t1 = window[:2]
+        dt = window[2] if len(window) > 2 else step
+        n = int(round((t1 - t0) / dt))
+        corners += [f"{t0 + k * dt!r} {1e-3 * (k % 2)!r}" for k in range(n + 1)]
     return " ".join(corners)
 
 
@@ -171,9 +173,10 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
     lines = [
         "vdd vdd 0 {vdd}",
         f"xdet in 0 detector q_e=1600 t_hit={T_FINAL!r} ileak=1e-10",
-        # time points every 0.5 ns over the final pulse (PWL corners are breakpoints); the search's own
+        # time points every 0.5 ns over the final pulse's ToT (PWL corners are breakpoints), every 2 ns
+        # over its settling (read to 5 % of the amplitude against a 200 ns limit); the search's own
         # counts, and the first one read as tot_mid, rest on the solver's steps at hit's edges
-        f"vbrk nbrk 0 pwl({breakpoints((T_FINAL - 20e-9, FINAL_STOP))})",
+        f"vbrk nbrk 0 pwl({breakpoints((T_FINAL - 20e-9, T_FINAL + TOT_SPAN), (T_FINAL + TOT_SPAN + 2e-9, FINAL_STOP, 2e-9))})",
         "rbrk nbrk 0 1k",
         # hit into the search; the search's code, injection and flags back to the channel
         "ahit [hit] [hitd] a2d",
@@ -192,7 +195,7 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
         f"alter vth = {vth!r}",
         "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) v(injs) "
         "i(v.x1.viref) i(v.x1.vie)",
-        f"tran 1n {FINAL_STOP!r} 0 50n",
+        f"tran 1n {FINAL_STOP!r} 0 {TMAX_SEARCH!r}",
         *LETS,
         "write search.raw v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) "
         "v(injs) iref ic",

@@ -4,7 +4,8 @@ arutrim_csa noise bench: sigma_V at din, slope at threshold, estimated jitter an
 * settled state, row noise_op). The transients start from the same operating point (no supply ramp,
 * review R22):
 * Run 1: 1600 e at 1 us: din amplitude, and the threshold vth = din baseline + half of it.
-* Run 2: the same with the threshold set: slope of din where it crosses vth, rise, ToT.
+* Run 2: the same with the threshold stepped in at 0.5 us from its idle level (run 1's operating
+*        point): slope of din where it crosses vth, rise, ToT.
 * Figures by `python3 -m arutrim.post noise`: din_amp_mv rise_ns slope_mv_ns sigma_mv jitter_est_ps
 * (an estimate) enc_e, the split noise_*_e and the five largest device contributions, iref_na ic_ua.
 .include bench/fixture.spice
@@ -30,7 +31,15 @@ write noise_tran.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 meas tran dbase find v(x1.din) at=0.99u
 meas tran dpeak max v(x1.din) from=1u to=1.3u
 let vthr = dbase + (dpeak - dbase) / 2
-alter vth = vthr
+* vth starts at its idle level and steps to vthr at 0.5 us: run 2 solves run 1's operating point
+let pw = vector(6)
+let pw[0] = 0
+let pw[1] = v(vth)[0]
+let pw[2] = 0.5u
+let pw[3] = v(vth)[0]
+let pw[4] = 0.501u
+let pw[5] = vthr
+alter @vth[pwl] = pw
 tran 1n 1.3u 0 20n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)

@@ -2,7 +2,8 @@ arutrim_csa pulse bench: 1600 e and 3200 e at the channel, at trim code `code` a
 * Run 1: 1600 e at 100 ns and 3200 e at 700 ns (its amplitude only: the run ends 100 ns later),
 *        discriminator idle: amplitude, DC level, undershoot and settling at amp; the 1600 e
 *        amplitude at din sets the threshold.
-* Run 2: the same with vth = din baseline + half of that amplitude (800 e): ToT from hit.
+* Run 2: the same with vth = din baseline + half of that amplitude (800 e), stepped in at 40 ns
+*        from the idle level (the same operating point as run 1): ToT from hit.
 * Figures are printed by `python3 -m arutrim.post pulse` from pulse.raw (architecture, 'Benches
 * and figures'): amp_mv amp_dc_v amp3200_ratio undershoot_pct settle_ns tot_ns rise_ns hit_pulses
 * iref_na ic_ua.
@@ -19,7 +20,17 @@ write pulse.raw v(x1.amp) v(x1.din) v(hit) v(vth) iref ic
 meas tran dbase avg v(x1.din) from=85n to=100n
 meas tran dpeak max v(x1.din) from=100n to=500n
 let vthr = dbase + (dpeak - dbase) / 2
-alter vth = vthr
+* vth starts at its idle level and steps to vthr at 40 ns, 60 ns before the hit: the second run
+* solves the same operating point as the first (a threshold just over din's baseline at the
+* operating point failed to converge in 2 of 20 slow samples)
+let pw = vector(6)
+let pw[0] = 0
+let pw[1] = v(vth)[0]
+let pw[2] = 40n
+let pw[3] = v(vth)[0]
+let pw[4] = 41n
+let pw[5] = vthr
+alter @vth[pwl] = pw
 tran 0.1n 500n 0 2n
 let iref = i(v.x1.viref)
 let ic = i(v.x1.vie)

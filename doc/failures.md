@@ -310,3 +310,23 @@ figures that stand.
   40 to 62 kHz and margin at least 70 deg at every corner and code, but 8000 e recovered in 6.8 us at
   slow code 0 and the 2 us baseline error 2.2 % at fast_cold code 0 (signoff sim servo, five corners,
   scratch tree). A ratio between them, with the layout's eight more units, is the next step.
+
+## Sign-off run of 9ddfa09 (lead)
+- **The servo's crossover fell under its floor at slow_hot, code 15.** The whole run (CI, 2026-12-22)
+  gave 19.8 kHz (at least 20): there g_f is largest (304 nS), and the crossover goes as the fixed
+  servo gain over g_f. Fix: the integrator 0.43 -> 0.40 pF (2 x 11.5u x 11.5u): 21.5 kHz at
+  slow_hot code 15, 169 kHz at fast_cold code 0, 8000 e recovered in 4.75 us at slow_hot code 0;
+  the margin at fast_cold code 0 is 55.8 deg, still pending (signoff sim servo --corner
+  slow_hot,fast_cold).
+- **A threshold altered between two transients broke the second operating point.** In the pulse
+  bench, 2 of 20 slow samples (5, 16) and slow code 8 without leakage stopped with 'Transient op
+  failed' in the bias HBT: the second run solved its operating point afresh with vth 21 mV over din's
+  baseline, where gmin and source stepping both failed, while the first run (vth at its idle level)
+  had converged. Fix: the second run starts at the idle threshold, the same operating point as the
+  first, and steps vth to its level 60 ns before the hit (the noise bench likewise, at 0.5 us): 20
+  of 20 slow samples and 32 of 32 code runs complete, amplitude 50.6 to 56.3 mV.
+- **The trim bench spent its time on time points nobody reads.** The search's transient took 46 s
+  at tt: its largest step of 50 ns cut every 25 us dead time into 500 points, and the final pulse's
+  0.5 ns grid ran over its 400 ns of settling too. Fix: largest step 250 ns in the dead times, the
+  0.5 ns grid over the final pulse's first 80 ns and a 2 ns grid over its settling: 27 s, with code,
+  ToT, tot_mid, undershoot and settling unchanged to four digits (tt, nominal).
