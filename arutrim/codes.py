@@ -14,11 +14,10 @@ Prints tot_c0_ns .. tot_c15_ns, tot_ratio_0_8, tot_ratio_15_8, lsb_max_pct (the 
 between adjacent codes), hit_pulses_max, ifb_settle_us (ifb to within 2% of its step after the
 code steps from 8 to 9), iref_na, ic_ua.
 """
-import sys
 
 import numpy as np
 
-from . import MeasureError, design, measure, rawfile
+from . import MeasureError, run_bench, design, measure, rawfile
 from .post import currents, emit
 from .trim import breakpoints, deck, ngspice, spiceinit
 
@@ -123,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        print(f"error: codes: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("codes", main)

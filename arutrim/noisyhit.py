@@ -19,11 +19,10 @@ hits_missed, false_hits (rising edges before the first hit), iref_na, ic_ua.
 The stepped current has a sinc^2 spectrum to about 1 / (2 STEP): noise above that (part of the
 series noise) is carried at lower frequencies instead, with the same total at din.
 """
-import sys
 
 import numpy as np
 
-from . import MeasureError, design, measure, rawfile
+from . import MeasureError, run_bench, design, measure, rawfile
 from .post import currents, emit
 from .trim import deck, ngspice, spiceinit
 
@@ -138,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        print(f"error: noisyhit: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("noisyhit", main)

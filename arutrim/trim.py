@@ -25,13 +25,12 @@ import re
 import shutil
 import subprocess
 import tempfile
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, design, measure, rawfile
+from . import MeasureError, run_bench, design, measure, rawfile
 from .post import currents, emit, transients
 
 T_HIT = 100e-9
@@ -292,8 +291,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        print(f"error: trim: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)
