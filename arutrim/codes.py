@@ -19,7 +19,7 @@ import numpy as np
 
 from . import MeasureError, run_bench, design, measure, rawfile
 from .post import currents, emit
-from .trim import breakpoints, deck, ngspice, spiceinit
+from .trim import breakpoints, deck, ngspice, spiceinit, vth_step
 
 T_HIT = 100e-9
 WINDOW = 8e-6           # ifb settles to 2% in about 5 us after a code step; the servo in 3 to 5 tau
@@ -62,7 +62,7 @@ def sweep_deck(vth, vdd):
         f"vbrk nbrk 0 pwl({breakpoints(*windows)})",
         "rbrk nbrk 0 1k",
     ]
-    control = [f"alter vth = {vth!r}"]
+    control = [vth_step(vdd, vth, 1e-6)]          # before the first window's hit at 7.5 us
     control += [f"alter @vt{b}[pwl] = [ {bit_pwl(b, vdd)} ]" for b in range(4)]
     control += [
         "save v(x1.din) v(x1.ifb) v(hit) i(v.x1.viref) i(v.x1.vie)",

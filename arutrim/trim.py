@@ -40,6 +40,7 @@ SEARCH_END = 130e-6        # 2 us start + 5 x (25 us dead time + a count) with m
 T_FINAL = 155e-6           # the final ideal pulse: one 25 us dead time after SEARCH_END
 FINAL_STOP = T_FINAL + 450e-9   # settle is read over at least 400 ns after the pulse
 TOT_SPAN = 80e-9           # the final pulse's ToT lies inside this span after T_FINAL (38.5 ns at most in window)
+T_VTH = 1e-6               # the search deck's threshold steps in here, before the first injection (2 us)
 TMAX_SEARCH = 250e-9       # the search transient's largest step: the dead times are the servo's us settling
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -117,6 +118,14 @@ def breakpoints(*windows, step=0.5e-9):
     return " ".join(corners)
 
 
+def vth_step(vdd, vth, t_step):
+    """The control line that holds vth at its idle level (vdd, out of din's reach) from the operating
+    point on and steps it to `vth` at t_step: every deck then solves the operating point with the
+    discriminator idle. (A threshold just over din's baseline at the operating point failed to
+    converge in the bias HBT at 2 of 20 slow samples, doc/failures.md.)"""
+    return f"alter @vth[pwl] = [ 0 {vdd!r} {t_step!r} {vdd!r} {t_step + 1e-9!r} {vth!r} ]"
+
+
 def pulse_deck(title, code, vth, inj_v, stop):
     """The ideal 1600 e pulse at T_HIT and a falling step of inj_v on `inj` at T_INJ; inj rests at
     inj_v from the operating point on, so the run starts with no step."""
@@ -191,7 +200,7 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
         "ebinj injs 0 s_inj 0 1",
     ]
     control = [
-        f"alter vth = {vth!r}",
+        vth_step(vdd, vth, T_VTH),
         "save v(s_t3) v(s_t2) v(s_t1) v(s_t0) v(s_done) v(s_win) v(s_err) v(hit) v(x1.amp) v(injs) "
         "i(v.x1.viref) i(v.x1.vie)",
         f"tran 1n {FINAL_STOP!r} 0 {TMAX_SEARCH!r}",

@@ -324,7 +324,11 @@ figures that stand.
   baseline, where gmin and source stepping both failed, while the first run (vth at its idle level)
   had converged. Fix: the second run starts at the idle threshold, the same operating point as the
   first, and steps vth to its level 60 ns before the hit (the noise bench likewise, at 0.5 us): 20
-  of 20 slow samples and 32 of 32 code runs complete, amplitude 50.6 to 56.3 mV.
+  of 20 slow samples and 32 of 32 code runs complete, amplitude 50.6 to 56.3 mV. The next whole
+  run (-j 4, 2026-12-22) showed the same stop in the trim bench's search transient at slow samples
+  5 and 8, which altered vth before its operating point: the command benches (trim, codes,
+  noisyhit) now step vth in the same way (arutrim/trim.py, vth_step), and slow samples 1 to 8 run
+  (signoff sim trim --corner slow --samples 8).
 - **The trim bench spent its time on time points nobody reads.** The search's transient took 46 s
   at tt: its largest step of 50 ns cut every 25 us dead time into 500 points, and the final pulse's
   0.5 ns grid ran over its 400 ns of settling too. Fix: largest step 250 ns in the dead times, the
