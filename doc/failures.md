@@ -334,3 +334,16 @@ figures that stand.
   0.5 ns grid ran over its 400 ns of settling too. Fix: largest step 250 ns in the dead times, the
   0.5 ns grid over the final pulse's first 80 ns and a 2 ns grid over its settling: 27 s, with code,
   ToT, tot_mid, undershoot and settling unchanged to four digits (tt, nominal).
+- **Amplitude at slow_hot: the mirror leaves weak inversion (open).** The whole run gave 40.6 mV
+  nominal at slow_hot and 38.9 mV at its sample 17 (at least 40), against 50.8 mV at tt, 52.9 at
+  slow and 51.0 at fast: only the slow process at 60 C loses it. The open-loop gain is not the
+  cause (at slow_hot, .op: HBT g_m 0.94 mS, 1.3 MOhm at `amp`, a gain near 1000 puts C_in/A under
+  0.1 fF); the pulse there peaks at 2.8 ns (5.0 ns at tt) while its decay slope is close to tt's
+  (1.26 against 1.45 mV/ns over the next 15 ns), so the charge gain itself is lower: with the
+  DAC's reference at 130 nA the mirror's units carry about 9 nA each at code 8, past the ~6 nA
+  where w=1u l=4u leaves weak inversion, and the output unit's channel capacitance from `in` to
+  `ifb`, which the diode units bootstrap to `s`, adds to Cf. Tried: all 16 units w=2u l=2u (same
+  area and matching, a quarter of the inversion level): 43.2 mV nominal at slow_hot, 51.0 at tt,
+  59.8 at fast_cold, but ToT at code 8 moved to 32.4 ns at tt and 28.1 at slow_hot (signoff sim
+  pulse --at code=8, scratch tree): the trim's centring would have to be redone, and the gain is
+  2.5 mV where the extracted core's wiring will take more. Not kept; pending with its figures.
