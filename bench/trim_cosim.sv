@@ -2,8 +2,9 @@
 // Not synthesised: it makes the bench clock and the reset, starts one search, and packs the ports into
 // one input and one output vector (the d_cosim port rule). In the deck the output vector is listed
 // MSB first: [t3 t2 t1 t0 inj done in_window error].
-// Clocking: the 1 GHz bench clock runs inside Icarus; it forces no analog time point (only hit's
-// crossings and the outputs' changes do), so a ~130 us search costs about what its five pulses cost.
+// Clocking: the 400 MHz bench clock (ARUTRIM_CLK_PS, rtl/tot_typical.svh) runs inside Icarus; it
+// forces no analog time point (only hit's crossings and the outputs' changes do), so a ~130 us search
+// costs about what its five pulses cost.
 `timescale 1ns/1ps
 `include "tot_typical.svh"
 module trim_cosim #(
@@ -13,7 +14,7 @@ module trim_cosim #(
     output wire [7:0] dout
 );
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  always #0.5 clk = ~clk;               // bench clock, 1 GHz: one count is 1 ns of ToT
+  always #(`ARUTRIM_CLK_PS / 2000.0) clk = ~clk;   // bench clock, 400 MHz: one count is 2.5 ns of ToT
   initial begin
     #20 rst_n = 1'b1;
     #(START_NS) start = 1'b1;
@@ -21,7 +22,8 @@ module trim_cosim #(
   logic [3:0] code;
   logic inj, done, in_window, error;
   trim_search #(
-      .TOT_TYP_CYCLES(`ARUTRIM_TOT_TYP_NS), .WINDOW_PCT(`ARUTRIM_WINDOW_PCT), .N_SUM(1)
+      .CLK_PS(`ARUTRIM_CLK_PS), .TOT_TYP_NS(`ARUTRIM_TOT_TYP_NS), .WINDOW_PCT(`ARUTRIM_WINDOW_PCT),
+      .N_SUM(1)
   ) u_search (
       .clk, .rst_n, .start, .hit(din[0]), .code, .inj, .done, .in_window, .error
   );
