@@ -11,8 +11,9 @@ transistors under ngspice's d_cosim.
 
 Status: see the results below and `signoff/pending`, which CI prints: every row of the
 specification is judged at the five corners, the rows marked "extracted layout" on the drawn and
-extracted core (csa, fb and trimdac as one cell, `layout/core.py`). The Verilog-A model, the search's
-OpenROAD flow and the datasheet are not built yet.
+extracted core (csa, fb and trimdac as one cell, `layout/core.py`). The trim search is placed and
+routed with the kit's cells at its 400 MHz bench clock (`make flow`, the `flow` bench). The Verilog-A
+model and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -77,7 +78,9 @@ The tests (pytest on the measuring package, then the same sign-off); CI runs thi
     make test
 
 One bench at the typical corner while designing: `make sim-pulse` (or noise, supply, servo, codes,
-noisyhit, trim, logic). The time of the whole run and its sum of run times are stated with the
+noisyhit, trim, logic). The trim search's place and route (OpenROAD flow scripts in `$FLOW_HOME`,
+`flow/config.mk`; work folders under build/flow, never committed): `make flow`; the `flow` bench
+runs it and judges the routed block (slack, the kit's DRC and LVS, antennas). The time of the whole run and its sum of run times are stated with the
 results above.
 
 ## Tools the project needs
@@ -87,14 +90,15 @@ results above.
   `signoff/pending`.
 - ngspice 45 with the kit's OSDI models (IHP SG13G2 under `$PDK_ROOT`), KLayout (the core's layout
   script), Icarus Verilog (the trim search under d_cosim, and its own bench), Verilator and Yosys
-  (`make rtl`), Python 3 with numpy and pytest.
+  (`make rtl`), the OpenROAD flow scripts with OpenROAD and Yosys (`make flow`, `$FLOW_HOME`), the
+  kit's KLayout DRC and LVS decks, Python 3 with numpy and pytest.
 
 ## Layout of the project
 
 `netlist/` the blocks, the drawn core and the channel; `bench/` the decks, the detector model and the
 bench fixture; `arutrim/` the Python that reads ngspice raw files and measures, and the command
-benches (trim, codes, noisyhit); `tests/` its pytest cases and the planted faults; `rtl/` the trim
-search and its own bench; `layout/` the core's klayout.db script and its picture's generator;
+benches (trim, codes, noisyhit, flow); `tests/` its pytest cases and the planted faults; `rtl/` the
+trim search and its own bench; `flow/` the search's OpenROAD flow configuration and constraints; `layout/` the core's klayout.db script and its picture's generator;
 `signoff/` the locked limits copy, the project's configurations (the channel, the core) and `pending`;
 `doc/` the review tables (`review.md`, `design_review.rst`), the design failures (`failures.md`), the
 results table's generator and the core's picture.

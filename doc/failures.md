@@ -310,3 +310,31 @@ figures that stand.
   40 to 62 kHz and margin at least 70 deg at every corner and code, but 8000 e recovered in 6.8 us at
   slow code 0 and the 2 us baseline error 2.2 % at fast_cold code 0 (signoff sim servo, five corners,
   scratch tree). A ratio between them, with the layout's eight more units, is the next step.
+
+## Trim search flow (helper)
+Runs: the OpenROAD flow scripts on `flow/config.mk` (ihp-sg13g2 cells, slow 1.08 V 125 C and fast
+1.32 V -40 C Liberty), each a fresh run under build/flow, 2026-12-22; slack from the flow's final
+report (6_final.odb with its extracted parasitics).
+- **1 GHz does not close.** Setup slack -1.54 ns at the slow corner, 79 failing endpoints (first
+  run, the search as it was, N_SUM = 1). A flop's clock-to-Q and setup take 0.46 ns of the 1 ns there,
+  leaving two or three gates; the worst path ran from `sum` through the adder `sum + cnt` into `sum`.
+- **500 MHz missed too.** With the adder: -0.48 ns (typical Liberty in synthesis), -0.30 ns (slow
+  Liberty in synthesis, N_SUM = 64, the sum a system uses). Cause: a 13 to 18-bit adder between two
+  registers. Fix in the search: `sum` counts along with `cnt`, one step a clock, and gives the low
+  tail back (a constant) after the count, so only incrementers remain: -0.08 ns, then -0.05 ns with
+  more room (utilisation 30 %) and a 0.1 ns repair margin; what still missed were the 10 to 18-bit
+  incrementers themselves (`sum`, `cnt`, the start timeout) at 1.08 V and 125 C.
+- **Clock 400 MHz, one count 2.5 ns.** Setup slack +0.27 ns (slow), hold +0.07 ns (fast) (run of
+  commit 'Trim search: 400 MHz bench clock ...'). Every time in the search is now a parameter in ns
+  (the clock in ps) turned into clocks, and its ToT decisions compare sum x CLK_PS with
+  N_SUM x 35 ns exactly; 35 ns is 14 whole counts. The cost is resolution: with N_SUM = 1 (the
+  transistor bench) a decision on a ToT within one count (2.5 ns, 7 %) of 35 ns may go either way;
+  with 64 injections and the channel's noise the sum dithers that away (logic bench: noisy64_miss_pct
+  0 %).
+- **The logic bench's expected codes assumed 1 ns counts.** It accepted the ideal codes for 35 ns and
+  35 +- 1 ns; with 2 ns counts six noise-free pixels ended one code off those, at codes the search
+  may honestly reach. Fix: the bench now takes every code that the successive approximation reaches
+  when each decision on a ToT within one count of the target may go either way.
+- **LVS of the routed block failed at first** ("Netlists don't match"): the routed netlist that
+  OpenROAD writes as CDL holds only the top cell. Fix: the kit's standard-cell CDL follows it; the
+  kit's KLayout LVS then matches.
