@@ -324,8 +324,9 @@ report (6_final.odb with its extracted parasitics).
   tail back (a constant) after the count, so only incrementers remain: -0.08 ns, then -0.05 ns with
   more room (utilisation 30 %) and a 0.1 ns repair margin; what still missed were the 10 to 18-bit
   incrementers themselves (`sum`, `cnt`, the start timeout) at 1.08 V and 125 C.
-- **Clock 400 MHz, one count 2.5 ns.** Setup slack +0.27 ns (slow), hold +0.07 ns (fast) (run of
-  commit 'Trim search: 400 MHz bench clock ...'). Every time in the search is now a parameter in ns
+- **Clock 400 MHz, one count 2.5 ns.** Setup slack +0.266 ns (slow), hold +0.080 ns (fast), the kit's
+  DRC and LVS clean, no antenna violation, die 177 x 177 um at 45 % utilisation, 695 cells
+  (`signoff sim signoff/arutrim_csa.toml flow`, commit 679ca9c). Every time in the search is now a parameter in ns
   (the clock in ps) turned into clocks, and its ToT decisions compare sum x CLK_PS with
   N_SUM x 35 ns exactly; 35 ns is 14 whole counts. The cost is resolution: with N_SUM = 1 (the
   transistor bench) a decision on a ToT within one count (2.5 ns, 7 %) of 35 ns may go either way;
