@@ -14,7 +14,9 @@ file, a tool that fails or a report that cannot be read fails the run: nothing i
 3. lvs:  the kit's KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py) of 6_final.gds against the
          routed netlist with the kit's standard-cell CDL (the flow's own `make lvs` fails as installed).
 4. route: the detailed router's own DRC count (5_route_drc.rpt).
-Prints setup_slack_ns hold_slack_ns (and per corner) drc_violations route_drc_violations
+Also checks that the flow's clock (flow/constraint.sdc) is the search's bench clock
+(rtl/tot_typical.svh). Prints clk_period_ns setup_slack_ns hold_slack_ns (and per corner)
+drc_violations route_drc_violations
 antenna_violations lvs_mismatch (0 when the netlists match) area_um2 cell_area_um2 cells.
 
 """
@@ -113,14 +115,30 @@ def route_drc(results):
     return sum(1 for line in rpt.read_text().splitlines() if line.startswith("violation type"))
 
 
+def clock_ns():
+    """The period the flow closed at (flow/constraint.sdc), which must be the search's bench clock
+    (rtl/tot_typical.svh, read by the logic and trim benches)."""
+    sdc = (design.ROOT / "flow" / "constraint.sdc").read_text()
+    found = re.findall(r"^set clk_period ([0-9.]+)\s*$", sdc, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"flow/constraint.sdc: expected one clk_period, found {len(found)}")
+    period = float(found[0])
+    bench = design._define("ARUTRIM_CLK_PS") / 1000.0
+    if abs(period - bench) > 1e-9:
+        raise MeasureError(f"the flow closes at {period} ns but the benches clock at {bench} ns")
+    return period
+
+
 def main(argv):
     results = Path(argv[1]) if len(argv) > 1 else RESULTS
+    period = clock_ns()
     for name in ["6_final.odb", "6_final.gds", "6_final.spef", "6_final.sdc", "6_final.v"]:
         if not (results / name).is_file():
             raise MeasureError(f"{results / name} is missing: run `make flow` first")
     work = Path(os.environ.get("SIGNOFF_DIR") or results.parent / "figures")
     work.mkdir(parents=True, exist_ok=True)
     found, cdl = sta(results, work)
+    found["clk_period_ns"] = period
     gds = (results / "6_final.gds").resolve()
     found["drc_violations"] = drc(gds, work)
     found["route_drc_violations"] = route_drc(results)

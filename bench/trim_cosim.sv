@@ -2,7 +2,7 @@
 // Not synthesised: it makes the bench clock and the reset, starts one search, and packs the ports into
 // one input and one output vector (the d_cosim port rule). In the deck the output vector is listed
 // MSB first: [t3 t2 t1 t0 inj done in_window error].
-// Clocking: the 400 MHz bench clock (ARUTRIM_CLK_PS, rtl/tot_typical.svh) runs inside Icarus; it
+// Clocking: the 500 MHz bench clock (ARUTRIM_CLK_PS, rtl/tot_typical.svh) runs inside Icarus; it
 // forces no analog time point (only hit's crossings and the outputs' changes do), so a ~130 us search
 // costs about what its five pulses cost.
 `timescale 1ns/1ps
@@ -14,7 +14,7 @@ module trim_cosim #(
     output wire [7:0] dout
 );
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  always #(`ARUTRIM_CLK_PS / 2000.0) clk = ~clk;   // bench clock, 400 MHz: one count is 2.5 ns of ToT
+  always #(`ARUTRIM_CLK_PS / 2000.0) clk = ~clk;   // bench clock, 500 MHz: one count is 2 ns of ToT
   initial begin
     #20 rst_n = 1'b1;
     #(START_NS) start = 1'b1;

@@ -32,8 +32,13 @@ export CTS_BUF_DISTANCE = 100
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # synthesis maps against the slow corner, where the flow must close, for a period shorter than the
-# clock's (2.5 ns): room for the wires and the clock tree
+# clock's (2 ns): room for the wires and the clock tree
 export LIB_FILES = $(SLOW_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 1400
-# a system decides on 64 injections a step (second review, case 1): the widest sum, the one built
-export VERILOG_TOP_PARAMS = N_SUM 64
+# the bench clock and the typical ToT from the one header that the benches read (constraint.sdc
+# states the same period; the flow bench fails when the two differ); a system decides on 64
+# injections a step (second review, case 1): the widest sum, the one built
+HEADER := $(ROOT_DIR)/rtl/tot_typical.svh
+CLK_PS := $(shell sed -n 's/^`define ARUTRIM_CLK_PS \([0-9]*\).*/\1/p' $(HEADER))
+TOT_NS := $(shell sed -n 's/^`define ARUTRIM_TOT_TYP_NS \([0-9]*\).*/\1/p' $(HEADER))
+export VERILOG_TOP_PARAMS = CLK_PS $(CLK_PS) TOT_TYP_NS $(TOT_NS) N_SUM 64

@@ -1,7 +1,8 @@
 # arutrim_csa trim search: the bench clock and the ports' budgets.
 current_design trim_search
 
-set clk_period 2.5
+# 500 MHz, the bench clock of rtl/tot_typical.svh (ARUTRIM_CLK_PS); the flow bench checks the two agree
+set clk_period 2.0
 set clk_io_pct 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]

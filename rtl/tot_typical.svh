@@ -5,6 +5,6 @@
 `define ARUTRIM_TOT_TYP_NS 35
 // The search's window: a final count within +-10% of the typical ToT sets in_window.
 `define ARUTRIM_WINDOW_PCT 10
-// The search's bench clock, ps: one count of ToT. 400 MHz: 500 MHz does not close in the kit's cells
+// The search's bench clock, ps: one count of ToT. 500 MHz: 1 GHz does not close in the kit's cells
 // at the slow corner (flow/, OpenROAD); the search turns every time into clocks.
-`define ARUTRIM_CLK_PS 2500
+`define ARUTRIM_CLK_PS 2000

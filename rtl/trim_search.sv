@@ -1,15 +1,16 @@
 // arutrim_csa trim search: successive approximation of the 4-bit feedback code from t3 down to t0,
 // so that the ToT of a reference injection lands in a window around the typical ToT.
-// Synthesisable SystemVerilog; one clock, the bench clock: 400 MHz (CLK_PS = 2500), one count is
-// 2.5 ns of ToT. Placed and routed with the kit's cells by flow/ (OpenROAD); 1 GHz and 500 MHz do not
-// close at the kit's slow corner (doc/failures.md, 'Trim search flow (helper)').
+// Synthesisable SystemVerilog; one clock, the bench clock: 500 MHz (CLK_PS = 2000), one count is
+// 2 ns of ToT. Placed and routed with the kit's cells by flow/ (OpenROAD); 1 GHz does not close at
+// the kit's slow corner (doc/failures.md, 'Trim search flow (helper)').
 //
 // Sequence (architecture, 'Trim search'; design review R3, R4, R6):
 //   for bit = 3 .. 0: code = kept bits | this bit; wait the dead time; measure; keep the bit if the
 //   ToT is too long (more feedback current, shorter ToT);
 //   final: wait the dead time, measure at the found code, in_window = sum within +-WINDOW_PCT.
 // A measurement is N_SUM injections, each: inj falls (a falling step through Cinj injects electron-like
-//   charge), count from hit's first rise until hit has stayed low LOW_CYCLES clocks, inj rises again,
+//   charge), count the clocks at which hit is high, from its first rise until it has stayed low
+//   LOW_CYCLES clocks (a shorter low gap neither ends nor adds to the count), inj rises again,
 //   wait the dead time (the rising step's own reply and the channel settle). The counts are summed:
 //   one count carries ~5 ns rms of noise at ~100 e rms (second review, case 1), so a system decides
 //   on 64 or more; the transistor bench uses N_SUM = 1 (it has no noise).
@@ -18,10 +19,11 @@
 // Bounds: the counter saturates (saturated = too long, and the measurement ends there even if hit
 //   never falls); a hit that does not rise within START_TIMEOUT_NS sets error and counts as 0 (too
 //   short); every wait is bounded, so done always rises.
-// Timing: the sum counts up with the count, one step a clock, and gives back the low tail after it
-//   (a constant), so no adder lies between two registers (an adder of sum and count missed 500 MHz).
+// Timing: the sum counts up with hit, one step a clock, so only incrementers lie between two
+//   registers (an adder of sum and count missed 500 MHz, and so did a sum that gave back the low
+//   tail); each timer's last clock is a flag registered one clock ahead.
 module trim_search #(
-    parameter int CLK_PS           = 2500,    // the bench clock's period, ps: one count
+    parameter int CLK_PS           = 2000,    // the bench clock's period, ps: one count
     parameter int TOT_TYP_NS       = 35,      // typical ToT (rtl/tot_typical.svh)
     parameter int WINDOW_PCT       = 10,      // in_window: |sum*CLK - N_SUM*TOT_TYP| <= N_SUM*TOT_TYP*WINDOW_PCT/100
     parameter int N_SUM            = 1,       // injections summed for each decision
@@ -31,7 +33,7 @@ module trim_search #(
     parameter int DEAD_NS          = 25000,
     parameter int LOW_CYCLES       = 8,       // hit must stay low this many clocks to end a count (deglitch)
     parameter int START_TIMEOUT_NS = 2000,    // from the injection to hit's first rise
-    parameter int CNT_W            = 11       // one count saturates at 2**CNT_W - 1 clocks (5.12 us)
+    parameter int CNT_W            = 11       // one count saturates at 2**CNT_W - 1 clocks (4.09 us)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -70,13 +72,22 @@ module trim_search #(
   logic start_d;
   logic [1:0] bit_idx;       // bit under test
   logic       final_meas;    // measuring at the found code
-  logic       tail;          // the count ended on the low tail: give LOW_CYCLES back in DECIDE
   logic [DEAD_W-1:0] dead_cnt;
   logic [TO_W-1:0]   to_cnt;
   logic [LOW_W-1:0]  low_cnt;
-  logic [CNT_W-1:0]  cnt;    // this injection's count, for saturation
-  logic [SUM_W-1:0]  sum;    // the measurement's sum of counts, counted along
+  logic [CNT_W-1:0]  cnt;    // clocks since hit's first rise, for saturation
+  logic [SUM_W-1:0]  sum;    // the measurement's sum of counts: clocks at which hit is high
   logic [REP_W-1:0]  rep;
+  // each timer's last clock, flagged one clock ahead from its registered value, so no wide
+  // comparison lies in front of the state and the counters (500 MHz at the slow corner)
+  logic dead_last, to_last, sat;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {dead_last, to_last, sat} <= 3'b000;
+    else begin
+      dead_last <= state == DEAD  && !dead_last && dead_cnt == DEAD_W'(DEAD_CYCLES - 2);
+      to_last   <= state == ARM   && !to_last   && to_cnt == TO_W'(START_TIMEOUT - 2);
+      sat       <= state == COUNT && !sat       && cnt == CNT_MAX - 1'b1;
+    end
 
   // the code after deciding bit_idx: keep the bit under test if ToT is still too long
   logic       too_long;
@@ -86,7 +97,7 @@ module trim_search #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= IDLE; start_d <= 1'b0; bit_idx <= 2'd3; final_meas <= 1'b0; tail <= 1'b0;
+      state <= IDLE; start_d <= 1'b0; bit_idx <= 2'd3; final_meas <= 1'b0;
       code <= 4'd8; inj <= 1'b1; done <= 1'b0; in_window <= 1'b0; error <= 1'b0;
       dead_cnt <= '0; to_cnt <= '0; low_cnt <= '0; cnt <= '0; sum <= '0; rep <= '0;
     end else begin
@@ -98,34 +109,31 @@ module trim_search #(
           sum <= '0; rep <= '0; dead_cnt <= '0; state <= DEAD;
         end
         DEAD: begin                              // wait for the channel, ifb and the high pass
-          if (dead_cnt == DEAD_W'(DEAD_CYCLES - 1)) begin
+          if (dead_last) begin                   // dead_cnt == DEAD_CYCLES - 1
             dead_cnt <= '0; inj <= 1'b0;         // falling step: inject
-            to_cnt <= '0; cnt <= '0; low_cnt <= '0; tail <= 1'b0;
+            to_cnt <= '0; cnt <= '0; low_cnt <= '0;
             state <= ARM;
           end else dead_cnt <= dead_cnt + 1'b1;
         end
         ARM: begin                               // wait for hit's first rise, bounded
           if (hit_s) begin
             cnt <= CNT_W'(1); sum <= sum + 1'b1; state <= COUNT;
-          end else if (to_cnt == TO_W'(START_TIMEOUT - 1)) begin
+          end else if (to_last) begin            // to_cnt == START_TIMEOUT - 1
             error <= 1'b1; state <= DECIDE;      // no fire: counts as 0, too short
           end else to_cnt <= to_cnt + 1'b1;
         end
         COUNT: begin                             // count until low LOW_CYCLES clocks, saturating
-          if (cnt == CNT_MAX) state <= DECIDE;   // saturated: too long, stop waiting
+          if (sat) state <= DECIDE;              // cnt == CNT_MAX, saturated: too long, stop waiting
           else begin
-            cnt <= cnt + 1'b1; sum <= sum + 1'b1;
-            if (hit_s) low_cnt <= '0;
-            else if (low_cnt == LOW_W'(LOW_CYCLES - 1)) begin
-              tail <= 1'b1;                      // the low tail is not ToT
-              state <= DECIDE;
-            end else low_cnt <= low_cnt + 1'b1;
+            cnt <= cnt + 1'b1;
+            if (hit_s) begin
+              sum <= sum + 1'b1; low_cnt <= '0;
+            end else if (low_cnt == LOW_W'(LOW_CYCLES - 1)) state <= DECIDE;
+            else low_cnt <= low_cnt + 1'b1;
           end
         end
         DECIDE: begin
           inj <= 1'b1;                           // restore; its reply settles in the next dead time
-          if (tail) sum <= sum - SUM_W'(LOW_CYCLES);
-          tail <= 1'b0;
           if (rep != REP_W'(N_SUM - 1)) begin
             rep <= rep + 1'b1; state <= DEAD;    // next injection of this measurement
           end else state <= FINISH;

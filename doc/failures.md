@@ -318,20 +318,22 @@ report (6_final.odb with its extracted parasitics).
 - **1 GHz does not close.** Setup slack -1.54 ns at the slow corner, 79 failing endpoints (first
   run, the search as it was, N_SUM = 1). A flop's clock-to-Q and setup take 0.46 ns of the 1 ns there,
   leaving two or three gates; the worst path ran from `sum` through the adder `sum + cnt` into `sum`.
-- **500 MHz missed too.** With the adder: -0.48 ns (typical Liberty in synthesis), -0.30 ns (slow
-  Liberty in synthesis, N_SUM = 64, the sum a system uses). Cause: a 13 to 18-bit adder between two
-  registers. Fix in the search: `sum` counts along with `cnt`, one step a clock, and gives the low
-  tail back (a constant) after the count, so only incrementers remain: -0.08 ns, then -0.05 ns with
-  more room (utilisation 30 %) and a 0.1 ns repair margin; what still missed were the 10 to 18-bit
-  incrementers themselves (`sum`, `cnt`, the start timeout) at 1.08 V and 125 C.
-- **Clock 400 MHz, one count 2.5 ns.** Setup slack +0.266 ns (slow), hold +0.080 ns (fast), the kit's
-  DRC and LVS clean, no antenna violation, die 177 x 177 um at 45 % utilisation, 695 cells
-  (`signoff sim signoff/arutrim_csa.toml flow`, commit 679ca9c). Every time in the search is now a parameter in ns
-  (the clock in ps) turned into clocks, and its ToT decisions compare sum x CLK_PS with
-  N_SUM x 35 ns exactly; 35 ns is 14 whole counts. The cost is resolution: with N_SUM = 1 (the
-  transistor bench) a decision on a ToT within one count (2.5 ns, 7 %) of 35 ns may go either way;
-  with 64 injections and the channel's noise the sum dithers that away (logic bench: noisy64_miss_pct
-  0 %).
+- **500 MHz missed at first.** With the adder: -0.48 ns (typical Liberty in synthesis), -0.30 ns
+  (slow Liberty in synthesis, N_SUM = 64, the sum a system uses). Cause: a 13 to 18-bit adder between
+  two registers. `sum` counting along with `cnt` and giving the low tail back after the count: -0.08
+  ns; more room (utilisation 30 %) and a 0.1 ns repair margin: -0.05 ns. `sum` counting only the
+  clocks at which hit is high (no give-back): -0.13 ns, and now even `cnt[0]` missed: what remained
+  was the wide comparisons (the dead time's 14-bit end, the start timeout, the saturation) in front
+  of the state and every counter's enable. Fix: each timer's last clock is a flag registered one
+  clock ahead (`dead_last`, `to_last`, `sat`): setup slack +0.12 ns at 500 MHz (the flow at 400 MHz,
+  tried on the way, closed with +0.27 ns, but with a 2.5 ns count).
+- **Clock 500 MHz, one count 2 ns.** Every time in the search is a parameter in ns (the clock in
+  ps, `ARUTRIM_CLK_PS` in rtl/tot_typical.svh) turned into clocks, and its ToT decisions compare
+  sum x CLK_PS with N_SUM x 35 ns exactly (17.5 counts at N_SUM = 1). The cost is resolution: with
+  N_SUM = 1 (the transistor bench) a decision on a ToT within one count (2 ns) of 35 ns may go either
+  way. In a behavioural sweep of the logic bench's pixel (400 pixels, 0.75 to 1.35 x 35 ns at code 8,
+  scratch bench) every search ended in the window, the found code's ToT at most 2.6 ns from 35 ns at
+  2 ns counts (2.8 ns at 1 ns counts, 4.5 ns at 2.5 ns counts).
 - **The logic bench's expected codes assumed 1 ns counts.** It accepted the ideal codes for 35 ns and
   35 +- 1 ns; with 2 ns counts six noise-free pixels ended one code off those, at codes the search
   may honestly reach. Fix: the bench now takes every code that the successive approximation reaches
