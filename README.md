@@ -12,7 +12,8 @@ transistors under ngspice's d_cosim.
 Status: see the results below and `signoff/pending`, which CI prints: every row of the
 specification is judged at the five corners, the rows marked "extracted layout" on the drawn and
 extracted core (csa, fb and trimdac as one cell, `layout/core.py`). The trim search is placed and
-routed with the kit's cells at its 500 MHz bench clock (`make flow`, the `flow` bench). The Verilog-A
+routed with the kit's cells at its 500 MHz bench clock (`make flow`, the `flow` bench; the routed
+block: `doc/trim_search_routed.png`, from the flow bench's run of commit a91956d). The Verilog-A
 model and the datasheet are not built yet.
 
 ## Block diagram

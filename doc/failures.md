@@ -327,7 +327,10 @@ report (6_final.odb with its extracted parasitics).
   of the state and every counter's enable. Fix: each timer's last clock is a flag registered one
   clock ahead (`dead_last`, `to_last`, `sat`): setup slack +0.12 ns at 500 MHz (the flow at 400 MHz,
   tried on the way, closed with +0.27 ns, but with a 2.5 ns count).
-- **Clock 500 MHz, one count 2 ns.** Every time in the search is a parameter in ns (the clock in
+- **Clock 500 MHz, one count 2 ns.** The routed block (`signoff sim signoff/arutrim_csa.toml flow`,
+  commit a91956d, 3 min 20 s on 2 cores): setup slack +0.120 ns (slow), hold +0.080 ns (fast), the
+  kit's DRC (every rule but density) and LVS clean, router DRC 0, antennas 0, die 170.5 x 170.5 um
+  (29,077 um2), 624 cells (`doc/trim_search_routed.png`). Every time in the search is a parameter in ns (the clock in
   ps, `ARUTRIM_CLK_PS` in rtl/tot_typical.svh) turned into clocks, and its ToT decisions compare
   sum x CLK_PS with N_SUM x 35 ns exactly (17.5 counts at N_SUM = 1). The cost is resolution: with
   N_SUM = 1 (the transistor bench) a decision on a ToT within one count (2 ns) of 35 ns may go either
