@@ -13,7 +13,7 @@ The second review's cases are answered in `doc/design_review.rst`.
 | R3 | The mirror's gate node `ifb` loses compliance or settles slowly | `fbdc`: ifb at code 15 and its settling after a code step 8 -> 9 | ifb 0.465 V at tt, 0.505 V at fast with code 15; settles to 2% in 4.4 us (tt), 5.2 us (fast) (full run) |
 | R4 | A fixed injection step trims on the wrong charge at fast | `trim` calibrates the step against the ideal 1600 e amplitude and prints q_inj_e | q_inj_e 1603 / 1588 / 1624 e at tt / slow / fast; step 101 mV at tt (full run) |
 | R5 | The soft knee makes the return at code 0 too long | `pulse` at codes 0-15, both leakages (settle_codes, undershoot_codes); `fbdc` ToT ratios (trim_range_low, trim_lsb) | settle at most 129.8 ns (code 0), undershoot at most 1.7% at tt; ToT(0)/ToT(8) 1.43, LSB step at most 5.2% (full run) |
-| R6 | Early reinjection, a pulse that never returns, a wrapping counter, a rising step | `logic` (rtl/tb/tb_trim_search.sv): spread, no fire, never returns, past the counter's range, both code ends; `trim` fails when done never rises; planted fault counter_wrap | 29 cases, 0 failures; the fault is caught; done rose in all 63 trim runs (full run). Dead time 25 us, from the servo at slow |
+| R6 | Early reinjection, a pulse that never returns, a wrapping counter, a rising step | `logic` (rtl/tb/tb_trim_search.sv): spread, no fire, never returns, past the counter's range, both code ends, and the dead time as built (every injection at least 5 servo time constants, 23 us, after the last code step or restoring edge); `trim` fails when done never rises; planted faults counter_wrap and dead_time | 30 cases, 0 failures, dead_min_us 25.0 at the 500 MHz clock (`signoff sim ... logic`, commit a91956d); each fault fails logic_cases in a patched copy; done rose in all 63 trim runs (full run, 1 GHz clock, before the clock change). Dead time 25 us, from the servo at slow |
 | R7 | Base and servo noise over the charge loop's time constant leave ENC and jitter no margin | `noise` at every corner at -20 and 60 C with its split (base, servo, mirror, leakage, series) | tt: estimated jitter 77.5 / 122.8 ps, ENC 100.9 / 129.6 e (-20 / 60 C); worst 140.7 ps and 154.6 e at slow 60 C; split at tt 60 C: base 68, servo 72, mirror 56, series 62 e; the fast -20 C run stopped (pending). din rise 1.20 / 2.01 ns at tt, over its 1.2 ns budget (full run) |
 | R8 | Discriminator offset spreads ToT beyond the trim range | `trim` tot_mid_err_pct over 20 samples at each corner (tot_untrimmed, printed); disc offset on 100 samples (disc header) | untrimmed spread at most 29.8% (slow sample 12); after trim at most 7.1%, all 60 samples in window (full run); disc offset sigma 1.43 mV |
 | R9 | A DAC-only model misses the mirror, the knee, the leakage | `model` (Verilog-A, OpenVAF) | not built yet: step 3 (pending: model_verilog_a, arutrim_csa:spec:model_tot) |
