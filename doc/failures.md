@@ -347,3 +347,37 @@ figures that stand.
   59.8 at fast_cold, but ToT at code 8 moved to 32.4 ns at tt and 28.1 at slow_hot (signoff sim
   pulse --at code=8, scratch tree): the trim's centring would have to be redone, and the gain is
   2.5 mV where the extracted core's wiring will take more. Not kept; pending with its figures.
+
+## Trim search flow (helper)
+Runs: the OpenROAD flow scripts on `flow/config.mk` (ihp-sg13g2 cells, slow 1.08 V 125 C and fast
+1.32 V -40 C Liberty), each a fresh run under build/flow, 2026-12-22; slack from the flow's final
+report (6_final.odb with its extracted parasitics).
+- **1 GHz does not close.** Setup slack -1.54 ns at the slow corner, 79 failing endpoints (first
+  run, the search as it was, N_SUM = 1). A flop's clock-to-Q and setup take 0.46 ns of the 1 ns there,
+  leaving two or three gates; the worst path ran from `sum` through the adder `sum + cnt` into `sum`.
+- **500 MHz missed at first.** With the adder: -0.48 ns (typical Liberty in synthesis), -0.30 ns
+  (slow Liberty in synthesis, N_SUM = 64, the sum a system uses). Cause: a 13 to 18-bit adder between
+  two registers. `sum` counting along with `cnt` and giving the low tail back after the count: -0.08
+  ns; more room (utilisation 30 %) and a 0.1 ns repair margin: -0.05 ns. `sum` counting only the
+  clocks at which hit is high (no give-back): -0.13 ns, and now even `cnt[0]` missed: what remained
+  was the wide comparisons (the dead time's 14-bit end, the start timeout, the saturation) in front
+  of the state and every counter's enable. Fix: each timer's last clock is a flag registered one
+  clock ahead (`dead_last`, `to_last`, `sat`): setup slack +0.12 ns at 500 MHz (the flow at 400 MHz,
+  tried on the way, closed with +0.27 ns, but with a 2.5 ns count).
+- **Clock 500 MHz, one count 2 ns.** The routed block (`signoff sim signoff/arutrim_csa.toml flow`,
+  commit a91956d, 3 min 20 s on 2 cores): setup slack +0.120 ns (slow), hold +0.080 ns (fast), the
+  kit's DRC (every rule but density) and LVS clean, router DRC 0, antennas 0, die 170.5 x 170.5 um
+  (29,077 um2), 624 cells (`doc/trim_search_routed.png`). Every time in the search is a parameter in ns (the clock in
+  ps, `ARUTRIM_CLK_PS` in rtl/tot_typical.svh) turned into clocks, and its ToT decisions compare
+  sum x CLK_PS with N_SUM x 35 ns exactly (17.5 counts at N_SUM = 1). The cost is resolution: with
+  N_SUM = 1 (the transistor bench) a decision on a ToT within one count (2 ns) of 35 ns may go either
+  way. In a behavioural sweep of the logic bench's pixel (400 pixels, 0.75 to 1.35 x 35 ns at code 8,
+  scratch bench) every search ended in the window, the found code's ToT at most 2.6 ns from 35 ns at
+  2 ns counts (2.8 ns at 1 ns counts, 4.5 ns at 2.5 ns counts).
+- **The logic bench's expected codes assumed 1 ns counts.** It accepted the ideal codes for 35 ns and
+  35 +- 1 ns; with 2 ns counts six noise-free pixels ended one code off those, at codes the search
+  may honestly reach. Fix: the bench now takes every code that the successive approximation reaches
+  when each decision on a ToT within one count of the target may go either way.
+- **LVS of the routed block failed at first** ("Netlists don't match"): the routed netlist that
+  OpenROAD writes as CDL holds only the top cell. Fix: the kit's standard-cell CDL follows it; the
+  kit's KLayout LVS then matches.
