@@ -34,6 +34,11 @@ def window_pct(path=TOT_FILE):
     return _define("ARUTRIM_WINDOW_PCT", path)
 
 
+def clock_period_s(path=TOT_FILE):
+    """The search's bench clock period: one count of ToT."""
+    return _define("ARUTRIM_CLK_PS", path) * 1e-12
+
+
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])

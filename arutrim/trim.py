@@ -10,7 +10,8 @@ instantiates the same channel first, so one seed gives every deck the same misma
 2. mid:    the search's own first injection, at code 8 with vth set and the calibrated step: ToT
            before trim (tot_mid), and the step's amplitude at amp against the ideal pulse's in cal
            (q_inj_e, its charge in electrons by amplitude).
-3. search: trim_search.sv under d_cosim (Icarus), bench clock 1 GHz inside Icarus, inj stepped
+3. search: trim_search.sv under d_cosim (Icarus), the bench clock (rtl/tot_typical.svh, 500 MHz)
+           inside Icarus, inj stepped
            from the calibrated level; fails when done has not risen by SEARCH_END.
 4. final:  in the same transient, one dead time after SEARCH_END, the ideal 1600 e pulse at the
            found code: ToT, its distance from the typical ToT, undershoot and settling at amp. The
@@ -225,7 +226,7 @@ def _run_search(folder, vvp, vdd, vth, inj_v):
         raise MeasureError(f"the trim search's done has not risen by {SEARCH_END * 1e6:.0f} us")
     search = t < T_FINAL - 1e-6
     late = late_edges(t[search], run["v(hit)"][search], vdd, reversals)
-    if late > 1e-9:
+    if late > design.clock_period_s():
         raise MeasureError(f"the co-simulation let a hit edge reach the search {late * 1e9:.2f} ns late "
                            "(more than one bench clock)")
     bits = [float(run[f"v(s_t{k})"][at_end][-1]) > vdd / 2 for k in range(4)]
