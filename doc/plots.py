@@ -110,8 +110,8 @@ def plot_tot_q(plt, spec, run, out):
     fig_m = figures(spec / "model" / "tt" / "command.log")
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for code, color in zip(CODES, ["tab:red", "tab:green", "tab:blue"]):
-        tr = [fig_m.get(f"tot_tr_q{q}_c{code}_ns") for q in CHARGES]
-        va = [fig_m.get(f"tot_va_q{q}_c{code}_ns") for q in CHARGES]
+        tr = [fig_m.get(f"tot_tran_ns_q{q}_c{code}") for q in CHARGES]
+        va = [fig_m.get(f"tot_model_ns_q{q}_c{code}") for q in CHARGES]
         if None in tr or None in va:
             raise SystemExit(f"plots: model/tt printed no ToT at code {code}")
         ax.plot(CHARGES, tr, "o-", color=color, label=f"code {code}, transistors")
