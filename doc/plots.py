@@ -11,8 +11,8 @@ Each PNG names the run in its title. What it reads, all under FOLDER/spec:
 - plot_trim.png:   trim/CORNER_sample_N/command.log: ToT before trim (tot_mid_ns, the search's first
                    injection at code 8) and after (tot_ns, the final ideal 1600 e pulse), 20 samples
                    at each corner, with the search's +-10 % window.
-- plot_tot_q.png:  model/CORNER/command.log at tt: ToT against charge at codes 0, 8 and 15, the
-                   transistors (tot_tr_qQ_cC_ns) and the Verilog-A model (tot_va_qQ_cC_ns).
+- plot_tot_q.png:  model/tt/command.log: ToT against charge at codes 0, 8 and 15, the
+                   transistors (tot_tran_ns_qQ_cC) and the Verilog-A model (tot_model_ns_qQ_cC).
 A file that is missing, or a figure that no log printed, stops the script with an error.
 """
 import re
