@@ -1,0 +1,620 @@
+# core: the drawn part of arutrim_csa (csa, fb and trimdac as one top cell `core`), klayout.db with
+# the kit's PCells (IHP SG13G2). Run: $PYTHON_EXE layout/core.py [OUT.gds]  (or klayout -b -r
+# layout/core.py -rd out=OUT.gds); writes build/layout/core.gds by default.
+#
+# Plan (architecture, 'Layout'): devices stand in rows, gates vertical, every device terminal goes
+# up on a Metal2 stub to a Metal3 track of its net in the channel above its row; a net in more than
+# one channel gets one Metal4 trunk that joins its tracks. Rows from the bottom: the servo's four
+# rhigh bars; Rb, Rls' neighbours and the three large cap_cmim; the DAC (7 rows of 8 units, one
+# dummy unit at each end, the four groups point-symmetric about the array's centre); its switches;
+# the mirror (output unit in the middle of 14 diode units, the 15th under it, dummies at the ends)
+# in its own n-well on s; the servo's NMOS (pair units M1a M1b M2 M1c M1d in a row); the servo's
+# PMOS and the level shift; the CSA's HBT (the kit's npn13G2 cell) with Cf beside it and the
+# cascode; the CSA's PMOS load and bleed switch with the level-shift rhigh.
+# `in` runs in the lowest track of its channels between two grounded shield tracks, its stubs cross
+# no other track, and its trunk climbs from the mirror's channel to the HBT's over the servo rows,
+# not over the mirror's well; `amp` takes the top track of the HBT's channel, away from `in`.
+import os
+import sys
+
+try:
+    import pya as db  # inside klayout -b -r
+except ImportError:
+    import klayout.db as db
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KTECH = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "tech")
+os.environ.setdefault("KLAYOUT_PATH", KTECH)
+sys.path += [os.path.join(KTECH, "..", "python"),
+             os.path.join(KTECH, "..", "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell library
+
+try:
+    OUT = out  # noqa: F821  (klayout -rd out=...)
+except NameError:
+    OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("core")
+
+L = {name: ly.layer(l, d) for name, (l, d) in {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m3pin": (30, 2), "m3txt": (30, 25)}.items()}
+
+
+def nm(v):
+    """um -> database units on the 5 nm grid"""
+    return int(round(v * 200.0)) * 5
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(L[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+_pcells = {}
+
+
+def pcell(kind, **p):
+    key = (kind, tuple(sorted(p.items())))
+    if key not in _pcells:
+        c = ly.create_cell(kind, "SG13_dev", {k: str(v) for k, v in p.items()})
+        if c is None:
+            raise RuntimeError("PCell %s %s not made" % (kind, p))
+        _pcells[key] = c
+    return _pcells[key]
+
+
+def shapes_um(cell, layer):
+    out = []
+    for s in cell.shapes(L[layer]).each():
+        if s.is_text():
+            continue
+        b = s.bbox()
+        out.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+    return sorted(set(out))
+
+
+# ---------------------------------------------------------------------------------------------
+# items: each draws itself at (x, y) (its lower left), and returns stubs (net, x, y_bottom) and
+# its top; stubs are Metal2 lines 0.2 um wide that climb to their net's track.
+STUB_W = 0.2
+
+
+class Item:
+    well = None  # bulk net of a PMOS (its n-well)
+    ntype = False  # NMOS: wants substrate taps near it
+    m4 = ()  # Metal4 obstacles (x0, y0, x1, y1), local
+
+    def __init__(self):
+        self.stubs = []
+
+
+def via1_pad(x, ytop):
+    """Metal1 pad 0.21 x 0.45 (its minimum area) under a Via1 whose top is ytop - 0.05; returns
+    the stub's bottom"""
+    box("m1", x - 0.105, ytop - 0.45, x + 0.105, ytop)
+    box("via1", x - 0.095, ytop - 0.24, x + 0.095, ytop - 0.05)
+    return ytop - 0.29
+
+
+class Mos(Item):
+    """sg13_lv MOS from the kit's PCell. nets: (d, g, s, b); strips alternate s, d, s, ... from the
+    left. The gates join in a poly bar above the active area with one contact and Via1."""
+
+    def __init__(self, kind, w, l, ng, d, g, s, b, name=""):
+        super().__init__()
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.d, self.g, self.s, self.b = d, g, s, b
+        self.name = name
+        self.cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+        act = shapes_um(self.cell, "activ")
+        self.act = max(act, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.atop = max(b[3] for b in act)
+        m1 = shapes_um(self.cell, "m1")
+        self.strips = sorted(set(m1), key=lambda b: b[0])
+        self.gates = sorted(set(b for b in shapes_um(self.cell, "poly")), key=lambda b: b[0])
+        if kind == "pmos":
+            self.well = b
+        else:
+            self.ntype = True
+        x0 = min(b[0] for b in act)
+        self.dx = -x0  # the PCell's active area starts at x=0
+        gl = self.gates[0]
+        # gate stub: over the first gate if it is long enough, else right of the device
+        if (gl[2] - gl[0]) >= 0.5:
+            self.gx = (gl[0] + gl[2]) / 2
+            self.width = self.act[2] + 0.0
+        else:
+            self.gx = self.act[2] + 0.5
+            self.width = self.gx + 0.25
+        self.height = self.atop + 0.22 + 0.46
+
+    def place(self, x, y, nostub=()):
+        ox, oy = x + self.dx, y + 0.31
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
+        nets = []
+        for i, st in enumerate(self.strips):
+            net = self.s if i % 2 == 0 else self.d
+            cx = ox + (st[0] + st[2]) / 2
+            if i in nostub:
+                continue
+            yb = via1_pad(cx, oy + st[3])
+            self.stubs.append((net, cx, yb))
+            nets.append(net)
+        # poly bar and gate contact
+        yb = oy + self.atop + 0.22
+        gx0 = ox + self.gates[0][0]
+        gx1 = ox + max(self.gates[-1][2], self.gx + 0.15)
+        for g in self.gates:
+            box("poly", ox + g[0], oy + g[3] - 0.02, ox + g[2], yb + 0.01)
+        box("poly", gx0, yb, gx1, yb + 0.3)
+        gx = ox + self.gx
+        box("poly", gx - 0.15, yb, gx + 0.15, yb + 0.3)
+        box("cont", gx - 0.08, yb + 0.07, gx + 0.08, yb + 0.23)
+        box("m1", gx - 0.105, yb + 0.005, gx + 0.105, yb + 0.455)
+        box("via1", gx - 0.095, yb + 0.055, gx + 0.095, yb + 0.245)
+        self.stubs.append((self.g, gx, yb + 0.005))
+        # the well's extent (local to the row)
+        self.box = (x, y, x + self.width + self.dx, y + 0.31 + self.height)
+        self.act_abs = (ox, oy, ox + self.act[2], oy + self.atop)
+
+
+class Tap(Item):
+    """substrate tap (the kit's ptap1, 1 um x 1 um) or well tap (the same drawn by hand in the
+    n-well: the ntap1 PCell's nBuLay fails NBL.a), one stub"""
+
+    def __init__(self, kind, net):
+        super().__init__()
+        self.kind, self.net = kind, net
+        if kind == "ptap1":
+            self.cell = pcell(kind, w="1u", l="1u")
+        self.width, self.height = 1.0, 1.0
+        if kind == "ntap1":
+            self.well = net
+
+    def place(self, x, y):
+        ox, oy = x + 0.24, y + 0.24
+        if self.kind == "ptap1":
+            top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
+        else:
+            box("activ", ox, oy, ox + 1, oy + 1)
+            box("nwell", ox - 0.24, oy - 0.24, ox + 1.24, oy + 1.24)
+            box("m1", ox + 0.08, oy + 0.08, ox + 0.92, oy + 0.92)
+            for cx in (0.29, 0.71):
+                for cy in (0.29, 0.71):
+                    box("cont", ox + cx - 0.08, oy + cy - 0.08, ox + cx + 0.08, oy + cy + 0.08)
+        box("via1", ox + 0.405, oy + 0.655, ox + 0.595, oy + 0.845)
+        self.stubs.append((self.net, ox + 0.5, oy + 0.605))
+        self.width = 1.48
+        self.box = (x, y, x + 1.48, y + 1.48)
+        self.act_abs = (ox, oy, ox + 1, oy + 1)
+
+
+class Res(Item):
+    """rhigh / rppd bar of the kit's PCell turned to lie along x: nets (left, right)"""
+
+    def __init__(self, kind, w, l, left, right):
+        super().__init__()
+        self.cell = pcell(kind, w="%gu" % w, l="%gu" % l, b=0)
+        self.left, self.right = left, right
+        bb = self.cell.bbox()
+        # R90: (x, y) -> (-y, x); the bar then spans x = -top .. -bottom
+        self.bb = (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
+        self.width = self.bb[3] - self.bb[1]
+        self.height = self.bb[2] - self.bb[0] + 0.3
+        self.pins = shapes_um(self.cell, "m1")
+
+    def place(self, x, y):
+        ox = x + self.bb[3]  # x' = ox - y_local
+        oy = y - self.bb[0]  # y' = oy + x_local
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(db.Trans.R90, nm(ox), nm(oy))))
+        pins = sorted(((ox - p[3], oy + p[0], ox - p[1], oy + p[2]) for p in self.pins), key=lambda p: p[0])
+        for net, p in ((self.left, pins[0]), (self.right, pins[-1])):
+            cx = (p[0] + p[2]) / 2
+            # pin is about 0.26 (x) by 0.46 (y): the Via1 sits in it
+            box("via1", cx - 0.095, p[3] - 0.3, cx + 0.095, p[3] - 0.11)
+            box("m1", cx - 0.13, p[1], cx + 0.13, p[3])
+            self.stubs.append((net, cx, p[3] - 0.35))
+        self.box = (x, y, x + self.width, y + self.height)
+
+
+def stack_m2_m5(x, y):
+    """Via2, Via3, Via4 stacked at (x, y) with 0.4 um pads on Metal2 .. Metal4"""
+    for lay in ("m2", "m3", "m4"):
+        box(lay, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    for v in ("via2", "via3", "via4"):
+        box(v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Cap(Item):
+    """cap_cmim (PLUS the top plate on TopMetal1, MINUS the bottom plate on Metal5); both plates
+    come down to Metal2 through stacked vias at the cap's upper edge"""
+
+    def __init__(self, w, l, plus, minus):
+        super().__init__()
+        self.w, self.l, self.plus, self.minus = w, l, plus, minus
+        self.cell = pcell("cmim", w="%gu" % w, l="%gu" % l)
+        self.width = 0.6 + w + 0.6 + 0.3 + 1.64 + 0.2
+        self.height = 0.6 + l + 0.6 + 0.2
+
+    def place(self, x, y):
+        ox, oy = x + 0.6, y + 0.6
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
+        w, l = self.w, self.l
+        # bottom plate: stack at the plate's upper left corner
+        bx, by = ox - 0.35, oy + l + 0.35
+        stack_m2_m5(bx, by)
+        self.stubs.append((self.minus, bx, by - 0.2))
+        # top plate: a TopMetal1 strip to an island right of the plate
+        ix, iy = ox + w + 0.6 + 0.3 + 0.82, oy + l - 0.3
+        if w < 1.64 or l < 1.64:  # the strip covers the whole plate (TM1.a)
+            iy = oy + l / 2
+            box("tm1", ox - 0.06, iy - 0.82, ix + 0.82, iy + 0.82)
+        else:
+            box("tm1", ox + w / 2, iy - 0.82, ix + 0.82, iy + 0.82)
+        box("tv1", ix - 0.21, iy - 0.21, ix + 0.21, iy + 0.21)
+        box("m5", ix - 0.31, iy - 0.31, ix + 0.31, iy + 0.31)
+        stack_m2_m5(ix, iy)
+        self.stubs.append((self.plus, ix, iy - 0.2))
+        self.m4 = [(bx - 0.2, by - 0.2, bx + 0.2, by + 0.2), (ix - 0.2, iy - 0.2, ix + 0.2, iy + 0.2)]
+        self.box = (x, y, x + self.width, y + self.height)
+
+
+class Npn(Item):
+    """the kit's npn13G2 cell (sg13g2_pr.gds), Nx=1, with contacts on its substrate ring"""
+
+    def __init__(self, c, b, e, sub):
+        super().__init__()
+        self.c, self.b, self.e, self.sub = c, b, e, sub
+        lib = db.Layout()
+        lib.read(os.path.join(PDK, "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
+        src = lib.cell("npn13G2")
+        self.cell = ly.create_cell("npn13G2")
+        self.cell.copy_tree(src)
+        self.width, self.height = 6.7, 7.11 + 0.2
+
+    def place(self, x, y):
+        ox, oy = x + 3.35, y + 3.33
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
+        # substrate ring: the Activ between TRANS (+-2.45, -2.43..2.88) and the outer edge
+        # (+-3.15, -3.13..3.58); contacts every 0.5 um on its four sides, Metal1 over them
+        bands = [(-3.04, -3.02, 3.04, -2.54), (-3.04, 2.99, 3.04, 3.47),
+                 (-3.04, -2.54, -2.56, 2.99), (2.56, -2.54, 3.04, 2.99)]
+        for b in bands:
+            box("m1", ox + b[0], oy + b[1], ox + b[2], oy + b[3])
+            cx0, cy0, cx1, cy1 = b
+            if cx1 - cx0 < 1:
+                cy0, cy1 = cy0 + 0.25, cy1 - 0.25
+            nx = max(1, int((cx1 - cx0 - 0.16) / 0.5) + 1)
+            ny = max(1, int((cy1 - cy0 - 0.16) / 0.5) + 1)
+            for i in range(nx):
+                for j in range(ny):
+                    xc = (cx0 + cx1) / 2 + (i - (nx - 1) / 2) * 0.5
+                    yc = (cy0 + cy1) / 2 + (j - (ny - 1) / 2) * 0.5
+                    box("cont", ox + xc - 0.08, oy + yc - 0.08, ox + xc + 0.08, oy + yc + 0.08)
+        # collector: Via1 on the C strip (-0.975..0.975, 1.02..1.26)
+        box("via1", ox + 0.505, oy + 1.045, ox + 0.695, oy + 1.235)
+        self.stubs.append((self.c, ox + 0.6, oy + 0.995))
+        # emitter: its Metal2 (-0.925..0.925, -0.77..0.785) climbs at x = -0.5
+        self.stubs.append((self.e, ox - 0.5, oy + 0.5))
+        # base: the B strip (-0.925..0.925, -1.25..-1.01) runs left to a Via1 pad
+        box("m1", ox - 1.77, oy - 1.25, ox - 0.9, oy - 1.01)
+        box("via1", ox - 1.72, oy - 1.225, ox - 1.53, oy - 1.035)
+        self.stubs.append((self.b, ox - 1.625, oy - 1.275))
+        # ring
+        box("via1", ox + 2.705, oy + 3.135, ox + 2.895, oy + 3.325)
+        self.stubs.append((self.sub, ox + 2.8, oy + 3.085))
+        self.box = (x, y, x + 6.7, y + 7.11)
+
+
+class Dac(Item):
+    """one DAC unit: long bottom B (w=0.5u l=20u) and its top T (w=3u l=2u) side by side, the
+    node between them a Metal1 bridge; with a ptap at its left"""
+
+    def __init__(self, nb, nt, out, iref="iref", vss="vss", dummy=False):
+        super().__init__()
+        g = vss if dummy else iref
+        mid = vss if dummy else nb
+        self.tap = Tap("ptap1", vss)
+        self.B = Mos("nmos", 0.5, 20, 1, mid, g, vss, vss)
+        self.T = Mos("nmos", 3, 2, 1, vss if dummy else out, g, mid, vss)
+        self.names = (nb, nt)
+        self.dummy = dummy
+        self.ntype = True
+        self.width = 1.48 + 0.5 + self.B.width + 0.6 + self.T.width
+        self.height = max(self.B.height, self.T.height) + 0.31
+
+    def place(self, x, y):
+        self.tap.place(x, y + 1.0)
+        self.B.place(x + 1.98, y, nostub=() if self.dummy else (1,))
+        xt = x + 1.98 + self.B.width + 0.6
+        self.T.place(xt, y, nostub=() if self.dummy else (0,))
+        bs, ts = self.B.strips[-1], self.T.strips[0]
+        bx = x + 1.98 + self.B.dx + bs[0]
+        tx = xt + self.T.dx + ts[2]
+        box("m1", bx, y + 0.31 + bs[1], tx, y + 0.31 + bs[3])
+        # the bridged strips need no stub
+        self.stubs = self.tap.stubs + self.B.stubs + self.T.stubs
+        self.box = (x, y, x + self.width, y + self.height)
+
+
+# ---------------------------------------------------------------------------------------------
+# rows and channels
+TRACK = 0.6      # Metal3 track pitch
+ROWGAP = 1.0     # from a channel's last track to the next row
+
+
+class Row:
+    def __init__(self, name, items, shield=()):
+        self.name, self.items, self.shield = name, items, shield
+
+
+rows = []
+
+
+def mos(kind, w, l, d, g, s, b, ng=1):
+    return Mos(kind, w, l, ng, d, g, s, b)
+
+
+def pmos(w, l, d, g, s, b="vdd", ng=1):
+    return Mos("pmos", w, l, ng, d, g, s, b)
+
+
+def nmos(w, l, d, g, s, b="vss", ng=1):
+    return Mos("nmos", w, l, ng, d, g, s, b)
+
+
+def with_taps(items, every=15.0):
+    """put a substrate tap (ptap1) or well tap (ntap1) before each run of NMOS or same-well PMOS,
+    and again every `every` um inside it"""
+    out, run, acc = [], None, 0.0
+    for it in items:
+        key = "n" if it.ntype and not isinstance(it, Dac) else ("p:" + it.well if it.well and not isinstance(it, Tap) else None)
+        if key is not None and (key != run or acc > every):
+            out.append(Tap("ptap1", "vss") if key == "n" else Tap("ntap1", it.well))
+            acc = 0.0
+        run = key
+        acc += it.width + 1.0
+        out.append(it)
+    return out
+
+
+# --- the servo's rhigh chain: n1 - r1 - r2 - r3 - vdd, four 0.5u x 210u bars
+rows.append(Row("rs1", [Res("rhigh", 0.5, 210, "n1", "r1")]))
+rows.append(Row("rs2", [Res("rhigh", 0.5, 210, "r2", "r1")]))
+rows.append(Row("rs3", [Res("rhigh", 0.5, 210, "r2", "r3")]))
+rows.append(Row("rs4", [Res("rhigh", 0.5, 210, "vdd", "r3")]))
+# --- the bleed resistor and the large capacitors
+rows.append(Row("caps", [Cap(12, 12, "u", "vdd"), Cap(12, 12, "u", "vss"), Cap(8, 8, "sf", "vss"),
+                         Res("rppd", 0.5, 72, "bl", "col")]))
+
+# --- the DAC array: 8 columns x 7 rows of units, groups point-symmetric about the centre
+NC, NR = 8, 7
+pairs = []
+for r in range(NR):
+    for c in range(NC):
+        a, b = (c, r), (NC - 1 - c, NR - 1 - r)
+        if a < b:
+            pairs.append((a, b))
+# 28 pairs: bit3 4, bit2 2, bit1 1, (bit0 + one fixed) 1, fixed 8, reference 12; spread evenly
+quota = [("b3", 4), ("b2", 2), ("b1", 1), ("b0f", 1), ("f", 8), ("d", 12)]
+order = sorted(range(len(pairs)), key=lambda i: (pairs[i][0][1] % 2, pairs[i][0][0], pairs[i][0][1]))
+seq = []
+acc = {g: 0.0 for g, _ in quota}
+for k in range(len(pairs)):
+    for g, n in quota:
+        acc[g] += n / len(pairs)
+    g = max(acc, key=lambda g: acc[g])
+    acc[g] -= 1
+    seq.append(g)
+grid = {}
+for i, g in zip(order, seq):
+    a, b = pairs[i]
+    if g == "b0f":
+        grid[a], grid[b] = "b0", "f"
+    else:
+        grid[a], grid[b] = g, g
+count = {"d": 0, "f": 0, "b0": 0, "b1": 0, "b2": 0, "b3": 0}
+outnet = {"d": "iref", "f": "ifb", "b0": "z0", "b1": "z1", "b2": "z2", "b3": "z3"}
+dac_map = []
+for r in range(NR):
+    items = [Dac("dum", "dum", "vss", dummy=True)]
+    for c in range(NC):
+        g = grid[(c, r)]
+        k = count[g]
+        count[g] += 1
+        mid = {"d": "yd%02d" % k, "f": "yf%02d" % k}.get(g) or "y%s_%d" % (g[1:], k)
+        items.append(Dac(mid, mid, outnet[g]))
+        dac_map.append((r, c, g))
+    items.append(Dac("dum", "dum", "vss", dummy=True))
+    items.append(Tap("ptap1", "vss"))
+    rows.append(Row("dac%d" % r, items))
+assert count == {"d": 24, "f": 17, "b0": 1, "b1": 2, "b2": 4, "b3": 8}, count
+
+# --- the DAC's steering switches
+sw = []
+for k in range(4):
+    sw.append(nmos(0.3, 0.5, "ifb", "t%d" % k, "z%d" % k))
+for k in range(4):
+    sw.append(pmos(0.3, 0.5, "z%d" % k, "t%d" % k, "vdd"))
+rows.append(Row("switch", with_taps(sw)))
+
+# --- the mirror: its own n-well on s. Row B: the 15th diode under the output unit
+D = lambda: pmos(1, 4, "ifb", "ifb", "s", "s")      # noqa: E731  diode unit
+X = lambda: pmos(1, 4, "s", "s", "s", "s")          # noqa: E731  dummy, shorted to s
+rows.append(Row("mirrorB", with_taps([X()] * 0 + [X() for _ in range(7)] + [D()] + [X() for _ in range(7)], every=15)))
+rows.append(Row("mirrorA", with_taps([X()] + [D() for _ in range(7)] + [pmos(1, 4, "in", "ifb", "s", "s")] +
+                                     [D() for _ in range(7)] + [X()], every=15),
+                shield=("in",)))
+# --- the servo's NMOS
+rows.append(Row("servoN", with_taps([
+    nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss"),
+    nmos(2.6, 2, "nb", "nb", "vss"), nmos(2.6, 2, "tail", "nb", "vss"),
+    nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d2", "in", "tail"),
+    nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d1", "sf", "tail"),
+    nmos(1, 2, "u", "kb", "m3"), nmos(1, 2, "kb", "kb", "mb"), nmos(1, 40, "mb", "mb", "vss")]),
+    shield=("in",)))
+# --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass, Ms
+rows.append(Row("servoP", with_taps([
+    pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d2", "d2", "vdd"),
+    pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"),
+    pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
+    pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
+    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s"),
+    pmos(0.5, 0.5, "in", "u", "n1")]), shield=("in",)))
+# --- the CSA's HBT, Cf and cascode
+rows.append(Row("csaN", with_taps([Npn("col", "in", "ve", "vss"), Cap(1.14, 1.15, "amp", "in"),
+                                   nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), shield=("in",)))
+# --- the CSA's load, bleed switch and the level shift's rhigh
+rows.append(Row("csaP", with_taps([pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)] +
+                                  [pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)]) +
+                [Res("rhigh", 0.5, 11.5, "s", "amp")]))
+
+# ---------------------------------------------------------------------------------------------
+# place rows, draw wells, collect stubs per channel
+y = 0.0
+channels = []  # (y0, stubs)
+m4_obst = []
+for row in rows:
+    x = 0.0
+    for it in row.items:
+        it.place(x, y)
+        x += it.width + (1.0 if not isinstance(it, Tap) else 0.5)
+        for ob in it.m4:
+            m4_obst.append(ob)
+    # n-wells: one rectangle over each run of items on the same well
+    runs = []
+    for it in row.items:
+        wl = it.well
+        if isinstance(it, Dac):
+            wl = None
+        if wl and runs and runs[-1][0] == wl:
+            runs[-1][1].append(it)
+        elif wl:
+            runs.append((wl, [it]))
+        else:
+            runs.append((None, [it]))
+    for wl, its in runs:
+        if wl is None:
+            continue
+        acts = [it.act_abs for it in its]
+        box("nwell", min(a[0] for a in acts) - 0.31, min(a[1] for a in acts) - 0.31,
+            max(a[2] for a in acts) + 0.31, max(a[3] for a in acts) + 0.31)
+    stubs = [s for it in row.items for s in it.stubs]
+    rtop = max(it.box[3] for it in row.items)
+    rtop = max([rtop] + [s[2] + 0.6 for s in stubs])
+    xs = sorted(s[1] for s in stubs)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < 0.41 - 1e-6:
+            raise RuntimeError("row %s: stubs %.3f and %.3f too close" % (row.name, a, b))
+    nets = sorted(set(s[0] for s in stubs))
+    # track order: shielded nets first, each between two vss shields; amp last
+    order = []
+    for n in row.shield:
+        if n in nets:
+            order += [("vss", "shield:" + n), (n, None), ("vss", "shield:" + n)]
+    rest = [n for n in nets if n not in row.shield and n != "amp"]
+    order += [(n, None) for n in rest]
+    if "amp" in nets:
+        order.append(("amp", None))
+    ty0 = rtop + 0.6
+    tracks = []
+    for k, (n, kind) in enumerate(order):
+        tracks.append([n, kind, ty0 + k * TRACK])
+    channels.append((row.name, stubs, tracks))
+    y = ty0 + len(order) * TRACK + ROWGAP
+    row.top = y
+
+# ---------------------------------------------------------------------------------------------
+# tracks: x spans; trunks for nets in more than one channel
+segs = {}  # net -> list of [channel index, track, x0, x1]
+for ci, (name, stubs, tracks) in enumerate(channels):
+    for t in tracks:
+        n, kind, ty = t
+        xs = [s[1] for s in stubs if s[0] == n and kind is None]
+        segs.setdefault(n, []).append([ci, t, xs])
+
+# the shields span their shielded net's track
+for ci, (name, stubs, tracks) in enumerate(channels):
+    for k, t in enumerate(tracks):
+        if t[1] and t[1].startswith("shield:"):
+            xs = [s[1] for s in stubs if s[0] == t[1][7:]]
+            for sg in segs["vss"]:
+                if sg[1] is t:
+                    sg[2] = [min(xs) - 0.6, max(xs) + 0.6]
+
+trunk_x = {}
+trunks = []  # (x, y0, y1)
+xmax = max(it.box[2] for r in rows for it in r.items)
+
+
+def free(x, y0, y1):
+    for (tx, a, b) in trunks:
+        if abs(tx - x) < 0.5 - 1e-6 and not (b < y0 - 0.5 or a > y1 + 0.5):
+            return False
+    for (a, b, c, d) in m4_obst:
+        if x + 0.1 + 0.21 > a and x - 0.1 - 0.21 < c and not (d < y0 - 0.3 or b > y1 + 0.3):
+            return False
+    return True
+
+
+# nets with the most channels first (vss, vdd), then by name
+multi = sorted((n for n in segs if len(segs[n]) > 1), key=lambda n: (-len(segs[n]), n))
+pref = {"in": None, "amp": None}
+for n in multi:
+    ys = [sg[1][2] for sg in segs[n]]
+    xs = [x for sg in segs[n] for x in sg[2]]
+    y0, y1 = min(ys), max(ys)
+    if n in ("vss", "vdd"):
+        cand = [xmax + 1.0 + (0 if n == "vss" else 0.5)]
+    else:
+        xc = sorted(xs)[len(xs) // 2]
+        cand = [round((xc + d) * 20) / 20 for k in range(400) for d in ((k * 0.5), -(k * 0.5))]
+    for x in cand:
+        if free(x, y0, y1):
+            break
+    else:
+        raise RuntimeError("no trunk for " + n)
+    trunks.append((x, y0, y1))
+    trunk_x[n] = x
+    box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
+    for sg in segs[n]:
+        ty = sg[1][2]
+        box("via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        sg[2] = list(sg[2]) + [x]
+
+# draw tracks and stubs
+for ci, (name, stubs, tracks) in enumerate(channels):
+    for s in stubs:
+        n, sx, sy = s
+        t = [t for t in tracks if t[0] == n and t[1] is None][0]
+        ty = t[2]
+        box("m2", sx - 0.1, sy, sx + 0.1, ty + 0.145)
+        box("via2", sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+for n, sgl in segs.items():
+    for ci, t, xs in sgl:
+        if not xs:
+            continue
+        x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+        x1 = max(x1, x0 + 0.8)
+        box("m3", x0, t[2] - 0.1, x1, t[2] + 0.1)
+
+# ports: a Metal3 pin and text on one track of each port's net
+PORTS = ["vdd", "vss", "in", "amp", "s", "ifb", "ve", "vpl", "vcas", "vpb", "iref", "t0", "t1", "t2", "t3"]
+for p in PORTS:
+    sgl = [sg for sg in segs[p] if sg[2] and sg[1][1] is None]
+    ci, t, xs = sgl[0]
+    x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+    ty = t[2]
+    top.shapes(L["m3pin"]).insert(db.Box(nm(x0), nm(ty - 0.1), nm(x1), nm(ty + 0.1)))
+    top.shapes(L["m3txt"]).insert(db.Text(p, db.Trans(nm((x0 + x1) / 2), nm(ty))))
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+bb = top.bbox()
+print("core: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width() / 1000, bb.height() / 1000,
+                                                 bb.width() * bb.height() / 1e6, OUT))
