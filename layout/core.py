@@ -133,6 +133,13 @@ class Mos(Item):
             self.width = self.gx + 0.25
         self.height = self.atop + 0.22 + 0.46
 
+    def offset(self, net):
+        """local x of this device's first stub on `net`"""
+        for i, st in enumerate(self.strips):
+            if (self.s if i % 2 == 0 else self.d) == net:
+                return self.dx + (st[0] + st[2]) / 2
+        return self.dx + self.gx
+
     def place(self, x, y, nostub=()):
         ox, oy = x + self.dx, y + 0.31
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
@@ -195,11 +202,14 @@ class Tap(Item):
 
 
 class Res(Item):
-    """rhigh / rppd bar of the kit's PCell turned to lie along x: nets (left, right)"""
+    """rhigh / rppd of the kit's PCell turned to lie along x, straight or folded in b + 1 segments
+    of l each (b even, so the terminals are at opposite ends): nets (left, right). A folded bar's l
+    is chosen so that the kit's LVS length ((b + 1) l + 1.18 um a bend) and the model's
+    ((b + 1) l + (2 weff / 1.85 + ps) a bend) lie within 1 % of the schematic's, one over, one under."""
 
-    def __init__(self, kind, w, l, left, right):
+    def __init__(self, kind, w, l, left, right, b=0):
         super().__init__()
-        self.cell = pcell(kind, w="%gu" % w, l="%gu" % l, b=0)
+        self.cell = pcell(kind, w="%gu" % w, l="%gu" % l, b=b)
         self.left, self.right = left, right
         bb = self.cell.bbox()
         # R90: (x, y) -> (-y, x); the bar then spans x = -top .. -bottom
@@ -222,6 +232,33 @@ class Res(Item):
         self.box = (x, y, x + self.width, y + self.height)
 
 
+class ResFold(Item):
+    """rhigh / rppd of the kit's PCell folded in b + 1 segments of `seg` um (the PCell's l is one
+    segment), turned by 180 degrees so that both terminals are on top: nets (left, right)"""
+
+    def __init__(self, kind, w, seg, b, left, right):
+        super().__init__()
+        self.cell = pcell(kind, w="%gu" % w, l="%gu" % seg, b=b)
+        self.left, self.right = left, right
+        bb = self.cell.bbox()
+        self.bb = (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
+        self.width = self.bb[2] - self.bb[0]
+        self.height = self.bb[3] - self.bb[1] + 0.1
+        self.pins = shapes_um(self.cell, "m1")
+
+    def place(self, x, y):
+        ox = x + self.bb[2]  # x' = ox - x_local
+        oy = y + self.bb[3]  # y' = oy - y_local
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(db.Trans.R180, nm(ox), nm(oy))))
+        pins = sorted(((ox - p[2], oy - p[3], ox - p[0], oy - p[1]) for p in self.pins), key=lambda p: p[0])
+        for net, p in ((self.left, pins[0]), (self.right, pins[-1])):
+            cx = (p[0] + p[2]) / 2
+            # pin about 0.46 (x) by 0.26..0.3 (y): the Via1 sits in it
+            box("via1", cx - 0.095, p[1] + 0.035, cx + 0.095, p[1] + 0.225)
+            self.stubs.append((net, cx, p[1] - 0.015))
+        self.box = (x, y, x + self.width, y + self.height)
+
+
 def stack_m2_m5(x, y):
     """Via2, Via3, Via4 stacked at (x, y) with 0.4 um pads on Metal2 .. Metal4"""
     for lay in ("m2", "m3", "m4"):
@@ -240,6 +277,9 @@ class Cap(Item):
         self.cell = pcell("cmim", w="%gu" % w, l="%gu" % l)
         self.width = 0.6 + w + 0.6 + 0.3 + 1.64 + 0.2
         self.height = 0.6 + l + 0.6 + 0.2
+
+    def offset(self, net):
+        return 0.25 if net == self.minus else 0.6 + self.w + 0.6 + 0.3 + 0.82
 
     def place(self, x, y):
         ox, oy = x + 0.6, y + 0.6
@@ -277,6 +317,9 @@ class Npn(Item):
         self.cell.copy_tree(src)
         self.width, self.height = 6.7, 7.11 + 0.2
 
+    def offset(self, net):
+        return 3.35 - 1.625
+
     def place(self, x, y):
         ox, oy = x + 3.35, y + 3.33
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
@@ -309,6 +352,33 @@ class Npn(Item):
         box("via1", ox + 2.705, oy + 3.135, ox + 2.895, oy + 3.325)
         self.stubs.append((self.sub, ox + 2.8, oy + 3.085))
         self.box = (x, y, x + 6.7, y + 7.11)
+
+
+class DacM(Item):
+    """a DAC unit drawn the other way round: T at the left (its output strip outermost left), B at
+    its right, a ptap at the right"""
+
+    def __init__(self, mid, out, iref="iref", vss="vss", dummy=False):
+        super().__init__()
+        g = vss if dummy else iref
+        mid = vss if dummy else mid
+        self.dummy = dummy
+        self.tap = Tap("ptap1", vss)
+        self.T = Mos("nmos", 3, 2, 1, mid, g, vss if dummy else out, vss)
+        self.B = Mos("nmos", 0.5, 20, 1, vss, g, mid, vss)
+        self.ntype = True
+        self.width = self.T.width + 0.6 + self.B.width + 0.5 + 1.48
+        self.height = max(self.B.height, self.T.height) + 0.31
+
+    def place(self, x, y):
+        self.T.place(x, y, nostub=() if self.dummy else (1,))
+        xb = x + self.T.width + 0.6
+        self.B.place(xb, y, nostub=() if self.dummy else (0,))
+        self.tap.place(xb + self.B.width + 0.5, y + 1.0)
+        ts, bs = self.T.strips[-1], self.B.strips[0]
+        box("m1", x + self.T.dx + ts[0], y + 0.31 + bs[1], xb + self.B.dx + bs[2], y + 0.31 + bs[3])
+        self.stubs = self.T.stubs + self.B.stubs + self.tap.stubs
+        self.box = (x, y, x + self.width, y + self.height)
 
 
 class Dac(Item):
@@ -349,8 +419,8 @@ ROWGAP = 1.0     # from a channel's last track to the next row
 
 
 class Row:
-    def __init__(self, name, items, shield=()):
-        self.name, self.items, self.shield = name, items, shield
+    def __init__(self, name, items, gap=()):
+        self.name, self.items, self.gap = name, items, gap
 
 
 rows = []
@@ -383,106 +453,117 @@ def with_taps(items, every=15.0):
     return out
 
 
-# --- the servo's rhigh chain: n1 - r1 - r2 - r3 - vdd, four 0.5u x 210u bars
-rows.append(Row("rs1", [Res("rhigh", 0.5, 210, "n1", "r1")]))
-rows.append(Row("rs2", [Res("rhigh", 0.5, 210, "r2", "r1")]))
-rows.append(Row("rs3", [Res("rhigh", 0.5, 210, "r2", "r3")]))
-rows.append(Row("rs4", [Res("rhigh", 0.5, 210, "vdd", "r3")]))
-# --- the bleed resistor and the large capacitors
-rows.append(Row("caps", [Cap(12, 12, "u", "vdd"), Cap(12, 12, "u", "vss"), Cap(8, 8, "sf", "vss"),
-                         Res("rppd", 0.5, 72, "bl", "col")]))
-
-# --- the DAC array: 8 columns x 7 rows of units, groups point-symmetric about the centre
-NC, NR = 8, 7
-pairs = []
+# --- the DAC: 14 rows of 4 units, each row two mirrored pairs whose outputs (the tops' drains)
+# meet at the pair's middle; the units point-symmetric about the array's centre, the output groups
+# in the middle rows (short ifb and z wiring), the reference's 24 units in the outer rows; a row of
+# dummy units below and above; the steering switches in a row through the middle.
+NR, NC = 14, 4
+cpairs = []
 for r in range(NR):
     for c in range(NC):
-        a, b = (c, r), (NC - 1 - c, NR - 1 - r)
+        a, b = (r, c), (NR - 1 - r, NC - 1 - c)
         if a < b:
-            pairs.append((a, b))
-# 28 pairs: bit3 4, bit2 2, bit1 1, (bit0 + one fixed) 1, fixed 8, reference 12; spread evenly
+            cpairs.append((a, b))
+cpairs.sort(key=lambda p: (abs(p[0][0] - (NR - 1) / 2), p[0][1]))
 quota = [("b3", 4), ("b2", 2), ("b1", 1), ("b0f", 1), ("f", 8), ("d", 12)]
-order = sorted(range(len(pairs)), key=lambda i: (pairs[i][0][1] % 2, pairs[i][0][0], pairs[i][0][1]))
-seq = []
-acc = {g: 0.0 for g, _ in quota}
-for k in range(len(pairs)):
-    for g, n in quota:
-        acc[g] += n / len(pairs)
-    g = max(acc, key=lambda g: acc[g])
-    acc[g] -= 1
-    seq.append(g)
 grid = {}
-for i, g in zip(order, seq):
-    a, b = pairs[i]
-    if g == "b0f":
-        grid[a], grid[b] = "b0", "f"
-    else:
-        grid[a], grid[b] = g, g
+k = 0
+for g, n in quota:
+    for _ in range(n):
+        a, b = cpairs[k]
+        k += 1
+        grid[a], grid[b] = ("b0", "f") if g == "b0f" else (g, g)
 count = {"d": 0, "f": 0, "b0": 0, "b1": 0, "b2": 0, "b3": 0}
 outnet = {"d": "iref", "f": "ifb", "b0": "z0", "b1": "z1", "b2": "z2", "b3": "z3"}
-dac_map = []
-for r in range(NR):
-    items = [Dac("dum", "dum", "vss", dummy=True)]
+
+
+def dac_row(r):
+    items = []
     for c in range(NC):
-        g = grid[(c, r)]
+        if r is None:
+            items.append(Dac("dum", "dum", "vss", dummy=True) if c % 2 == 0 else
+                         DacM("dum", "vss", dummy=True))
+            continue
+        g = grid[(r, c)]
         k = count[g]
         count[g] += 1
         mid = {"d": "yd%02d" % k, "f": "yf%02d" % k}.get(g) or "y%s_%d" % (g[1:], k)
-        items.append(Dac(mid, mid, outnet[g]))
-        dac_map.append((r, c, g))
-    items.append(Dac("dum", "dum", "vss", dummy=True))
-    items.append(Tap("ptap1", "vss"))
-    rows.append(Row("dac%d" % r, items))
-assert count == {"d": 24, "f": 17, "b0": 1, "b1": 2, "b2": 4, "b3": 8}, count
+        items.append(Dac(mid, mid, outnet[g]) if c % 2 == 0 else DacM(mid, outnet[g]))
+    return Row("dac%s" % r, items)
 
-# --- the DAC's steering switches
-sw = []
+
+rows.append(dac_row(None))
+for r in range(NR // 2):
+    rows.append(dac_row(r))
+sw = [Tap("ptap1", "vss")]
 for k in range(4):
     sw.append(nmos(0.3, 0.5, "ifb", "t%d" % k, "z%d" % k))
+sw.append(Tap("ntap1", "vdd"))
 for k in range(4):
     sw.append(pmos(0.3, 0.5, "z%d" % k, "t%d" % k, "vdd"))
-rows.append(Row("switch", with_taps(sw)))
+rows.append(Row("switch", sw))
+for r in range(NR // 2, NR):
+    rows.append(dac_row(r))
+rows.append(dac_row(None))
+assert count == {"d": 24, "f": 17, "b0": 1, "b1": 2, "b2": 4, "b3": 8}, count
 
-# --- the mirror: its own n-well on s. Row B: the 15th diode under the output unit
+# --- the mirror: its own n-well on s. Row A: the output unit in the middle of 14 diode units,
+# dummies (shorted to s) at the ends; row B below: the 15th diode under the output unit
 D = lambda: pmos(1, 4, "ifb", "ifb", "s", "s")      # noqa: E731  diode unit
 X = lambda: pmos(1, 4, "s", "s", "s", "s")          # noqa: E731  dummy, shorted to s
-rows.append(Row("mirrorB", with_taps([X()] * 0 + [X() for _ in range(7)] + [D()] + [X() for _ in range(7)], every=15)))
-rows.append(Row("mirrorA", with_taps([X()] + [D() for _ in range(7)] + [pmos(1, 4, "in", "ifb", "s", "s")] +
-                                     [D() for _ in range(7)] + [X()], every=15),
-                shield=("in",)))
-# --- the servo's NMOS
+rows.append(Row("mirrorB", with_taps([X() for _ in range(7)] + [D()] + [X() for _ in range(7)], every=100)))
+MO = pmos(1, 4, "in", "ifb", "s", "s")
+MO.anchor = "in"
+rows.append(Row("mirrorA", with_taps([X()] + [D() for _ in range(7)] + [MO] + [D() for _ in range(7)] + [X()],
+                                     every=100), gap=("in",)))
+# --- the servo's pair (M2 under the output unit), its bias and the cascoded copy's NMOS
+M1 = [nmos(2, 2, "d1", "sf", "tail") for _ in range(4)]
+M2 = nmos(2, 2, "d2", "in", "tail")
+M1[0].align = ("in", -2 * 3.68 - 0.0)
 rows.append(Row("servoN", with_taps([
-    nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss"),
     nmos(2.6, 2, "nb", "nb", "vss"), nmos(2.6, 2, "tail", "nb", "vss"),
-    nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d2", "in", "tail"),
-    nmos(2, 2, "d1", "sf", "tail"), nmos(2, 2, "d1", "sf", "tail"),
-    nmos(1, 2, "u", "kb", "m3"), nmos(1, 2, "kb", "kb", "mb"), nmos(1, 40, "mb", "mb", "vss")]),
-    shield=("in",)))
-# --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass, Ms
+    nmos(1, 2, "u", "kb", "m3"), nmos(1, 2, "kb", "kb", "mb"),
+    M1[0], M1[1], M2, M1[2], M1[3], nmos(1, 40, "mb", "mb", "vss")]), gap=("in",)))
+# --- the CSA's HBT (base under the output unit), Cf, the servo's output device Ms and the cascode
+MS = pmos(0.5, 0.5, "in", "u", "n1")
+Q1 = Npn("col", "in", "ve", "vss")
+Q1.align = ("in", 0.0)
+rows.append(Row("csaN", with_taps([MS]) + [Q1, Cap(1.14, 1.15, "amp", "in")] +
+                with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",)))
+# --- the CSA's load, bleed switch and resistor, the level shift's rhigh
+rows.append(Row("csaP", with_taps([pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)] +
+                                  [pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)]) +
+                [Res("rhigh", 0.5, 11.5, "s", "amp"), Res("rppd", 0.5, 23.365, "bl", "col", b=2)]))
+# --- the servo's long NMOS mirror
+rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
+# --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
 rows.append(Row("servoP", with_taps([
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d2", "d2", "vdd"),
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"),
     pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
     pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
-    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s"),
-    pmos(0.5, 0.5, "in", "u", "n1")]), shield=("in",)))
-# --- the CSA's HBT, Cf and cascode
-rows.append(Row("csaN", with_taps([Npn("col", "in", "ve", "vss"), Cap(1.14, 1.15, "amp", "in"),
-                                   nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), shield=("in",)))
-# --- the CSA's load, bleed switch and the level shift's rhigh
-rows.append(Row("csaP", with_taps([pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)] +
-                                  [pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)]) +
-                [Res("rhigh", 0.5, 11.5, "s", "amp")]))
+    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s")])))
+# --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
+RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]
+rows.append(Row("passive1", [Res("rhigh", 0.5, 29.205, a, b, b=6) for a, b in RS[:3]]))
+rows.append(Row("passive2", [Res("rhigh", 0.5, 29.205, *RS[3], b=6), Cap(12, 12, "u", "vdd"), Cap(12, 12, "u", "vss"),
+                             Cap(8, 8, "sf", "vss")]))
 
 # ---------------------------------------------------------------------------------------------
 # place rows, draw wells, collect stubs per channel
 y = 0.0
+ANCHOR = {}
 channels = []  # (y0, stubs)
 m4_obst = []
 for row in rows:
     x = 0.0
     for it in row.items:
+        if getattr(it, "align", None):
+            net, extra = it.align
+            x = max(x, ANCHOR[net] + extra - it.offset(net))
         it.place(x, y)
+        if getattr(it, "anchor", None):
+            ANCHOR[it.anchor] = [st[1] for st in it.stubs if st[0] == it.anchor][0]
         x += it.width + (1.0 if not isinstance(it, Tap) else 0.5)
         for ob in it.m4:
             m4_obst.append(ob)
@@ -490,7 +571,7 @@ for row in rows:
     runs = []
     for it in row.items:
         wl = it.well
-        if isinstance(it, Dac):
+        if isinstance(it, (Dac, DacM)):
             wl = None
         if wl and runs and runs[-1][0] == wl:
             runs[-1][1].append(it)
@@ -512,15 +593,16 @@ for row in rows:
         if b - a < 0.41 - 1e-6:
             raise RuntimeError("row %s: stubs %.3f and %.3f too close" % (row.name, a, b))
     nets = sorted(set(s[0] for s in stubs))
-    # track order: shielded nets first, each between two vss shields; amp last
+    # track order: `in` first (its stubs cross no other track), then an empty track; amp and s last
     order = []
-    for n in row.shield:
+    for n in row.gap:
         if n in nets:
-            order += [("vss", "shield:" + n), (n, None), ("vss", "shield:" + n)]
-    rest = [n for n in nets if n not in row.shield and n != "amp"]
+            order += [(n, None), ("", "gap")]
+    rest = [n for n in nets if n not in row.gap and n not in ("amp", "s")]
     order += [(n, None) for n in rest]
-    if "amp" in nets:
-        order.append(("amp", None))
+    for n in ("s", "amp"):
+        if n in nets:
+            order.append((n, None))
     ty0 = rtop + 0.6
     tracks = []
     for k, (n, kind) in enumerate(order):
@@ -535,18 +617,15 @@ segs = {}  # net -> list of [channel index, track, x0, x1]
 for ci, (name, stubs, tracks) in enumerate(channels):
     for t in tracks:
         n, kind, ty = t
+        if kind == "gap":
+            continue
         xs = [s[1] for s in stubs if s[0] == n and kind is None]
         segs.setdefault(n, []).append([ci, t, xs])
 
-# the shields span their shielded net's track
-for ci, (name, stubs, tracks) in enumerate(channels):
-    for k, t in enumerate(tracks):
-        if t[1] and t[1].startswith("shield:"):
-            xs = [s[1] for s in stubs if s[0] == t[1][7:]]
-            for sg in segs["vss"]:
-                if sg[1] is t:
-                    sg[2] = [min(xs) - 0.6, max(xs) + 0.6]
-
+# the DAC's outputs climb between its two pairs of columns
+dac1 = [r for r in rows if r.name == "dac0"][0]
+XC = (dac1.items[1].box[2] + dac1.items[2].box[0]) / 2
+PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
 trunk_x = {}
 trunks = []  # (x, y0, y1)
 xmax = max(it.box[2] for r in rows for it in r.items)
@@ -572,7 +651,7 @@ for n in multi:
     if n in ("vss", "vdd"):
         cand = [xmax + 1.0 + (0 if n == "vss" else 0.5)]
     else:
-        xc = sorted(xs)[len(xs) // 2]
+        xc = PREF.get(n, sorted(xs)[len(xs) // 2])
         cand = [round((xc + d) * 20) / 20 for k in range(400) for d in ((k * 0.5), -(k * 0.5))]
     for x in cand:
         if free(x, y0, y1):
