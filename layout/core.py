@@ -183,6 +183,9 @@ class Tap(Item):
         if kind == "ntap1":
             self.well = net
 
+    def offset(self, net):
+        return 0.74
+
     def place(self, x, y):
         ox, oy = x + 0.24, y + 0.24
         if self.kind == "ptap1":
@@ -394,8 +397,9 @@ class Dac(Item):
         self.T = Mos("nmos", 3, 2, 1, vss if dummy else out, g, mid, vss)
         self.names = (nb, nt)
         self.dummy = dummy
+        self.tap2 = Tap("ptap1", vss)  # right of T: every point of the pair within 20 um of a tap (LU.b)
         self.ntype = True
-        self.width = 1.48 + 0.5 + self.B.width + 0.6 + self.T.width
+        self.width = 1.48 + 0.5 + self.B.width + 0.6 + self.T.width + 0.6 + 1.48
         self.height = max(self.B.height, self.T.height) + 0.31
 
     def place(self, x, y):
@@ -407,8 +411,9 @@ class Dac(Item):
         bx = x + 1.98 + self.B.dx + bs[0]
         tx = xt + self.T.dx + ts[2]
         box("m1", bx, y + 0.31 + bs[1], tx, y + 0.31 + bs[3])
+        self.tap2.place(xt + self.T.width + 0.6, y + 1.0)
         # the bridged strips need no stub
-        self.stubs = self.tap.stubs + self.B.stubs + self.T.stubs
+        self.stubs = self.tap.stubs + self.B.stubs + self.T.stubs + self.tap2.stubs
         self.box = (x, y, x + self.width, y + self.height)
 
 
@@ -424,6 +429,7 @@ class Row:
 
 
 rows = []
+ANCHOR = {}  # x of a net's stub that later items line up with
 
 
 def mos(kind, w, l, d, g, s, b, ng=1):
@@ -495,12 +501,16 @@ def dac_row(r):
 rows.append(dac_row(None))
 for r in range(NR // 2):
     rows.append(dac_row(r))
+# the switches: NMOS under the left pair's outputs, PMOS under the right pair's, so each z track
+# joins the two columns' trunks of its net (and ifb's)
 sw = [Tap("ptap1", "vss")]
 for k in range(4):
     sw.append(nmos(0.3, 0.5, "ifb", "t%d" % k, "z%d" % k))
+sw[1].align = ("xA", -3.0)
 sw.append(Tap("ntap1", "vdd"))
 for k in range(4):
     sw.append(pmos(0.3, 0.5, "z%d" % k, "t%d" % k, "vdd"))
+sw[5].align = ("xB", -2.5)
 rows.append(Row("switch", sw))
 for r in range(NR // 2, NR):
     rows.append(dac_row(r))
@@ -511,11 +521,17 @@ assert count == {"d": 24, "f": 17, "b0": 1, "b1": 2, "b2": 4, "b3": 8}, count
 # dummies (shorted to s) at the ends; row B below: the 15th diode under the output unit
 D = lambda: pmos(1, 4, "ifb", "ifb", "s", "s")      # noqa: E731  diode unit
 X = lambda: pmos(1, 4, "s", "s", "s", "s")          # noqa: E731  dummy, shorted to s
-rows.append(Row("mirrorB", with_taps([X() for _ in range(7)] + [D()] + [X() for _ in range(7)], every=100)))
+MB = D()
+MB.align = ("in", 0.0)
+TB = Tap("ntap1", "s")
+TB.align = ("in", -12.0)
+rows.append(Row("mirrorB", [TB, X(), MB, X()]))
 MO = pmos(1, 4, "in", "ifb", "s", "s")
 MO.anchor = "in"
+MO.align = ("in", 0.0)
+ANCHOR["in"] = 1.98 + 8 * 5.68 + 4.53  # the output unit's drain; row B, placed first, lines up with it
 rows.append(Row("mirrorA", with_taps([X()] + [D() for _ in range(7)] + [MO] + [D() for _ in range(7)] + [X()],
-                                     every=100), gap=("in",)))
+                                     every=15), gap=("in",)))
 # --- the servo's pair (M2 under the output unit), its bias and the cascoded copy's NMOS
 M1 = [nmos(2, 2, "d1", "sf", "tail") for _ in range(4)]
 M2 = nmos(2, 2, "d2", "in", "tail")
@@ -526,14 +542,18 @@ rows.append(Row("servoN", with_taps([
     M1[0], M1[1], M2, M1[2], M1[3], nmos(1, 40, "mb", "mb", "vss")]), gap=("in",)))
 # --- the CSA's HBT (base under the output unit), Cf, the servo's output device Ms and the cascode
 MS = pmos(0.5, 0.5, "in", "u", "n1")
+MS.align = ("in", -3.0)
 Q1 = Npn("col", "in", "ve", "vss")
 Q1.align = ("in", 0.0)
-rows.append(Row("csaN", with_taps([MS]) + [Q1, Cap(1.14, 1.15, "amp", "in")] +
+TS = Tap("ntap1", "vdd")
+TS.align = ("in", -5.27)
+rows.append(Row("csaN", [TS, MS] + [Q1, Cap(1.14, 1.15, "amp", "in")] +
                 with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",)))
 # --- the CSA's load, bleed switch and resistor, the level shift's rhigh
-rows.append(Row("csaP", with_taps([pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)] +
-                                  [pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)]) +
-                [Res("rhigh", 0.5, 11.5, "s", "amp"), Res("rppd", 0.5, 23.365, "bl", "col", b=2)]))
+rows.append(Row("csaP", [Res("rppd", 0.5, 23.365, "col", "bl", b=2)] +
+                with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)] +
+                          [pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)]) +
+                [Res("rhigh", 0.5, 11.5, "amp", "s")]))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -552,7 +572,6 @@ rows.append(Row("passive2", [Res("rhigh", 0.5, 29.205, *RS[3], b=6), Cap(12, 12,
 # ---------------------------------------------------------------------------------------------
 # place rows, draw wells, collect stubs per channel
 y = 0.0
-ANCHOR = {}
 channels = []  # (y0, stubs)
 m4_obst = []
 for row in rows:
@@ -567,6 +586,10 @@ for row in rows:
         x += it.width + (1.0 if not isinstance(it, Tap) else 0.5)
         for ob in it.m4:
             m4_obst.append(ob)
+    if row.name == "dac0":
+        its = row.items
+        ANCHOR["xA"] = (its[0].box[2] + its[1].box[0]) / 2
+        ANCHOR["xB"] = (its[2].box[2] + its[3].box[0]) / 2
     # n-wells: one rectangle over each run of items on the same well
     runs = []
     for it in row.items:
@@ -591,17 +614,18 @@ for row in rows:
     xs = sorted(s[1] for s in stubs)
     for a, b in zip(xs, xs[1:]):
         if b - a < 0.41 - 1e-6:
-            raise RuntimeError("row %s: stubs %.3f and %.3f too close" % (row.name, a, b))
+            raise RuntimeError("row %s: stubs %.3f and %.3f too close %s" % (row.name, a, b, [(type(it).__name__, it.box[:2], [st for st in it.stubs if abs(st[1]-a)<0.5]) for it in row.items]))
     nets = sorted(set(s[0] for s in stubs))
-    # track order: `in` first (its stubs cross no other track), then an empty track; amp and s last
+    # track order: `in` first (its stubs cross no other track); ifb, s and amp last; an empty
+    # track after `in` and before each of ifb, s and amp
     order = []
-    for n in row.gap:
+    if "in" in nets:
+        order += [("in", None), ("", "gap")]
+    order += [(n, None) for n in nets if n not in ("in", "ifb", "s", "amp")]
+    for n in ("ifb", "s", "amp"):
         if n in nets:
-            order += [(n, None), ("", "gap")]
-    rest = [n for n in nets if n not in row.gap and n not in ("amp", "s")]
-    order += [(n, None) for n in rest]
-    for n in ("s", "amp"):
-        if n in nets:
+            if order and order[-1][1] != "gap":
+                order.append(("", "gap"))
             order.append((n, None))
     ty0 = rtop + 0.6
     tracks = []
@@ -620,6 +644,13 @@ for ci, (name, stubs, tracks) in enumerate(channels):
         if kind == "gap":
             continue
         xs = [s[1] for s in stubs if s[0] == n and kind is None]
+        if n in ("ifb", "z0", "z1", "z2", "z3") and name != "switch" and name.startswith("dac"):
+            # a DAC row's outputs: one piece of track at each pair of columns
+            for xc in (ANCHOR["xA"], ANCHOR["xB"]):
+                part = [x for x in xs if abs(x - xc) == min(abs(x - ANCHOR["xA"]), abs(x - ANCHOR["xB"]))]
+                if part:
+                    segs.setdefault(n, []).append([ci, t, part])
+            continue
         segs.setdefault(n, []).append([ci, t, xs])
 
 # the DAC's outputs climb between its two pairs of columns
@@ -631,9 +662,13 @@ trunks = []  # (x, y0, y1)
 xmax = max(it.box[2] for r in rows for it in r.items)
 
 
+KEEP = {}  # trunk x -> keep-out distance for other trunks beside it (in: 3 um)
+
+
 def free(x, y0, y1):
     for (tx, a, b) in trunks:
-        if abs(tx - x) < 0.5 - 1e-6 and not (b < y0 - 0.5 or a > y1 + 0.5):
+        d = max(0.5, KEEP.get(tx, 0.5))
+        if abs(tx - x) < d - 1e-6 and not (b < y0 - 0.5 or a > y1 + 0.5):
             return False
     for (a, b, c, d) in m4_obst:
         if x + 0.1 + 0.21 > a and x - 0.1 - 0.21 < c and not (d < y0 - 0.3 or b > y1 + 0.3):
@@ -642,14 +677,57 @@ def free(x, y0, y1):
 
 
 # nets with the most channels first (vss, vdd), then by name
-multi = sorted((n for n in segs if len(segs[n]) > 1), key=lambda n: (-len(segs[n]), n))
+multi = sorted((n for n in segs if len(segs[n]) > 1),
+               key=lambda n: (n not in ("in", "amp"), n not in ("vss", "vdd"), -len(segs[n]), n))
 pref = {"in": None, "amp": None}
+BRIDGE = "switch"
+MULTI = {n: (ANCHOR["xA"], ANCHOR["xB"]) for n in ("ifb", "z0", "z1", "z2", "z3")}
+
+
+def place_trunk(n, x0, sgl):
+    ys = [sg[1][2] for sg in sgl]
+    y0, y1 = min(ys), max(ys)
+    for x in [round((x0 + d) * 20) / 20 for k in range(400) for d in ((k * 0.5), -(k * 0.5))]:
+        if free(x, y0, y1):
+            break
+    else:
+        raise RuntimeError("no trunk for " + n)
+    trunks.append((x, y0, y1))
+    KEEP[x] = 1.0
+    box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
+    for sg in sgl:
+        ty = sg[1][2]
+        box("via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+    return x
+
+
+for n in [m for m in multi if m in MULTI]:
+    groups = [[] for _ in MULTI[n]]
+    for sg in segs[n]:
+        if channels[sg[0]][0] == BRIDGE:
+            for g in groups:
+                g.append(sg)
+        elif not channels[sg[0]][0].startswith("dac"):
+            groups[0].append(sg)  # outside the DAC: the first column's trunk alone
+        else:
+            med = sorted(sg[2])[len(sg[2]) // 2]
+            k = min(range(len(MULTI[n])), key=lambda k: abs(MULTI[n][k] - med))
+            groups[k].append(sg)
+    xs = []
+    for x0, g in zip(MULTI[n], groups):
+        if len(g) > 1 or (g and channels[g[0][0]][0] != BRIDGE):
+            xs.append((place_trunk(n, x0, g), g))
+    for x, g in xs:
+        for sg in g:
+            sg[2] = list(sg[2]) + [x]
+    trunk_x[n] = xs[0][0]
+multi = [m for m in multi if m not in MULTI]
 for n in multi:
     ys = [sg[1][2] for sg in segs[n]]
     xs = [x for sg in segs[n] for x in sg[2]]
     y0, y1 = min(ys), max(ys)
     if n in ("vss", "vdd"):
-        cand = [xmax + 1.0 + (0 if n == "vss" else 0.5)]
+        cand = [xmax + 1.0 + (0 if n == "vss" else 1.0)]
     else:
         xc = PREF.get(n, sorted(xs)[len(xs) // 2])
         cand = [round((xc + d) * 20) / 20 for k in range(400) for d in ((k * 0.5), -(k * 0.5))]
@@ -660,6 +738,7 @@ for n in multi:
         raise RuntimeError("no trunk for " + n)
     trunks.append((x, y0, y1))
     trunk_x[n] = x
+    KEEP[x] = {"in": 3.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
     box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for sg in segs[n]:
         ty = sg[1][2]
@@ -697,3 +776,11 @@ ly.write(OUT)
 bb = top.bbox()
 print("core: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width() / 1000, bb.height() / 1000,
                                                  bb.width() * bb.height() / 1e6, OUT))
+
+if os.environ.get("CORE_DEBUG"):
+    for n in ("in", "amp", "s", "ifb", "z3"):
+        tl = sum(max(sg[2]) - min(sg[2]) + 0.3 for sg in segs[n] if sg[2])
+        tr = [t for t in trunks if trunk_x.get(n) == t[0]]
+        print(n, [(round(min(sg[2]), 1), round(max(sg[2]), 1)) for sg in segs[n] if sg[2]], trunk_x.get(n))
+        print(n, "tracks %.1f um in %d channels" % (tl, len(segs[n])),
+              "trunk %.1f um" % sum(t[2] - t[1] for t in tr) if n in trunk_x else "")
