@@ -105,7 +105,7 @@ class Mos(Item):
     """sg13_lv MOS from the kit's PCell. nets: (d, g, s, b); strips alternate s, d, s, ... from the
     left. The gates join in a poly bar above the active area with one contact and Via1."""
 
-    def __init__(self, kind, w, l, ng, d, g, s, b, name=""):
+    def __init__(self, kind, w, l, ng, d, g, s, b, name="", gate_out=False):
         super().__init__()
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.d, self.g, self.s, self.b = d, g, s, b
@@ -125,7 +125,7 @@ class Mos(Item):
         self.dx = -x0  # the PCell's active area starts at x=0
         gl = self.gates[0]
         # gate stub: over the first gate if it is long enough, else right of the device
-        if (gl[2] - gl[0]) >= 0.5:
+        if (gl[2] - gl[0]) >= 0.5 and not gate_out:
             self.gx = (gl[0] + gl[2]) / 2
             self.width = self.act[2] + 0.0
         else:
@@ -424,8 +424,14 @@ ROWGAP = 1.0     # from a channel's last track to the next row
 
 
 class Row:
-    def __init__(self, name, items, gap=()):
-        self.name, self.items, self.gap = name, items, gap
+    """items left to right; top=True lines their tops up (short stubs from the low items)"""
+
+    def __init__(self, name, items, gap=(), top=False):
+        self.name, self.items, self.gap, self.top = name, items, gap, top
+
+
+def item_h(it):
+    return it.height + (0.31 if isinstance(it, Mos) else 0.0)
 
 
 rows = []
@@ -529,6 +535,7 @@ rows.append(Row("mirrorB", [TB, X(), MB, X()]))
 MO = pmos(1, 4, "in", "ifb", "s", "s")
 MO.anchor = "in"
 MO.align = ("in", 0.0)
+MO.after = 3.0  # its drain (in) 4 um from the next unit's source (s)
 ANCHOR["in"] = 1.98 + 8 * 5.68 + 4.53  # the output unit's drain; row B, placed first, lines up with it
 rows.append(Row("mirrorA", with_taps([X()] + [D() for _ in range(7)] + [MO] + [D() for _ in range(7)] + [X()],
                                      every=15), gap=("in",)))
@@ -547,13 +554,14 @@ Q1 = Npn("col", "in", "ve", "vss")
 Q1.align = ("in", 0.0)
 TS = Tap("ntap1", "vdd")
 TS.align = ("in", -5.27)
-rows.append(Row("csaN", [TS, MS] + [Q1, Cap(1.14, 1.15, "amp", "in")] +
-                with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",)))
+CF = Cap(1.14, 1.15, "amp", "in")
+rows.append(Row("csaN", [TS, MS] + [Q1, CF] +
+                with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",), top=True))
 # --- the CSA's load, bleed switch and resistor, the level shift's rhigh
 rows.append(Row("csaP", [Res("rppd", 0.5, 23.365, "col", "bl", b=2)] +
                 with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)] +
-                          [pmos(2, 1, "amp", "vpl", "vdd", ng=2) for _ in range(5)]) +
-                [Res("rhigh", 0.5, 11.5, "amp", "s")]))
+                          [Mos("pmos", 2, 1, 2, "amp", "vpl", "vdd", "vdd", gate_out=True) for _ in range(5)]) +
+                [Res("rhigh", 0.5, 11.5, "amp", "s")], top=True))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -576,14 +584,15 @@ channels = []  # (y0, stubs)
 m4_obst = []
 for row in rows:
     x = 0.0
+    H = max(item_h(it) for it in row.items)
     for it in row.items:
         if getattr(it, "align", None):
             net, extra = it.align
             x = max(x, ANCHOR[net] + extra - it.offset(net))
-        it.place(x, y)
+        it.place(x, y + (H - item_h(it) if row.top and not isinstance(it, Tap) else 0.0))
         if getattr(it, "anchor", None):
             ANCHOR[it.anchor] = [st[1] for st in it.stubs if st[0] == it.anchor][0]
-        x += it.width + (1.0 if not isinstance(it, Tap) else 0.5)
+        x += it.width + (1.0 if not isinstance(it, Tap) else 0.5) + getattr(it, "after", 0.0)
         for ob in it.m4:
             m4_obst.append(ob)
     if row.name == "dac0":
@@ -619,10 +628,11 @@ for row in rows:
     # track order: `in` first (its stubs cross no other track); ifb, s and amp last; an empty
     # track after `in` and before each of ifb, s and amp
     order = []
-    if "in" in nets:
-        order += [("in", None), ("", "gap")]
+    for n in ("in", "amp"):
+        if n in nets:
+            order += [(n, None), ("", "gap")]
     order += [(n, None) for n in nets if n not in ("in", "ifb", "s", "amp")]
-    for n in ("ifb", "s", "amp"):
+    for n in ("ifb", "s"):
         if n in nets:
             if order and order[-1][1] != "gap":
                 order.append(("", "gap"))
@@ -657,6 +667,9 @@ for ci, (name, stubs, tracks) in enumerate(channels):
 dac1 = [r for r in rows if r.name == "dac0"][0]
 XC = (dac1.items[1].box[2] + dac1.items[2].box[0]) / 2
 PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
+# amp climbs right of everything else in the HBT's channel, so it crosses none of its tracks
+csan = [c for c in channels if c[0] == "csaN"][0]
+PREF["amp"] = max(st[1] for st in csan[1]) + 1.5
 trunk_x = {}
 trunks = []  # (x, y0, y1)
 xmax = max(it.box[2] for r in rows for it in r.items)
@@ -738,7 +751,11 @@ for n in multi:
         raise RuntimeError("no trunk for " + n)
     trunks.append((x, y0, y1))
     trunk_x[n] = x
-    KEEP[x] = {"in": 3.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
+    KEEP[x] = {"in": 6.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
+    if n == "in":  # no other trunk crosses in's tracks
+        for sg in segs[n]:
+            xs = list(sg[2]) + [x]
+            m4_obst.append((min(xs) - 5.0, sg[1][2] - 1.0, max(xs) + 5.0, sg[1][2] + 1.0))
     box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for sg in segs[n]:
         ty = sg[1][2]
@@ -752,7 +769,8 @@ for ci, (name, stubs, tracks) in enumerate(channels):
         t = [t for t in tracks if t[0] == n and t[1] is None][0]
         ty = t[2]
         box("m2", sx - 0.1, sy, sx + 0.1, ty + 0.145)
-        box("via2", sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+        if os.environ.get("CORE_CUT") != n:  # (a debug aid: cut a net in pieces to see its couplings)
+            box("via2", sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
 for n, sgl in segs.items():
     for ci, t, xs in sgl:
         if not xs:
@@ -784,3 +802,11 @@ if os.environ.get("CORE_DEBUG"):
         print(n, [(round(min(sg[2]), 1), round(max(sg[2]), 1)) for sg in segs[n] if sg[2]], trunk_x.get(n))
         print(n, "tracks %.1f um in %d channels" % (tl, len(segs[n])),
               "trunk %.1f um" % sum(t[2] - t[1] for t in tr) if n in trunk_x else "")
+if os.environ.get("CORE_DEBUG"):
+    xi = trunk_x["in"]
+    for (tx, a, b) in trunks:
+        if abs(tx - xi) < 6:
+            print("trunk near in: x %.2f y %.1f..%.1f %s" % (tx, a, b, [n for n, v in trunk_x.items() if v == tx]))
+    for ci, (name, stubs, tracks) in enumerate(channels):
+        if any(t[0] == "in" for t in tracks):
+            print(name, [(t[0], round(t[2], 2)) for t in tracks])
