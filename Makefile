@@ -1,14 +1,31 @@
 # arutrim_csa: the main job and the tests.
-#   make signoff   the main job: signoff run of the channel (every row, every corner, every sample)
-#   make test      the tests: pytest, then the same signoff run
+#   make signoff   the main job: draws the core (make layout), signs it off alone (signoff/core.toml:
+#                  DRC, LVS, extraction, one row), then the channel on the extracted core (every row,
+#                  every corner, every sample)
+#   make test      the tests: pytest, then the same sign-off
+#   make layout    the core's GDS, build/layout/core.gds (KLayout with the kit's PCells; never committed)
+#   make plot      doc/core_layout.png from that GDS
 #   make rtl       lint and synthesise the trim search (Verilator, Yosys)
 CONFIG := signoff/arutrim_csa.toml
 PYTHON ?= python3
+# a Python with the klayout module (the machine's $PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/core.gds
 
-.PHONY: signoff test pytest rtl sim-% clean
+.PHONY: signoff test pytest rtl layout plot sim-% clean
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py $@
+
+plot: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,7 +37,7 @@ rtl:
 	yosys -q -p "read_verilog -sv rtl/trim_search.sv; synth -top trim_search; stat"
 
 # one bench at the typical corner while designing: make sim-pulse
-sim-%:
+sim-%: layout
 	signoff sim $(CONFIG) $* --corner tt
 
 clean:
