@@ -740,7 +740,7 @@ for n in multi:
     xs = [x for sg in segs[n] for x in sg[2]]
     y0, y1 = min(ys), max(ys)
     if n in ("vss", "vdd"):
-        cand = [xmax + 1.0 + (0 if n == "vss" else 1.0)]
+        cand = [-1.0 - (0 if n == "vss" else 1.0)]  # at the left edge: amp's trunk, at the right, crosses neither
     else:
         xc = PREF.get(n, sorted(xs)[len(xs) // 2])
         cand = [round((xc + d) * 20) / 20 for k in range(400) for d in ((k * 0.5), -(k * 0.5))]
