@@ -2,18 +2,43 @@
 # the kit's PCells (IHP SG13G2). Run: $PYTHON_EXE layout/core.py [OUT.gds]  (or klayout -b -r
 # layout/core.py -rd out=OUT.gds); writes build/layout/core.gds by default.
 #
-# Plan (architecture, 'Layout'): devices stand in rows, gates vertical, every device terminal goes
-# up on a Metal2 stub to a Metal3 track of its net in the channel above its row; a net in more than
-# one channel gets one Metal4 trunk that joins its tracks. Rows from the bottom: the servo's four
-# rhigh bars; Rb, Rls' neighbours and the three large cap_cmim; the DAC (7 rows of 8 units, one
-# dummy unit at each end, the four groups point-symmetric about the array's centre); its switches;
-# the mirror (output unit in the middle of 14 diode units, the 15th under it, dummies at the ends)
-# in its own n-well on s; the servo's NMOS (pair units M1a M1b M2 M1c M1d in a row); the servo's
-# PMOS and the level shift; the CSA's HBT (the kit's npn13G2 cell) with Cf beside it and the
-# cascode; the CSA's PMOS load and bleed switch with the level-shift rhigh.
-# `in` runs in the lowest track of its channels between two grounded shield tracks, its stubs cross
-# no other track, and its trunk climbs from the mirror's channel to the HBT's over the servo rows,
-# not over the mirror's well; `amp` takes the top track of the HBT's channel, away from `in`.
+# Plan (architecture, 'Layout'): devices stand in rows, gates vertical; every device terminal goes
+# up on a Metal2 stub to a Metal3 track of its net in the channel above its row, and a net in more
+# than one channel gets a Metal4 trunk that joins its tracks (the DAC's outputs one trunk for each of
+# its two pairs of columns, joined in the switches' channel). Rows from the bottom:
+#   dummy DAC units; the DAC: 14 rows of 4 units (B w=0.5u l=20u beside T w=3u l=2u), each row two
+#     mirrored pairs whose outputs meet in the pair's middle, every group point-symmetric about the
+#     array's centre, the output groups in the middle rows, the reference's 24 units in the outer
+#     rows, the steering switches in a row through the middle; dummy DAC units;
+#   the mirror in its own n-well on s: row B the 15th diode unit under the output unit, row A the
+#     output unit between 2 x 7 diode units, dummy units (shorted to s) at the ends;
+#   the servo's NMOS: its bias, the cascoded copy's small devices, the pair M1a M1b M2 M1c M1d (M2
+#     under the output unit) and XNb;
+#   the HBT (the kit's npn13G2 cell from sg13g2_pr.gds, its substrate ring contacted), Ms left of it,
+#     Cf right of it, the cascode; then the load (5 units), the bleed switch, Rb and Rls;
+#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct and Mf; the four
+#     rhigh bars of Ms's degeneration; the two integrator capacitors and Csf.
+# `in`: the output unit's drain, M2's gate, Q1's base, Ms's drain and Cf's bottom plate stand in one
+#   column; `in` takes the lowest track of its three channels (its stubs cross no track) with an
+#   empty track above it, and no other trunk runs within 6 um of its trunk or crosses its tracks.
+# `amp`: the CSA rows are lined up at their tops (short stubs); amp's trunk climbs right of every
+#   other stub of the HBT's channel, so it crosses none of that channel's tracks; the load units'
+#   gate contacts sit beside the units, off their drains. ifb, s and amp each have an empty track
+#   below them.
+# Folded resistors (rhigh b=6, rppd b=2): the PCell's l is one segment; l is chosen so that the
+#   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
+#   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
+# Figures (signoff run signoff/core.toml, commit of this header; signoff extract
+# signoff/arutrim_csa.toml core for the nets): DRC, LVS clean; 112.9 x 235.0 um = 26,532 um2
+#   (core.area_um2); wiring 1,038 fF in all (core.wiring_fF; the DAC's gate line iref 475 fF of it).
+#   Per net: in 6.2 fF (to amp 0.26, to s 0.19, to ifb 0.16 fF), amp 8.7 fF (2.0 of it to col in the
+#   cascode), s 47.9 fF (19.9 to ifb, in the mirror), ifb 69.9 fF (30.5 to ground, 19.9 to s).
+# On the channel (signoff sim signoff/arutrim_csa.toml pulse|noise --corner tt|slow_hot --samples 0
+#   -j 2, extracted against --schematic, 2026-12-22): amplitude at code 8 45.1 mV tt (schematic
+#   50.6), 37.4 mV slow_hot (40.5); estimated jitter at codes 0 / 8 / 15 124.6 / 113.2 / 107.7 ps tt
+#   (103.6 / 96.9 / 88.7), 144.2 / 135.9 / 132.9 ps slow_hot (121.9 / 108.3 / 106.0); ENC 126.8 /
+#   123.9 / 122.8 e tt (114.8 / 113.9 / 114.5), 154.8 / 149.2 / 146.2 e slow_hot (141.8 / 139.6 /
+#   137.8). The wiring on amp (rise time) and in's couplings to amp and s (charge gain) cost most.
 import os
 import sys
 
@@ -143,7 +168,6 @@ class Mos(Item):
     def place(self, x, y, nostub=()):
         ox, oy = x + self.dx, y + 0.31
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
-        nets = []
         for i, st in enumerate(self.strips):
             net = self.s if i % 2 == 0 else self.d
             cx = ox + (st[0] + st[2]) / 2
@@ -151,7 +175,6 @@ class Mos(Item):
                 continue
             yb = via1_pad(cx, oy + st[3])
             self.stubs.append((net, cx, yb))
-            nets.append(net)
         # poly bar and gate contact
         yb = oy + self.atop + 0.22
         gx0 = ox + self.gates[0][0]
@@ -232,33 +255,6 @@ class Res(Item):
             box("via1", cx - 0.095, p[3] - 0.3, cx + 0.095, p[3] - 0.11)
             box("m1", cx - 0.13, p[1], cx + 0.13, p[3])
             self.stubs.append((net, cx, p[3] - 0.35))
-        self.box = (x, y, x + self.width, y + self.height)
-
-
-class ResFold(Item):
-    """rhigh / rppd of the kit's PCell folded in b + 1 segments of `seg` um (the PCell's l is one
-    segment), turned by 180 degrees so that both terminals are on top: nets (left, right)"""
-
-    def __init__(self, kind, w, seg, b, left, right):
-        super().__init__()
-        self.cell = pcell(kind, w="%gu" % w, l="%gu" % seg, b=b)
-        self.left, self.right = left, right
-        bb = self.cell.bbox()
-        self.bb = (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
-        self.width = self.bb[2] - self.bb[0]
-        self.height = self.bb[3] - self.bb[1] + 0.1
-        self.pins = shapes_um(self.cell, "m1")
-
-    def place(self, x, y):
-        ox = x + self.bb[2]  # x' = ox - x_local
-        oy = y + self.bb[3]  # y' = oy - y_local
-        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(db.Trans.R180, nm(ox), nm(oy))))
-        pins = sorted(((ox - p[2], oy - p[3], ox - p[0], oy - p[1]) for p in self.pins), key=lambda p: p[0])
-        for net, p in ((self.left, pins[0]), (self.right, pins[-1])):
-            cx = (p[0] + p[2]) / 2
-            # pin about 0.46 (x) by 0.26..0.3 (y): the Via1 sits in it
-            box("via1", cx - 0.095, p[1] + 0.035, cx + 0.095, p[1] + 0.225)
-            self.stubs.append((net, cx, p[1] - 0.015))
         self.box = (x, y, x + self.width, y + self.height)
 
 
@@ -436,10 +432,6 @@ def item_h(it):
 
 rows = []
 ANCHOR = {}  # x of a net's stub that later items line up with
-
-
-def mos(kind, w, l, d, g, s, b, ng=1):
-    return Mos(kind, w, l, ng, d, g, s, b)
 
 
 def pmos(w, l, d, g, s, b="vdd", ng=1):
@@ -692,7 +684,6 @@ def free(x, y0, y1):
 # nets with the most channels first (vss, vdd), then by name
 multi = sorted((n for n in segs if len(segs[n]) > 1),
                key=lambda n: (n not in ("in", "amp"), n not in ("vss", "vdd"), -len(segs[n]), n))
-pref = {"in": None, "amp": None}
 BRIDGE = "switch"
 MULTI = {n: (ANCHOR["xA"], ANCHOR["xB"]) for n in ("ifb", "z0", "z1", "z2", "z3")}
 
@@ -794,19 +785,3 @@ ly.write(OUT)
 bb = top.bbox()
 print("core: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width() / 1000, bb.height() / 1000,
                                                  bb.width() * bb.height() / 1e6, OUT))
-
-if os.environ.get("CORE_DEBUG"):
-    for n in ("in", "amp", "s", "ifb", "z3"):
-        tl = sum(max(sg[2]) - min(sg[2]) + 0.3 for sg in segs[n] if sg[2])
-        tr = [t for t in trunks if trunk_x.get(n) == t[0]]
-        print(n, [(round(min(sg[2]), 1), round(max(sg[2]), 1)) for sg in segs[n] if sg[2]], trunk_x.get(n))
-        print(n, "tracks %.1f um in %d channels" % (tl, len(segs[n])),
-              "trunk %.1f um" % sum(t[2] - t[1] for t in tr) if n in trunk_x else "")
-if os.environ.get("CORE_DEBUG"):
-    xi = trunk_x["in"]
-    for (tx, a, b) in trunks:
-        if abs(tx - xi) < 6:
-            print("trunk near in: x %.2f y %.1f..%.1f %s" % (tx, a, b, [n for n, v in trunk_x.items() if v == tx]))
-    for ci, (name, stubs, tracks) in enumerate(channels):
-        if any(t[0] == "in" for t in tracks):
-            print(name, [(t[0], round(t[2], 2)) for t in tracks])

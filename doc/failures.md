@@ -310,3 +310,49 @@ figures that stand.
   40 to 62 kHz and margin at least 70 deg at every corner and code, but 8000 e recovered in 6.8 us at
   slow code 0 and the 2 us baseline error 2.2 % at fast_cold code 0 (signoff sim servo, five corners,
   scratch tree). A ratio between them, with the layout's eight more units, is the next step.
+
+## Core layout (helper)
+Runs named are `signoff run signoff/core.toml` (DRC, LVS, extraction), `signoff extract
+signoff/arutrim_csa.toml core` (the nets' capacitance) and `signoff sim signoff/arutrim_csa.toml
+pulse|noise --corner C --samples 0 -j 2` on the extracted core against `--schematic`; "scratch" runs
+are the pulse bench's slow_hot code-8 deck rerun with some of the extraction's wiring capacitors
+taken out (not committed).
+- **The DAC's dummy units were not dropped by LVS** (154 NMOS against 126). The node between a
+  dummy's bottom and top device, bridged in Metal1 and given no stub, floated, so the dummy was two
+  devices in series, not a shorted one. Fix: every terminal of a dummy goes to vss.
+- **Cf failed MIM.f.** 1.14u x 1.14u is 1.2996 um2, under the deck's 1.30 um2 per MIM device. Fix:
+  Cf 1.14u x 1.15u in netlist/csa.spice (+0.9 % of 2.1 fF).
+- **The small cap_cmim's top plate failed TM1.a** where a 1.64 um TopMetal1 strip to the plate's via
+  island left part of the PCell's 1.26 um plate narrower. Fix: the strip covers the whole plate.
+  Narrowing the strip's overlap with the bottom plate failed TM1.a again and did not lower in-amp.
+- **The ntap1 PCell's nBuLay failed NBL.a** (1 um x 1 um, as the known trap says to draw it). Fix:
+  well taps drawn by hand (Activ, contacts, Metal1 in the n-well, no nBuLay).
+- **Contact bars at the corners of the HBT's substrate ring** (CntB.a1, M1.c1): the side rows of
+  contacts overlapped the top and bottom rows. Fix: the side rows stop short of the corners.
+- **Latch-up spacing (LU.a, LU.b)**: a DAC pair's two tops lay 22 um from the ptaps at the pair's
+  ends, the mirror row and the switches' PMOS had one well tap for 20 to 90 um, Ms was 40 um from its
+  tap. Fix: a ptap between a unit's top and the next pair's, taps every 15 um, taps beside Ms and the
+  switches.
+- **Folded resistors: LVS and the model read different lengths.** The kit's PCell takes l as one
+  segment; LVS reads (b + 1) l + 1.18 um a bend, the model (b + 1) l + (2 weff/1.85 + ps) a bend
+  (0.68 um for rhigh): with b = 13 the simulated rhigh was 3 % short while LVS matched. Fix: few
+  bends (rhigh b=6, rppd b=2) with l between the two, so both lie within 0.7 %.
+- **First cut: 47,000 um2, ifb 181 fF and in 28 fF of wiring.** The DAC's 7 rows of 8 units put an
+  ifb track along every row (96 fF to iref alone), and `in` ran between two grounded shield tracks
+  (17.6 fF of it) to devices 50 um apart. Fix: the DAC in mirrored pairs whose outputs meet in the
+  middle, one trunk for each pair of columns; the `in` devices stacked in one column; an empty track
+  in place of each shield. Then 24,700 um2, in 11 fF, ifb 99 fF.
+- **The extracted core lost 12 % of amplitude at slow_hot and its rise slowed 1.05 -> 1.48 ns**
+  (pulse, code 8: 35.7 against 40.5 mV; noise: jitter 150.9 ps, 160.4 ps at code 0). Scratch runs
+  without the wiring of one net: all nets 41.0 mV and 1.02 ns, amp 38.8 mV and 1.06 ns, in 39.8
+  mV, s 37.5 mV, ifb 35.4 mV (ifb's wiring costs no amplitude). Causes: 16 fF on amp (stubs that
+  crossed the whole HBT channel, load gates beside their drains, long stubs from low devices in
+  tall rows), and in's couplings to s (0.70 fF: an s trunk 3 um beside in's trunk, crossing in's
+  tracks) and amp (0.31 fF, Cf's own plates). Fix: the CSA rows lined up at their tops; amp's trunk
+  right of every other stub of the HBT channel; load gate contacts beside the units; other trunks
+  at least 6 um from in's and off its tracks. Now amp 8.7 fF, in-s 0.19 fF, in-amp 0.26 fF: 37.4 mV
+  and 1.29 ns at slow_hot; jitter 135.9 ps (144.2 ps at code 0).
+- **Open: amplitude at slow_hot under 40 mV on the extracted core** (37.4 mV nominal, code 8; the
+  schematic gives 40.5 mV). The rest of the loss is amp's wiring (8.7 fF: scratch run without it
+  39.5 mV, rise 1.07 ns) and in's couplings (without in's wiring 40.5 mV); Cf's own in-amp fringe
+  (0.26 fF) stays whatever the plate's strip.
