@@ -24,12 +24,11 @@ import numpy as np
 
 from . import MeasureError, run_bench, design, measure, rawfile
 from .post import currents, emit
-from .trim import deck, ngspice, spiceinit, vth_step
+from .trim import deck, ngspice, spiceinit
 
 T_HIT = 100e-9          # the noise-free sizing pulse
 N_HITS = 20
 HIT_PERIOD = 250e-9     # ToT is under 70 ns and the return to 5% under 200 ns at every code
-T_VTH = 50e-9           # the threshold steps in from its idle level (the operating point's)
 T_FIRST = 400e-9        # the first noisy hit; the time before it shows false hits and din's noise
 STEP = 1e-9             # a new random value every 1 ns: flat to about 400 MHz, past din's bandwidth
                         # (its 10-90% rise is 1.2 to 2.2 ns)
@@ -59,7 +58,7 @@ def size_deck():
     return deck("size", 8, lines, control, bench="noisyhit")
 
 
-def hits_deck(vth, sigma_i, vdd):
+def hits_deck(vth, sigma_i):
     qe = 1600 * Q_E
     ipk = 2 * qe / (0.1e-9 + 1e-9)     # the detector's triangle: 0.1 ns rise, 1 ns fall
     pwl = ["0 0"]
@@ -75,7 +74,10 @@ def hits_deck(vth, sigma_i, vdd):
         f"inoise in 0 dc 0 trrandom(2 {STEP!r} 0 {sigma_i!r} 0)",
     ]
     control = [
-        vth_step(vdd, vth, T_VTH),
+        # vth set before the operating point: a step in the run would kick din through the
+        # discriminator's input for microseconds (the high pass's R C); this bench runs nominal
+        # corners only, whose operating point converges with the threshold set
+        f"alter vth = {vth!r}",
         "save v(x1.din) v(hit) i(v.x1.viref) i(v.x1.vie)",
         f"tran 0.1n {stop!r} 0 {STEP!r}",
         "let iref = i(v.x1.viref)",
@@ -111,7 +113,7 @@ def main():
     base, a_din, _ = measure.pulse(tr.scale, tr["v(x1.din)"], T_HIT)
     vth = base + a_din / 2
     sigma_i = sized_current(noise, ac, sigma_v)
-    text, stop = hits_deck(vth, sigma_i, vdd)
+    text, stop = hits_deck(vth, sigma_i)
     ngspice(folder, "hits", text)
     run = rawfile.read_plot(folder / "hits.raw")
     t, hit = run.scale, run["v(hit)"]

@@ -9,6 +9,7 @@ from . import MeasureError, design, measure, rawfile
 
 T_HIT = 100e-9       # pulse and codes benches: the 1600 e hit
 T_HIT2 = 700e-9      # pulse bench: the 3200 e hit
+T_TOT = 15.1e-6      # pulse bench, run 2: the 1600 e hit that ToT is read on (bench/pulse.spice)
 
 
 def emit(name, value, fmt="{:.6g}"):
@@ -54,7 +55,7 @@ def pulse(d):
     a3200 = measure.amplitude(t, amp, T_HIT2)
     iref, ic = currents(run1, T_HIT - 15e-9, T_HIT)
     t2 = run2.scale
-    tot, rises = measure.tot(t2, run2["v(hit)"], vdd, T_HIT - 5e-9)
+    tot, rises = measure.tot(t2, run2["v(hit)"], vdd, T_TOT - 5e-9)
     emit("amp_mv", a1600 * 1e3)
     emit("amp_dc_v", base)
     emit("amp3200_ratio", a3200 / a1600)
@@ -67,7 +68,7 @@ def pulse(d):
     emit("ic_ua", ic)
 
 
-T_NOISE_HIT = 1e-6   # noise bench: the 1600 e hit, from the operating point
+T_NOISE_HIT = 15e-6  # noise bench: the 1600 e hit, 14.5 us after the threshold's step (bench/noise.spice)
 
 # Noise contributions by device, for the split the architecture asks of `noise` (review R7, R14):
 # (group, pattern on the device's name in ngspice's onoise_<device> spectra). The first pattern that

@@ -427,3 +427,14 @@ taken out (not committed).
   schematic gives 40.5 mV). The rest of the loss is amp's wiring (8.7 fF: scratch run without it
   39.5 mV, rise 1.07 ns) and in's couplings (without in's wiring 40.5 mV); Cf's own in-amp fringe
   (0.26 fF) stays whatever the plate's strip.
+- **The threshold's step kicked din.** Stepping vth from its idle level (vdd) to its working level
+  inside a run (above) moves the discriminator's input pair and kicks din down by about 2.2 mV
+  through it; the high pass (R C 1.2 to 2.9 us) lets it go slowly, so 0.5 us later 1.8 mV were
+  left, and the noise bench read the slope 1.8 mV higher on the edge: 115.4 against 108.3 ps at
+  slow_hot code 8 (schematic), an artefact of the bench. Fix: the noise bench's hit at 15 us and the
+  pulse bench's ToT hit at 15.1 us (run 2 moves the detector's pulse there), 14.5 us after the step,
+  when under 20 uV is left (108.3 ps again); the trim bench's first injection comes 26 us after
+  its step, the codes bench's first judged hit 14.5 us after. The noisyhit bench (nominal corners
+  only) sets vth before its operating point again: a breakpoint train that was to keep its steps at
+  1 ns only from the noise's onset did not hold the solver's steps (50 points a us instead of 1000),
+  and 17 us at 1 ns steps cost 5 minutes a run.
