@@ -4,7 +4,8 @@
 #                  every corner, every sample)
 #   make test      the tests: pytest, then the same sign-off
 #   make layout    the core's GDS, build/layout/core.gds (KLayout with the kit's PCells; never committed)
-#   make plot      doc/core_layout.png from that GDS
+#   make plot      doc/core_layout.png and doc/trim_search_routed.png from the GDS of make layout
+#                  and make flow
 #   make rtl       lint and synthesise the trim search (Verilator, Yosys)
 #   make flow      place and route the trim search with the kit's cells (OpenROAD flow scripts in
 #                  $FLOW_HOME, flow/config.mk); a fresh run, its work folders under build/flow
@@ -30,6 +31,8 @@ $(CORE_GDS): layout/core.py
 
 plot: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(FLOW_WORK)/results/ihp-sg13g2/trim_search/base/6_final.gds \
+		doc/trim_search_routed.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
-# plot: draws doc/core_layout.png (a generated picture; regenerate it, never edit it) from the core's
-# GDS, build/layout/core.gds (`make layout`), in the kit's KLayout colours.
-# Run: $PYTHON_EXE layout/plot.py [GDS] [PNG]
+# plot: draws a layout's picture in the kit's KLayout colours (a generated picture; regenerate it,
+# never edit it): doc/core_layout.png from the core's GDS, build/layout/core.gds (`make layout`),
+# and doc/trim_search_routed.png from the search's routed GDS under build/flow (`make flow`).
+# Run: $PYTHON_EXE layout/plot.py [GDS] [PNG]   (`make plot` draws both)
 import os
 import sys
 
