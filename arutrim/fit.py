@@ -1,0 +1,280 @@
+"""Fits of the model's parameters to block runs (architecture, 'Model'; review R9, R25).
+
+Each function takes arrays read from an ngspice raw file and returns the parameters of one equation of
+model/arutrim_tot.va. A fit that cannot be made (too few points, a nonsensical result) raises
+MeasureError: it never becomes a number.
+"""
+import numpy as np
+
+from . import MeasureError
+
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    return K_B * (temp_c + 273.15) / Q_E
+
+
+def _finite(*arrays):
+    for a in arrays:
+        if not np.all(np.isfinite(np.asarray(a))):
+            raise MeasureError("a fit's input holds NaN or infinite values")
+
+
+def mirror_current(vsd, ids, ut, vmax=0.3):
+    """Mirror output in weak inversion: I = inet (1 - exp(-V_SD / U_T)) (1 + lam V_SD), fitted by
+    linear least squares over 0 < V_SD <= vmax. Returns (inet, lam)."""
+    vsd = np.asarray(vsd, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    _finite(vsd, ids)
+    keep = (vsd > 0) & (vsd <= vmax)
+    if np.count_nonzero(keep) < 5:
+        raise MeasureError("mirror_current: fewer than 5 points with 0 < V_SD <= vmax")
+    k = 1 - np.exp(-vsd[keep] / ut)
+    m = np.stack([k, k * vsd[keep]], axis=1)
+    (a, b), *_ = np.linalg.lstsq(m, ids[keep], rcond=None)
+    if not a > 0:
+        raise MeasureError(f"mirror_current: fitted I_net {a:.3g} A is not positive")
+    return float(a), float(b / a)
+
+
+def gate_slope(inet_lo, vsg_lo, inet_hi, vsg_hi):
+    """n U_T of the mirror's gate from two codes in weak inversion: V_SG = n U_T ln(I) + const."""
+    if not (inet_lo > 0 and inet_hi > inet_lo):
+        raise MeasureError("gate_slope: needs two positive currents, the second larger")
+    nut = (vsg_hi - vsg_lo) / np.log(inet_hi / inet_lo)
+    if not nut > 0:
+        raise MeasureError(f"gate_slope: n U_T = {nut:.3g} V is not positive")
+    return float(nut)
+
+
+def _band(f, lo, hi, *arrays):
+    f = np.asarray(f).real.astype(float)
+    keep = (f >= lo) & (f <= hi)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError(f"a fit needs at least 4 frequencies in {lo:.3g}..{hi:.3g} Hz")
+    return (2 * np.pi * f[keep],) + tuple(np.asarray(a)[keep] for a in arrays)
+
+
+def lowpass(f, h, lo, hi):
+    """H = a0 / (1 + j w tau) over lo..hi Hz: 1/H = 1/a0 + j w tau / a0, linear in both.
+    Returns (a0, tau)."""
+    w, h = _band(f, lo, hi, h)
+    _finite(h)
+    inv = 1 / h
+    m = np.concatenate([np.stack([np.ones_like(w), np.zeros_like(w)], 1),
+                        np.stack([np.zeros_like(w), w], 1)])
+    rhs = np.concatenate([inv.real, inv.imag])
+    (p, q), *_ = np.linalg.lstsq(m, rhs, rcond=None)
+    if not (p > 0 and q > 0):
+        raise MeasureError(f"lowpass: no single-pole gain (1/a0 = {p:.3g}, tau/a0 = {q:.3g})")
+    return float(1 / p), float(q / p)
+
+
+def highpass(f, h, lo, hi):
+    """H = g j w tau / (1 + j w tau) over lo..hi Hz: 1/H = 1/g - j / (g w tau), linear in 1/g and
+    1/(g tau). Returns (g, tau)."""
+    w, h = _band(f, lo, hi, h)
+    _finite(h)
+    inv = 1 / h
+    m = np.concatenate([np.stack([np.ones_like(w), np.zeros_like(w)], 1),
+                        np.stack([np.zeros_like(w), -1 / w], 1)])
+    rhs = np.concatenate([inv.real, inv.imag])
+    (p, q), *_ = np.linalg.lstsq(m, rhs, rcond=None)
+    if not (p > 0 and q > 0):
+        raise MeasureError(f"highpass: no first-order high pass (1/g = {p:.3g}, 1/(g tau) = {q:.3g})")
+    return float(1 / p), float(p / q)
+
+
+def input_node(f, v_in, v_amp, i_in, gin, lo, hi):
+    """KCL at the CSA input for a current i_in injected into it:
+        i_in = (j w cin + gin) v_in + (j w cf + g) (v_in - v_amp)
+    with gin, the HBT's base conductance, given (it cannot be told from g when the gain v_amp/v_in
+    has one pole: the two conductances then trade exactly); linear in cin, cf and g (real), least
+    squares over lo..hi Hz. Returns (cin, cf, g)."""
+    w, vi, va, ii = _band(f, lo, hi, v_in, v_amp, i_in)
+    _finite(vi, va, ii)
+    d = vi - va
+    cols = [1j * w * vi, 1j * w * d, d.astype(complex)]
+    m = np.concatenate([np.stack([c.real for c in cols], 1), np.stack([c.imag for c in cols], 1)])
+    rest = np.asarray(ii, dtype=complex) - gin * vi
+    rhs = np.concatenate([rest.real, rest.imag])
+    scale = np.linalg.norm(m, axis=0)          # columns of very different size: solve normalised
+    sol, *_ = np.linalg.lstsq(m / scale, rhs, rcond=None)
+    cin, cf, g = sol / scale
+    if not (cin > 0 and cf > 0):
+        raise MeasureError(f"input_node: capacitances not positive (cin {cin:.3g}, cf {cf:.3g})")
+    return float(cin), float(cf), float(g)
+
+
+def softclip(u, room, soft, rest=0.0):
+    """The model's ceiling of amp: u - (1 - rest) soft ln(1 + exp((u - room) / soft)): slope 1 under
+    room, slope rest above it; computed without overflow."""
+    u = np.asarray(u, dtype=float)
+    x = (u - room) / soft
+    return u - (1 - rest) * soft * (np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x))))
+
+
+def ceiling(v_in, amp, amp0, top=0.45):
+    """The CSA's DC transfer amp(V_in) near and above its DC level amp0: the operating input v0 where
+    amp = amp0 (interpolated on the falling curve), the local gain a0 = -d amp / d V_in there, and the
+    ceiling (room, soft, rest) of softclip fitted to amp - amp0 against u = -a0 (V_in - v0) for
+    amp - amp0 up to top (grid over room and soft, rest by linear least squares).
+    Returns (v0, a0, room, soft, rest)."""
+    v_in = np.asarray(v_in, dtype=float)
+    amp = np.asarray(amp, dtype=float)
+    _finite(v_in, amp)
+    order = np.argsort(v_in)
+    v_in, amp = v_in[order], amp[order]
+    if not (amp.max() > amp0 > amp.min()):
+        raise MeasureError(f"ceiling: amp0 {amp0:.4g} V is outside the swept {amp.min():.4g}..{amp.max():.4g} V")
+    i = int(np.nonzero((amp[:-1] >= amp0) & (amp[1:] < amp0))[0][0])
+    v0 = v_in[i] + (v_in[i + 1] - v_in[i]) * (amp[i] - amp0) / (amp[i] - amp[i + 1])
+    a0 = -(amp[i + 1] - amp[i]) / (v_in[i + 1] - v_in[i])
+    if not a0 > 1:
+        raise MeasureError(f"ceiling: gain {a0:.3g} at the operating point is not above 1")
+    u = -a0 * (v_in - v0)
+    y = amp - amp0
+    keep = (y > -0.05) & (y < top)
+    u, y = u[keep], y[keep]
+    if u.size < 10:
+        raise MeasureError("ceiling: fewer than 10 points of the transfer curve in range")
+    if u.max() < 2 * y.max():
+        raise MeasureError("ceiling: the sweep does not reach past the ceiling")
+    best = None
+    for room in np.linspace(0.02, top, 200):
+        for soft in np.geomspace(2e-3, 0.2, 80):
+            sp = soft * (np.maximum((u - room) / soft, 0) + np.log1p(np.exp(-np.abs((u - room) / soft))))
+            k = float(np.dot(sp, u - y) / max(np.dot(sp, sp), 1e-30))     # k = 1 - rest
+            k = min(max(k, 0.0), 1.0)
+            err = float(np.sum((u - k * sp - y) ** 2))
+            if best is None or err < best[0]:
+                best = (err, room, soft, 1 - k)
+    return float(v0), float(a0), float(best[1]), float(best[2]), float(best[3])
+
+
+def step_delay(t, v, t_step, level):
+    """Time from t_step to the first crossing of level after it (either direction)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    d = v - level
+    idx = np.nonzero((t[:-1] >= t_step) & (np.sign(d[:-1]) != np.sign(d[1:])) & (d[1:] != 0))[0]
+    if idx.size == 0:
+        raise MeasureError(f"step_delay: no crossing of {level:.4g} after {t_step:.4g} s")
+    i = int(idx[0])
+    tc = t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
+    return float(tc - t_step)
+
+
+def decision_tau(delay):
+    """tau_d of the model's decision, tau_d dh/dt = dec - h, from a step's delay at full overdrive:
+    h passes 1/2 at tau_d ln 2."""
+    if not delay > 0:
+        raise MeasureError(f"decision_tau: delay {delay:.3g} s is not positive")
+    return float(delay / np.log(2))
+
+
+def error_pct(model, transistors):
+    """|model - transistors| / transistors, in percent."""
+    if not transistors > 0:
+        raise MeasureError("error_pct: the transistors' ToT is not positive")
+    return float(abs(model - transistors) / transistors * 100)
+
+
+def rational(f, h, nnum, nden, w0, lo, hi, iters=8):
+    """H(s) = (b0 + b1 x + ... ) / (1 + a1 x + ...), x = s / w0, fitted over lo..hi Hz by
+    Sanathanan-Koerner iterations (linear least squares, reweighted by the last denominator) with
+    each point weighted by 1/|H| (relative error). Returns (b, a), a[0] = 1; fails on an unstable
+    denominator."""
+    w, h = _band(f, lo, hi, h)
+    _finite(h)
+    x = 1j * w / w0
+    weight = 1 / np.abs(h)
+    den_prev = np.ones_like(x)
+    for _ in range(iters):
+        cols = [x ** k for k in range(nnum + 1)] + [-h * x ** k for k in range(1, nden + 1)]
+        m = np.stack(cols, 1) * (weight / np.abs(den_prev))[:, None]
+        rhs = h * weight / np.abs(den_prev)
+        mr = np.concatenate([m.real, m.imag])
+        rr = np.concatenate([rhs.real, rhs.imag])
+        sol, *_ = np.linalg.lstsq(mr, rr, rcond=None)
+        b = sol[:nnum + 1]
+        a = np.concatenate([[1.0], sol[nnum + 1:]])
+        den_prev = sum(a[k] * x ** k for k in range(nden + 1))
+    roots = np.roots(a[::-1])
+    if np.any(roots.real >= 0):
+        raise MeasureError(f"rational: the fitted denominator has a pole in the right half plane: {roots}")
+    return b, a
+
+
+def rational_eval(f, b, a, w0):
+    x = 2j * np.pi * np.asarray(f, dtype=float) / w0
+    return sum(bk * x ** k for k, bk in enumerate(b)) / sum(ak * x ** k for k, ak in enumerate(a))
+
+
+def transimpedance(f, z, gain, gin, lo, hi, y_extra=None):
+    """The CSA's closed-loop transimpedance z = v_amp / i_in against the model's own gain A (gain, at
+    the same frequencies), with the input's base conductance gin given:
+        1 / z = -(j w cin + gin) / A - (j w cf + g) (1 + 1 / A)
+    linear in cin, cf and g; least squares of the relative error z (1 / z_model) - 1 over lo..hi Hz.
+    y_extra (optional, at the same frequencies): a known further current into in per volt of amp,
+    which then adds - y_extra to 1 / z_model. Returns (cin, cf, g)."""
+    if y_extra is None:
+        y_extra = np.zeros_like(np.asarray(z))
+    w, z, a, yx = _band(f, lo, hi, z, gain, y_extra)
+    _finite(z, a, yx)
+    cols = [-1j * w / a, -1j * w * (1 + 1 / a), -(1 + 1 / a)]
+    m = np.stack(cols, 1) * z[:, None]
+    rhs = 1 + (gin / a + yx) * z
+    m = np.concatenate([m.real, m.imag])
+    rhs = np.concatenate([rhs.real, rhs.imag])
+    scale = np.linalg.norm(m, axis=0)
+    sol, *_ = np.linalg.lstsq(m / scale, rhs, rcond=None)
+    cin, cf, g = sol / scale
+    if not (cin > 0 and cf > 0):
+        raise MeasureError(f"transimpedance: capacitances not positive (cin {cin:.3g}, cf {cf:.3g})")
+    return float(cin), float(cf), float(g)
+
+
+def lowpass_states(t, x, tau):
+    """x low-passed with tau (tau dy/dt = x - y, y(t0) = x(t0)), exact for x linear between samples."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    y = np.empty_like(x)
+    y[0] = x[0]
+    for k in range(1, x.size):
+        dt = t[k] - t[k - 1]
+        e = np.exp(-dt / tau)
+        slope = (x[k] - x[k - 1]) / dt if dt > 0 else 0.0
+        # exact response to a ramp: y -> x - tau slope, with the homogeneous part decaying
+        y[k] = x[k] - tau * slope + (y[k - 1] - x[k - 1] + tau * slope) * e
+    return y
+
+
+def servo_coupling(t, s, extra, t_from):
+    """The servo's input path couples s into in: its low-pass sf (tau_sf dsf/dt = s - sf) moves the
+    pair's tail, whose capacitance to in returns i = c_sv dsf/dt. Fitted to the extra current into
+    in (beyond the mirror's) after a step of s, from t_from on: tau_sf by a grid, c_sv by linear least
+    squares. Returns (c_sv, tau_sf)."""
+    t = np.asarray(t, dtype=float)
+    s = np.asarray(s, dtype=float)
+    extra = np.asarray(extra, dtype=float)
+    _finite(t, s, extra)
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("servo_coupling: fewer than 10 points after t_from")
+    best = None
+    for tau in np.geomspace(5e-9, 5e-6, 150):
+        rate = (s - lowpass_states(t, s, tau)) / tau
+        r, e = rate[keep], extra[keep]
+        den = float(np.dot(r, r))
+        if den <= 0:
+            continue
+        c = float(np.dot(r, e) / den)
+        err = float(np.sum((c * r - e) ** 2))
+        if best is None or err < best[0]:
+            best = (err, c, tau)
+    if best is None or not best[1] > 0:
+        raise MeasureError("servo_coupling: no positive coupling fits the extra current")
+    return best[1], best[2]

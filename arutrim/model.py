@@ -1,0 +1,483 @@
+"""The `model` command bench: the Verilog-A model of ToT (model/arutrim_tot.va) against the transistors
+(architecture, 'Model'; review R9, R12, R25; second review, case 2).
+
+Run by signoff once per corner, from the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. The model is compiled with OpenVAF into $SIGNOFF_DIR and run through ngspice's OSDI.
+Its parameters come from block runs made here at this corner, never from the channel runs it is
+compared with:
+
+1. opac:   the channel's operating point at code 8, detector idle (100 pA), discriminator idle; then
+           .ac with 1 A injected into `in`: the input node's KCL (cin, cf and the feedback's
+           conductance), the CSA's gain in -> amp (a0, tau_a), ifb against s (beta, and the gate
+           node's pole, hence ck), din against amp (gsf, tau_hp).
+2. fbdc:   fb + trimdac + bias as the channel biases them: `in` held at the channel's DC level, `amp`
+           swept up from its DC level; the mirror output's current (PSP's ids) against V_SD at codes
+           0, 8 and 15: inet(code) and the gate's n U_T from V_SG at codes 0 and 15; the level
+           shift's current into amp.
+3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the operating input,
+           the ceiling of amp (room, soft) and the HBT's base current there (ib0).
+4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
+           stepped to 5 mV over the rising and under the falling threshold (delays -> tau_d).
+5. model:  its own threshold (its 1600 e din amplitude at code 8, halved, as the channel's bench does),
+           then the hits of the train below at codes 0, 8 and 15.
+6. train:  the transistors: thr (code 8, 1600 e, vth idle: vth = din baseline + half its amplitude),
+           then one transient from the operating point at code 8: windows at codes 8, 0, 15, each with
+           1000, 1600, 3200 and 8000 e, 10 us apart (5 high-pass time constants, and the servo's
+           8000 e recovery).
+Both ToTs are read by measure.tot. Prints tot_model_ns, tot_tran_ns, tot_err_pct (1600 e, code 8),
+tot_err_pct_qQ_cC and both ToTs for every charge Q and code C, tot_err_worst_pct, the fitted
+parameters, iref_na and ic_ua.
+"""
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import MeasureError, design, fit, measure, rawfile
+from .post import currents, emit
+from .trim import breakpoints, deck, env, ngspice, spiceinit
+
+VA = design.ROOT / "model" / "arutrim_tot.va"
+CODES = [0, 8, 15]
+CHARGES = [1000, 1600, 3200, 8000]
+SCHEDULE = [8, 0, 15]          # the train's code windows; the first is the operating point's code
+WINDOW = 46e-6
+HIT_AT = [8e-6, 18e-6, 28e-6, 38e-6]   # one per charge, from the window's start
+TOT_WINDOW = 600e-9            # time points every 0.5 ns over each hit's first 600 ns
+T_THR = 100e-9
+VBL = 0.5                      # the fixture's vbl (bench/fixture.spice)
+Q_E = 1.602176634e-19
+TR, TF = 0.1e-9, 1e-9          # the detector's triangle (bench/detector.spice)
+AC_BAND_IN = (1e6, 300e6)      # closed-loop transimpedance: above the servo, up to the edge's band
+AC_BAND_A = (1e4, 500e6)       # CSA gain: a rational function of order A_ORDER
+A_ORDER = (3, 4)
+A_W0 = 2 * np.pi * 10e6
+AC_BAND_S = (1e6, 300e6)       # s against amp: the level shift's pole
+AC_BAND_IFB = (1e5, 300e6)     # ifb against s: bootstrap share and the gate node's pole
+AC_BAND_HP = (1e3, 10e6)       # din against amp: follower gain and high pass
+STEP_V = 0.045                 # fbstep: amp's step (about the 1600 e amplitude) and the run's length
+STEP_STOP = 400e-9
+DISC_VTH = 0.02                # the disc run's vth above vbl (about half a 1600 e din amplitude)
+
+
+def run(folder, name, text):
+    ngspice(folder, name, text)
+    return rawfile.read(folder / f"{name}.raw")
+
+
+MODEL_TIMEOUT = 120            # a model run takes about a second; a stalled solver fails it
+
+
+def run_model(folder, name, text):
+    """One run of the compiled model; an error, a stopped solver or a time-out fails the bench."""
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=MODEL_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"the model's run {name} timed out after {MODEL_TIMEOUT} s") from None
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if re.search(r"(?i)\berror\b|timestep too small", l)]
+    if proc.returncode != 0 or bad:
+        raise MeasureError(f"the model's run {name} failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
+    return rawfile.read(folder / f"{name}.raw")
+
+
+def block_deck(title, lines, control):
+    """A deck of blocks instantiated one by one (no fixture): the run's header and blocks first."""
+    return "\n".join([
+        f"arutrim_csa model bench: {title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        "vdd vdd 0 {vdd}",
+        *lines,
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end", ""])
+
+
+def code_sources(code, vdd):
+    return [f"vt{b} t{b} 0 {vdd * ((code >> b) & 1)!r}" for b in range(4)]
+
+
+# ---- 1. operating point and .ac of the channel ----
+def opac(folder):
+    lines = ["vdd vdd 0 {vdd}", "xdet in 0 detector q_e=0 ileak=1e-10", "iac 0 in dc 0 ac 1"]
+    probes = "v(in) v(x1.amp) v(x1.s) v(x1.ifb) v(x1.din)"
+    control = [
+        "op",
+        "let iref = i(v.x1.viref)",
+        "let ic = i(v.x1.vie)",
+        f"write op.raw {probes} iref ic",
+        "ac dec 40 1k 1g",
+        f"write ac.raw {probes}",
+    ]
+    ngspice(folder, "opac", deck("opac", 8, lines, control, bench="model"))
+    op = rawfile.read_plot(folder / "op.raw")
+    point = {k: float(op[f"v({k})"][0]) for k in ("in", "x1.amp", "x1.s", "x1.ifb", "x1.din")}
+    iref = abs(float(op["iref"][0] if "iref" in op else op["i(iref)"][0])) * 1e9
+    ic = abs(float(op["ic"][0] if "ic" in op else op["i(ic)"][0])) * 1e6
+    design.check_started(iref, ic)
+    ac = rawfile.read_plot(folder / "ac.raw")
+    data = {"f": ac.scale.real}
+    for k in ("in", "x1.amp", "x1.s", "x1.ifb", "x1.din"):
+        data[k] = ac[f"v({k})"]
+    return point, data
+
+
+def ac_params(data, gin, csv, tau_sf):
+    """The .ac run's parameters: the CSA's gain A(s) (a rational function), the input node's cin, cf
+    and g against the closed-loop transimpedance (with the model's A and the base conductance gin),
+    s against amp, ifb against s, din against amp."""
+    f = data["f"]
+    v_in, v_amp, v_s, v_ifb, v_din = (data[k] for k in ("in", "x1.amp", "x1.s", "x1.ifb", "x1.din"))
+    p = {}
+    p["b"], p["a"] = fit.rational(f, -v_amp / v_in, A_ORDER[0], A_ORDER[1], A_W0, *AC_BAND_A)
+    gain = fit.rational_eval(f, p["b"], p["a"], A_W0)
+    band = (f >= AC_BAND_A[0]) & (f <= AC_BAND_A[1])
+    p["a_fit_err"] = float(np.max(np.abs(gain / (-v_amp / v_in) - 1)[band]))
+    # the source injects 1 A into in: v_amp is the transimpedance; the servo input's coupling
+    # (fbstep) is a known further current into in
+    y_sv = csv * 2j * np.pi * f * (v_s / v_amp) / (1 + 2j * np.pi * f * tau_sf)
+    p["cin"], p["cf"], p["g_ac"] = fit.transimpedance(f, v_amp, gain, gin, *AC_BAND_IN, y_extra=y_sv)
+    p["ks"], p["tau_s"] = fit.lowpass(f, v_s / v_amp, *AC_BAND_S)
+    p["share"], p["tau_ifb"] = fit.highpass(f, 1 - v_ifb / v_s, *AC_BAND_IFB)
+    p["gsf"], p["tau_hp"] = fit.highpass(f, v_din / v_amp, *AC_BAND_HP)
+    return p
+
+
+# ---- 2. the feedback's DC current per code ----
+def fbdc(folder, point, vdd, ut):
+    v_in, amp0 = point["in"], point["x1.amp"]
+    out = {}
+    for code in CODES:
+        lines = [
+            "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+            "xfb vdd 0 in amp ifb vpb s fb",
+            "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
+            f"vin in 0 {v_in!r}",
+            f"vamp amp 0 {amp0!r}",
+            *code_sources(code, vdd),
+        ]
+        control = [
+            "save v(s) v(ifb) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vamp)",
+            f"dc vamp {amp0 - 0.004!r} {amp0 + 0.3!r} 1m",
+            "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
+            "let ils = -i(vamp)",
+            f"write fbdc_c{code}.raw v(s) v(ifb) ids ils",
+        ]
+        plot = run(folder, f"fbdc_c{code}", block_deck(f"fbdc code {code}", lines, control))[0]
+        s, ifb = plot["v(s)"], plot["v(ifb)"]
+        ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
+        ils = plot["ils"] if "ils" in plot else plot["i(ils)"]
+        vsd = s - v_in
+        inet, lam = fit.mirror_current(vsd, np.abs(ids), ut)
+        at0 = int(np.argmin(np.abs(vsd)))
+        out[code] = {"inet": inet, "lam": lam, "vsg": float(s[at0] - ifb[at0]), "ils": float(-ils[at0])}
+    nut = fit.gate_slope(out[0]["inet"], out[0]["vsg"], out[15]["inet"], out[15]["vsg"])
+    # a step of amp at code 8 (in held): the extra current into in beyond the mirror's, from the
+    # servo's input path, and the mirror's current with its gate node's relaxation
+    t_step = 10e-9
+    lines = [
+        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+        "xfb vdd 0 in amp ifb vpb s fb",
+        "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
+        f"vin in 0 {v_in!r}",
+        f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})",
+        *code_sources(8, vdd),
+    ]
+    control = [
+        "save v(s) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vin)",
+        f"tran 0.1n {STEP_STOP!r} 0 0.5n",
+        "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
+        "let iin = i(vin)",
+        "write fbstep.raw v(s) ids iin",
+    ]
+    plot = run(folder, "fbstep", block_deck("fbstep", lines, control))[0]
+    t = plot.scale
+    if t[-1] < STEP_STOP * 0.999:
+        raise MeasureError(f"fbstep stopped at {t[-1] * 1e9:.1f} ns")
+    ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
+    iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
+    s = plot["v(s)"]
+    k0 = int(np.searchsorted(t, t_step - 1e-9))
+    extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
+    csv, tau_sf = fit.servo_coupling(t, s - s[k0], extra, t_step + 5e-9)
+    return out, nut, csv, tau_sf
+
+
+# ---- 3. the CSA's DC transfer: ceiling and base current ----
+def csadc(folder, point, ils):
+    v_in, amp0 = point["in"], point["x1.amp"]
+    lines = [
+        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+        "xcsa vdd 0 in amp vpl vcas 0 csa",
+        f"vin in 0 {v_in!r}",
+        f"ils 0 amp {ils!r}",
+    ]
+    control = [
+        "save v(amp) i(vin)",
+        f"dc vin {v_in - 0.012!r} {v_in + 0.004!r} 20u",
+        "let ib = -i(vin)",
+        "write csadc.raw v(amp) ib",
+    ]
+    plot = run(folder, "csadc", block_deck("csadc", lines, control))[0]
+    vin = plot.scale.real
+    amp = plot["v(amp)"]
+    ib = plot["ib"] if "ib" in plot else plot["i(ib)"]
+    v0, a0, room, soft, rest = fit.ceiling(vin, amp, amp0)
+    ib0 = float(np.interp(v0, vin, ib))
+    if not ib0 > 0:
+        raise MeasureError(f"csadc: base current {ib0:.3g} A at the operating input is not positive")
+    return {"a0_dc": a0, "room": room, "soft": soft, "rest": rest, "ib0": ib0, "v0": v0}
+
+
+# ---- 4. the discriminator's thresholds and delay ----
+def disc_deck(title, pwl, stop):
+    lines = [
+        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+        "xdisc vdd 0 din vth vndi hit disc",
+        f"vth vth 0 {VBL + DISC_VTH!r}",
+        f"vdin din 0 pwl({pwl})",
+        "chit hit 0 5f",
+    ]
+    control = ["save v(din) v(hit)", f"tran 0.1n {stop!r} 0 1n", f"write {title}.raw v(din) v(hit)"]
+    return block_deck(title, lines, control)
+
+
+def disc(folder, vdd):
+    vth = VBL + DISC_VTH
+    lo, hi = vth - 0.02, vth + 0.02
+    plot = run(folder, "disc_ramp", disc_deck("disc_ramp", f"0 {lo!r} 1u {lo!r} 5u {hi!r} 9u {lo!r}", 9e-6))[0]
+    t, din, hit = plot.scale, plot["v(din)"], plot["v(hit)"]
+    t_r = measure.first_crossing(t, hit, vdd / 2, "rise", 1e-6, "disc rising threshold")
+    t_f = measure.first_crossing(t, hit, vdd / 2, "fall", t_r, "disc falling threshold")
+    v_r = float(np.interp(t_r, t, din))
+    v_f = float(np.interp(t_f, t, din))
+    # steps: from 30 mV under vth to 5 mV over the rising threshold, then to 5 mV under the falling one
+    a, b, c = vth - 0.03, v_r + 0.005, v_f - 0.005
+    pwl = f"0 {a!r} 1u {a!r} {1e-6 + 1e-10!r} {b!r} 1.5u {b!r} {1.5e-6 + 1e-10!r} {c!r}"
+    plot = run(folder, "disc_step", disc_deck("disc_step", pwl, 2e-6))[0]
+    t, hit = plot.scale, plot["v(hit)"]
+    d_r = fit.step_delay(t, hit, 1e-6, vdd / 2)
+    d_f = fit.step_delay(t, hit, 1.5e-6, vdd / 2)
+    return {"vrise": v_r - vth, "vhys": v_r - v_f, "delay_r": d_r, "delay_f": d_f,
+            "tau_r": fit.decision_tau(d_r), "tau_f": fit.decision_tau(d_f)}
+
+
+# ---- the model's parameters from the block runs ----
+def model_params(code, ac, fb, nut, csa, dsc, vdd, ut):
+    """One instance's parameters (model/arutrim_tot.va) at this code."""
+    inet8 = fb[8]["inet"]
+    # ifb against s: 1 - H = (1 - beta) j w tau / (1 + j w tau), tau = C_ifb n U_T / (K inet(8)),
+    # so C_ifb / K = tau inet(8) / n U_T, one value for every code
+    ck = ac["tau_ifb"] * inet8 / nut
+    b, a = list(ac["b"]) + [0.0] * (4 - len(ac["b"])), list(ac["a"]) + [0.0] * (5 - len(ac["a"]))
+    return {
+        "cf": ac["cf"], "cin": ac["cin"], "ib0": csa["ib0"],
+        "b0": b[0], "b1": b[1], "b2": b[2], "b3": b[3], "a1": a[1], "a2": a[2], "a3": a[3], "a4": a[4],
+        "w0": A_W0, "room": csa["room"], "soft": csa["soft"], "rest": csa["rest"],
+        "ks": ac["ks"], "tau_s": ac["tau_s"], "csv": ac["csv"], "tau_sf": ac["tau_sf"],
+        "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": 1 - ac["share"], "ck": ck,
+        "gsf": ac["gsf"], "tau_hp": ac["tau_hp"], "vbl": VBL,
+        "vrise": dsc["vrise"], "vhys": dsc["vhys"], "tau_r": dsc["tau_r"], "tau_f": dsc["tau_f"], "vdd": vdd,
+    }
+
+
+def compile_model(folder):
+    osdi = folder / "arutrim_tot.osdi"
+    proc = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
+    if proc.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf failed: {(proc.stdout + proc.stderr).strip()[-400:]}")
+    return osdi
+
+
+def hit_pwl(hits):
+    """The detector's triangles (0.1 ns rise, 1 ns fall) drawn from `in`: [(t0, electrons), ...]."""
+    pts = ["0 0"]
+    for t0, q in hits:
+        ipk = 2 * q * Q_E / (TR + TF)
+        pts.append(f"{t0!r} 0 {t0 + TR!r} {ipk!r} {t0 + TR + TF!r} 0")
+    return " ".join(pts)
+
+
+def model_deck(title, osdi, params, vth, hits, stop, windows):
+    card = " ".join(f"{k}={float(v)!r}" for k, v in params.items())
+    return "\n".join([
+        f"arutrim_tot model run: {title}",
+        f".temp {design.temp()!r}",
+        ".options method=gear reltol=1e-4",
+        f"idet in 0 pwl({hit_pwl(hits)})",
+        f"vth vth 0 {vth!r}",
+        "ntot in vth din hit arutrim",
+        f".model arutrim arutrim_tot {card}",
+        f"vbrk nbrk 0 pwl({breakpoints(*windows)})",
+        "rbrk nbrk 0 1k",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {osdi}",
+        f"tran 0.1n {stop!r} 0 2n",
+        f"write {title}.raw v(din) v(hit) v(in)",
+        ".endc",
+        ".end", ""])
+
+
+def train_hits():
+    return [(j * WINDOW + t, q) for j in range(len(SCHEDULE)) for t, q in zip(HIT_AT, CHARGES)]
+
+
+def tots_of(t, hit, vdd, hits, label):
+    """ToT of each hit (t0, q), read in its own stretch of the record by measure.tot."""
+    out = []
+    for t0, q in hits:
+        seg = (t >= t0 - 20e-9) & (t < t0 + 9e-6)
+        try:
+            tot, _ = measure.tot(t[seg], hit[seg], vdd, t0 - 5e-9)
+        except MeasureError as err:
+            raise MeasureError(f"{label}, {q} e at {t0 * 1e6:.1f} us: {err}") from None
+        out.append(tot)
+    return out
+
+
+def model_runs(folder, osdi, params_of, vdd):
+    """The model's own threshold, then its ToTs at each code: {(q, code): tot}."""
+    p8 = params_of(8)
+    text = model_deck("model_thr", osdi, p8, vdd, [(T_THR, 1600)], 400e-9, [])
+    plot = run_model(folder, "model_thr", text)[0]
+    base, a_din, _ = measure.pulse(plot.scale, plot["v(din)"], T_THR)
+    vth = base + a_din / 2
+    hits = [(t, q) for t, q in zip(HIT_AT, CHARGES)]
+    windows = [(t - 10e-9, t + TOT_WINDOW) for t, _ in hits]
+    out = {}
+    for code in CODES:
+        title = f"model_c{code}"
+        plot = run_model(folder, title, model_deck(title, osdi, params_of(code), vth, hits, WINDOW, windows))[0]
+        t = plot.scale
+        if t[-1] < WINDOW * 0.999:
+            raise MeasureError(f"the model's run at code {code} stopped at {t[-1] * 1e6:.2f} us")
+        for (t0, q), tot in zip(hits, tots_of(t, plot["v(hit)"], vdd, hits, f"model, code {code}")):
+            out[(q, code)] = tot
+    return out, vth, a_din
+
+
+# ---- 6. the transistors ----
+def bit_pwl(bit, vdd, edge=1e-9):
+    points = [(0.0, vdd * ((SCHEDULE[0] >> bit) & 1))]
+    for j in range(1, len(SCHEDULE)):
+        before = vdd * ((SCHEDULE[j - 1] >> bit) & 1)
+        after = vdd * ((SCHEDULE[j] >> bit) & 1)
+        if before != after:
+            points += [(j * WINDOW, before), (j * WINDOW + edge, after)]
+    return " ".join(f"{t!r} {v!r}" for t, v in points)
+
+
+def transistors(folder, vdd):
+    lines = ["vdd vdd 0 {vdd}", f"xdet in 0 detector q_e=1600 t_hit={T_THR!r} ileak=1e-10"]
+    control = ["save v(x1.din) v(hit)", "tran 0.1n 400n 0 2n", "write thr.raw v(x1.din) v(hit)"]
+    ngspice(folder, "thr", deck("thr", 8, lines, control, bench="model"))
+    thr = rawfile.read_plot(folder / "thr.raw")
+    base, a_din, _ = measure.pulse(thr.scale, thr["v(x1.din)"], T_THR)
+    vth = base + a_din / 2
+    hits = train_hits()
+    stop = len(SCHEDULE) * WINDOW
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xdet in 0 detector q_e=0 ileak=1e-10",
+        f"ihits in 0 pwl({hit_pwl(hits)})",
+        f"vbrk nbrk 0 pwl({breakpoints(*[(t - 10e-9, t + TOT_WINDOW) for t, _ in hits])})",
+        "rbrk nbrk 0 1k",
+    ]
+    control = [f"alter vth = {vth!r}"]
+    control += [f"alter @vt{b}[pwl] = [ {bit_pwl(b, vdd)} ]" for b in range(4)]
+    control += [
+        "save v(x1.din) v(hit) i(v.x1.viref) i(v.x1.vie)",
+        f"tran 1n {stop!r} 0 20n",
+        "let iref = i(v.x1.viref)",
+        "let ic = i(v.x1.vie)",
+        "write train.raw v(x1.din) v(hit) iref ic",
+    ]
+    ngspice(folder, "train", deck("train", 8, lines, control, bench="model"))
+    plot = rawfile.read_plot(folder / "train.raw")
+    t = plot.scale
+    if t[-1] < stop * 0.999:
+        raise MeasureError(f"the train stopped at {t[-1] * 1e6:.2f} us of {stop * 1e6:.2f} us")
+    tots = tots_of(t, plot["v(hit)"], vdd, hits, "transistors")
+    out = {}
+    for j, code in enumerate(SCHEDULE):
+        for k, q in enumerate(CHARGES):
+            out[(q, code)] = tots[j * len(CHARGES) + k]
+    iref, ic = currents(plot, HIT_AT[0] - 15e-9, HIT_AT[0])
+    return out, vth, a_din, iref, ic
+
+
+def main():
+    folder = design.run_dir()
+    vdd = design.vdd()
+    ut = fit.thermal_voltage(design.temp())
+    spiceinit(folder)
+    osdi = compile_model(folder)
+    point, acdata = opac(folder)
+    fb, nut, csv, tau_sf = fbdc(folder, point, vdd, ut)
+    csa = csadc(folder, point, fb[8]["ils"])
+    ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf)
+    ac["csv"], ac["tau_sf"] = csv, tau_sf
+    dsc = disc(folder, vdd)
+    model, vth_m, a_din_m = model_runs(
+        folder, osdi, lambda code: model_params(code, ac, fb, nut, csa, dsc, vdd, ut), vdd)
+    tran, vth_t, a_din_t, iref, ic = transistors(folder, vdd)
+
+    errs = {key: fit.error_pct(model[key], tran[key]) for key in tran}
+    emit("tot_model_ns", model[(1600, 8)] * 1e9)
+    emit("tot_tran_ns", tran[(1600, 8)] * 1e9)
+    emit("tot_err_pct", errs[(1600, 8)])
+    for q in CHARGES:
+        for code in CODES:
+            emit(f"tot_model_ns_q{q}_c{code}", model[(q, code)] * 1e9)
+            emit(f"tot_tran_ns_q{q}_c{code}", tran[(q, code)] * 1e9)
+            emit(f"tot_err_pct_q{q}_c{code}", errs[(q, code)])
+    emit("tot_err_worst_pct", max(errs.values()))
+    # the block runs' figures, the model's parameters
+    emit("cf_ff", ac["cf"] * 1e15)
+    emit("cin_ff", ac["cin"] * 1e15)
+    emit("a0", ac["b"][0])
+    emit("a_fit_err_pct", ac["a_fit_err"] * 100)
+    emit("ks", ac["ks"])
+    emit("tau_s_ns", ac["tau_s"] * 1e9)
+    emit("a0_dc", csa["a0_dc"])
+    emit("room_mv", csa["room"] * 1e3)
+    emit("soft_mv", csa["soft"] * 1e3)
+    emit("rest", csa["rest"])
+    emit("ib0_na", csa["ib0"] * 1e9)
+    for code in CODES:
+        emit(f"inet_na_c{code}", fb[code]["inet"] * 1e9)
+        emit(f"lam_per_v_c{code}", fb[code]["lam"])
+    emit("nut_mv", nut * 1e3)
+    emit("beta", 1 - ac["share"])
+    emit("tau_ifb_ns", ac["tau_ifb"] * 1e9)
+    emit("ck_ff", ac["tau_ifb"] * fb[8]["inet"] / nut * 1e15)
+    emit("g_ac_ns", ac["g_ac"] * 1e9)
+    emit("csv_ff", ac["csv"] * 1e15)
+    emit("tau_sf_ns", ac["tau_sf"] * 1e9)
+    emit("gsf", ac["gsf"])
+    emit("tau_hp_us", ac["tau_hp"] * 1e6)
+    emit("vrise_mv", dsc["vrise"] * 1e3)
+    emit("vhys_mv", dsc["vhys"] * 1e3)
+    emit("disc_delay_rise_ns", dsc["delay_r"] * 1e9)
+    emit("disc_delay_fall_ns", dsc["delay_f"] * 1e9)
+    emit("din_amp_model_mv", a_din_m * 1e3)
+    emit("din_amp_tran_mv", a_din_t * 1e3)
+    emit("iref_na", iref)
+    emit("ic_ua", ic)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as err:
+        print(f"error: model: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,189 @@
+"""The model bench's fits and reading (arutrim/fit.py, arutrim/model.py) on synthetic data with known
+answers; no simulator runs."""
+import numpy as np
+import pytest
+
+from arutrim import MeasureError, fit, model
+
+UT = fit.thermal_voltage(27.0)
+
+
+def test_thermal_voltage():
+    assert fit.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+
+
+def test_mirror_current_known():
+    vsd = np.linspace(-0.01, 0.3, 200)
+    ids = np.abs(4.9e-9 * (1 - np.exp(-vsd / UT)) * (1 + 0.05 * vsd))
+    inet, lam = fit.mirror_current(vsd, ids, UT)
+    assert inet == pytest.approx(4.9e-9, rel=1e-6)
+    assert lam == pytest.approx(0.05, rel=1e-4)
+
+
+def test_mirror_current_too_few_points():
+    with pytest.raises(MeasureError):
+        fit.mirror_current([-0.01, 0.0, 0.01], [1e-9, 0, 1e-9], UT)
+
+
+def test_mirror_current_nan_fails():
+    vsd = np.linspace(0, 0.3, 50)
+    ids = 1e-9 * (1 - np.exp(-vsd / UT))
+    ids[10] = np.nan
+    with pytest.raises(MeasureError):
+        fit.mirror_current(vsd, ids, UT)
+
+
+def test_gate_slope():
+    nut = 0.034
+    i0, i1 = 3.3e-9, 6.2e-9
+    v0 = 0.27
+    v1 = v0 + nut * np.log(i1 / i0)
+    assert fit.gate_slope(i0, v0, i1, v1) == pytest.approx(nut, rel=1e-9)
+    with pytest.raises(MeasureError):
+        fit.gate_slope(i1, v1, i0, v0)          # currents in the wrong order
+    with pytest.raises(MeasureError):
+        fit.gate_slope(i0, v1, i1, v0)          # V_SG falling with current
+
+
+F = np.logspace(3, 9, 241)
+W = 2 * np.pi * F
+
+
+def test_lowpass_known():
+    h = 0.89 / (1 + 1j * W * 1.8e-9)
+    k, tau = fit.lowpass(F, h, 1e6, 3e8)
+    assert k == pytest.approx(0.89, rel=1e-9)
+    assert tau == pytest.approx(1.8e-9, rel=1e-9)
+
+
+def test_highpass_known():
+    h = 0.815 * 1j * W * 1.8e-6 / (1 + 1j * W * 1.8e-6)
+    g, tau = fit.highpass(F, h, 1e3, 1e7)
+    assert g == pytest.approx(0.815, rel=1e-9)
+    assert tau == pytest.approx(1.8e-6, rel=1e-9)
+
+
+def test_highpass_rejects_a_lowpass():
+    h = 1 / (1 + 1j * W * 1e-6)
+    with pytest.raises(MeasureError):
+        fit.highpass(F, h, 1e3, 1e7)
+
+
+def test_band_too_narrow():
+    with pytest.raises(MeasureError):
+        fit.lowpass(F, 1 / (1 + 1j * W * 1e-9), 1e6, 1.01e6)
+
+
+def test_input_node_known():
+    cin, gin, cf, g = 85e-15, 1.5e-6, 3.2e-15, 1.9e-7
+    a = 400 / (1 + 1j * W * 50e-9)              # any amp that follows in
+    # i = (j w cin + gin) v_in + (j w cf + g) (v_in - v_amp), v_amp = -a v_in, i = 1
+    v_in = 1 / ((1j * W * cin + gin) + (1j * W * cf + g) * (1 + a))
+    v_amp = -a * v_in
+    got = fit.input_node(F, v_in, v_amp, np.ones_like(v_in), gin, 1e6, 1e8)
+    for x, y in zip(got, (cin, cf, g)):
+        assert x == pytest.approx(y, rel=1e-6)
+
+
+def test_rational_known():
+    w0 = 2 * np.pi * 1e7
+    b = np.array([400.0, 200.0])
+    a = np.array([1.0, 12.0, 2.0])              # poles near 0.9 and 5.1 x w0 / 2 pi ... stable
+    h = fit.rational_eval(F, b, a, w0)
+    gb, ga = fit.rational(F, h, 1, 2, w0, 1e4, 5e8)
+    assert np.allclose(gb, b, rtol=1e-6)
+    assert np.allclose(ga, a, rtol=1e-6)
+
+
+def test_rational_unstable_fails():
+    w0 = 2 * np.pi * 1e7
+    x = 1j * W / w0
+    h = 100 / (1 - x)                           # a right-half-plane pole
+    with pytest.raises(MeasureError):
+        fit.rational(F, h, 0, 1, w0, 1e4, 5e8)
+
+
+def test_softclip_shape():
+    u = np.array([-0.1, 0.0, 0.05, 1.0, 2.0])
+    y = fit.softclip(u, 0.3, 0.01, 0.1)
+    assert y[0] == pytest.approx(-0.1, abs=1e-9)
+    assert y[2] == pytest.approx(0.05, abs=1e-9)
+    assert y[4] - y[3] == pytest.approx(0.1, rel=1e-6)   # slope rest above the ceiling
+    assert np.isfinite(fit.softclip(np.array([1e6]), 0.3, 1e-3)).all()
+
+
+def test_ceiling_known():
+    amp0, v0, a0 = 0.69, 0.758, 500.0
+    v_in = np.linspace(v0 - 0.004, v0 + 0.001, 1001)
+    u = -a0 * (v_in - v0)
+    amp = amp0 + fit.softclip(u, 0.25, 0.03, 0.05)
+    gv0, ga0, room, soft, rest = fit.ceiling(v_in, amp, amp0)
+    assert gv0 == pytest.approx(v0, abs=1e-7)
+    assert ga0 == pytest.approx(a0, rel=0.01)
+    assert room == pytest.approx(0.25, abs=0.01)
+    assert soft == pytest.approx(0.03, rel=0.15)
+    assert rest == pytest.approx(0.05, abs=0.01)
+
+
+def test_ceiling_amp0_outside_fails():
+    v_in = np.linspace(0.75, 0.76, 100)
+    amp = 0.9 - 10 * (v_in - 0.75)
+    with pytest.raises(MeasureError):
+        fit.ceiling(v_in, amp, 0.2)
+
+
+def test_step_delay_and_tau():
+    t = np.linspace(0, 100e-9, 10001)
+    tau = 7e-9
+    h = np.where(t < 20e-9, 0.0, 1.2 * (1 - np.exp(-(t - 20e-9) / tau)))
+    d = fit.step_delay(t, h, 20e-9, 0.6)
+    assert d == pytest.approx(tau * np.log(2), rel=1e-3)
+    assert fit.decision_tau(d) == pytest.approx(tau, rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.step_delay(t, h, 20e-9, 2.0)        # never reached
+    with pytest.raises(MeasureError):
+        fit.decision_tau(0.0)
+
+
+def test_error_pct_both_orders():
+    assert fit.error_pct(36.0, 40.0) == pytest.approx(10.0)
+    assert fit.error_pct(44.0, 40.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        fit.error_pct(1.0, 0.0)
+
+
+def test_hit_pwl_charge():
+    """The detector triangle drawn by the bench carries the charge asked for."""
+    text = model.hit_pwl([(1e-6, 1600)])
+    vals = [float(x) for x in text.split()]
+    t, i = np.array(vals[0::2]), np.array(vals[1::2])
+    q = np.trapezoid(i, t) if hasattr(np, "trapezoid") else np.trapz(i, t)
+    assert q / fit.Q_E == pytest.approx(1600, rel=1e-9)
+
+
+def test_bit_pwl_schedule():
+    """The code bits step at the windows' starts: 8 -> 0 -> 15."""
+    for bit in range(4):
+        vals = [float(x) for x in model.bit_pwl(bit, 1.2).split()]
+        t, v = np.array(vals[0::2]), np.array(vals[1::2])
+        for j, code in enumerate(model.SCHEDULE):
+            mid = (j + 0.5) * model.WINDOW
+            assert np.interp(mid, t, v) == pytest.approx(1.2 * ((code >> bit) & 1))
+
+
+def test_tots_of_reads_each_hit():
+    t = np.linspace(0, 40e-6, 400001)
+    hits = [(5e-6, 1000), (25e-6, 8000)]
+    hit = np.zeros_like(t)
+    for t0, width in ((5e-6 + 3e-9, 30e-9), (25e-6 + 3e-9, 120e-9)):
+        hit[(t >= t0) & (t < t0 + width)] = 1.2
+    tots = model.tots_of(t, hit, 1.2, hits, "synthetic")
+    assert tots[0] == pytest.approx(30e-9, abs=2e-10)
+    assert tots[1] == pytest.approx(120e-9, abs=2e-10)
+
+
+def test_tots_of_missing_pulse_fails():
+    t = np.linspace(0, 40e-6, 40001)
+    hit = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        model.tots_of(t, hit, 1.2, [(5e-6, 1600)], "synthetic")
