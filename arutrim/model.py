@@ -180,34 +180,39 @@ def fbdc(folder, point, vdd, ut):
         at0 = int(np.argmin(np.abs(vsd)))
         out[code] = {"inet": inet, "lam": lam, "vsg": float(s[at0] - ifb[at0]), "ils": float(-ils[at0])}
     nut = fit.gate_slope(out[0]["inet"], out[0]["vsg"], out[15]["inet"], out[15]["vsg"])
-    # a step of amp at code 8 (in held): the extra current into in beyond the mirror's, from the
-    # servo's input path, and the mirror's current with its gate node's relaxation
+    # a step of amp at each code (in held): the mirror's gate node (its share beta of s's step and
+    # its relaxation, ck) and, at code 8, the extra current into in beyond the mirror's, from the
+    # servo's input path
     t_step = 10e-9
-    lines = [
-        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
-        "xfb vdd 0 in amp ifb vpb s fb",
-        "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
-        f"vin in 0 {v_in!r}",
-        f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})",
-        *code_sources(8, vdd),
-    ]
-    control = [
-        "save v(s) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vin)",
-        f"tran 0.1n {STEP_STOP!r} 0 0.5n",
-        "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
-        "let iin = i(vin)",
-        "write fbstep.raw v(s) ids iin",
-    ]
-    plot = run(folder, "fbstep", block_deck("fbstep", lines, control))[0]
-    t = plot.scale
-    if t[-1] < STEP_STOP * 0.999:
-        raise MeasureError(f"fbstep stopped at {t[-1] * 1e9:.1f} ns")
-    ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
-    iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
-    s = plot["v(s)"]
-    k0 = int(np.searchsorted(t, t_step - 1e-9))
-    extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
-    csv, tau_sf = fit.servo_coupling(t, s - s[k0], extra, t_step + 5e-9)
+    for code in CODES:
+        lines = [
+            "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+            "xfb vdd 0 in amp ifb vpb s fb",
+            "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
+            f"vin in 0 {v_in!r}",
+            f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})",
+            *code_sources(code, vdd),
+        ]
+        control = [
+            "save v(s) v(ifb) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vin)",
+            f"tran 0.1n {STEP_STOP!r} 0 0.5n",
+            "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
+            "let iin = i(vin)",
+            f"write fbstep_c{code}.raw v(s) v(ifb) ids iin",
+        ]
+        plot = run(folder, f"fbstep_c{code}", block_deck(f"fbstep code {code}", lines, control))[0]
+        t = plot.scale
+        if t[-1] < STEP_STOP * 0.999:
+            raise MeasureError(f"fbstep at code {code} stopped at {t[-1] * 1e9:.1f} ns")
+        ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
+        iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
+        s, ifb = plot["v(s)"], plot["v(ifb)"]
+        k0 = int(np.searchsorted(t, t_step - 1e-9))
+        out[code]["beta"], out[code]["ck"] = fit.gate_node(
+            t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
+        if code == 8:
+            extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
+            csv, tau_sf = fit.servo_coupling(t, s - s[k0], extra, t_step + 5e-9)
     return out, nut, csv, tau_sf
 
 
@@ -273,17 +278,13 @@ def disc(folder, vdd):
 # ---- the model's parameters from the block runs ----
 def model_params(code, ac, fb, nut, csa, dsc, vdd, ut):
     """One instance's parameters (model/arutrim_tot.va) at this code."""
-    inet8 = fb[8]["inet"]
-    # ifb against s: 1 - H = (1 - beta) j w tau / (1 + j w tau), tau = C_ifb n U_T / (K inet(8)),
-    # so C_ifb / K = tau inet(8) / n U_T, one value for every code
-    ck = ac["tau_ifb"] * inet8 / nut
     b, a = list(ac["b"]) + [0.0] * (4 - len(ac["b"])), list(ac["a"]) + [0.0] * (5 - len(ac["a"]))
     return {
         "cf": ac["cf"], "cin": ac["cin"], "ib0": csa["ib0"],
         "b0": b[0], "b1": b[1], "b2": b[2], "b3": b[3], "a1": a[1], "a2": a[2], "a3": a[3], "a4": a[4],
         "w0": A_W0, "room": csa["room"], "soft": csa["soft"], "rest": csa["rest"],
         "ks": ac["ks"], "tau_s": ac["tau_s"], "csv": ac["csv"], "tau_sf": ac["tau_sf"],
-        "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": 1 - ac["share"], "ck": ck,
+        "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": fb[code]["beta"], "ck": fb[code]["ck"],
         "gsf": ac["gsf"], "tau_hp": ac["tau_hp"], "vbl": VBL,
         "vrise": dsc["vrise"], "vhys": dsc["vhys"], "tau_r": dsc["tau_r"], "tau_f": dsc["tau_f"], "vdd": vdd,
     }
@@ -457,9 +458,11 @@ def main():
         emit(f"inet_na_c{code}", fb[code]["inet"] * 1e9)
         emit(f"lam_per_v_c{code}", fb[code]["lam"])
     emit("nut_mv", nut * 1e3)
-    emit("beta", 1 - ac["share"])
+    for code in CODES:
+        emit(f"beta_c{code}", fb[code]["beta"])
+        emit(f"ck_ff_c{code}", fb[code]["ck"] * 1e15)
+    emit("beta_ac", 1 - ac["share"])
     emit("tau_ifb_ns", ac["tau_ifb"] * 1e9)
-    emit("ck_ff", ac["tau_ifb"] * fb[8]["inet"] / nut * 1e15)
     emit("g_ac_ns", ac["g_ac"] * 1e9)
     emit("csv_ff", ac["csv"] * 1e15)
     emit("tau_sf_ns", ac["tau_sf"] * 1e9)

@@ -187,3 +187,45 @@ def test_tots_of_missing_pulse_fails():
     hit = np.zeros_like(t)
     with pytest.raises(MeasureError):
         model.tots_of(t, hit, 1.2, [(5e-6, 1600)], "synthetic")
+
+
+def _step(t, t0=10e-9, v=0.045, edge=1e-9):
+    return np.clip((t - t0) / edge, 0, 1) * v
+
+
+def test_lowpass_states_ramp():
+    t = np.linspace(0, 1e-6, 2001)
+    y = fit.lowpass_states(t, _step(t), 100e-9)
+    exact = 0.045 * (1 - np.exp(-(t - 11e-9) / 100e-9))
+    late = t > 50e-9
+    assert np.allclose(y[late], exact[late], atol=0.045 * 0.01)
+
+
+def test_servo_coupling_known():
+    t = np.linspace(0, 400e-9, 4001)
+    s = _step(t)
+    c, tau = 6e-15, 140e-9
+    extra = c * (s - fit.lowpass_states(t, s, tau)) / tau
+    gc, gtau = fit.servo_coupling(t, s, extra, 15e-9)
+    assert gc == pytest.approx(c, rel=0.05)
+    assert gtau == pytest.approx(tau, rel=0.05)
+
+
+def test_servo_coupling_none_fails():
+    t = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(MeasureError):
+        fit.servo_coupling(t, _step(t), -1e-9 * np.ones_like(t), 15e-9)
+
+
+def test_gate_node_known():
+    """w from the model's own gate equation on a step of s is fitted back."""
+    dt = 0.1e-9
+    t = np.arange(0, 400e-9, dt)
+    s = _step(t)
+    beta, ck, inet, nut = 0.72, 20e-15, 4.9e-9, 0.034
+    w = np.zeros_like(t)
+    for k in range(1, t.size):
+        w[k] = w[k - 1] + (1 - beta) * (s[k] - s[k - 1]) - dt * inet / ck * np.expm1(w[k - 1] / nut)
+    gbeta, gck = fit.gate_node(t, s, s - w, inet, nut, 0.0, t[-1])
+    assert gbeta == pytest.approx(beta, abs=0.011)
+    assert gck == pytest.approx(ck, rel=0.08)
