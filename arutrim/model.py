@@ -7,17 +7,19 @@ Its parameters come from block runs made here at this corner, never from the cha
 compared with:
 
 1. opac:   the channel's operating point at code 8, detector idle (100 pA), discriminator idle; then
-           .ac with 1 A injected into `in`: the input node's KCL (cin, cf and the feedback's
-           conductance), the CSA's gain in -> amp (a0, tau_a), ifb against s (beta, and the gate
-           node's pole, hence ck), din against amp (gsf, tau_hp).
+           .ac with 1 A injected into `in`: the CSA's gain in -> amp, A(s) (a rational function of
+           order 3/4), the closed-loop transimpedance (cin and cf against the model's own A), s
+           against amp (ks, tau_s), din against amp (gsf, tau_hp).
 2. fbdc:   fb + trimdac + bias as the channel biases them: `in` held at the channel's DC level, `amp`
            swept up from its DC level; the mirror output's current (PSP's ids) against V_SD at codes
-           0, 8 and 15: inet(code) and the gate's n U_T from V_SG at codes 0 and 15; the level
-           shift's current into amp.
-3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the operating input,
-           the ceiling of amp (room, soft) and the HBT's base current there (ib0).
+           0, 8 and 15: inet(code), lam, and the gate's n U_T from V_SG at codes 0 and 15; the level
+           shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
+           of the step and its relaxation (beta, ck), and at code 8 the servo input's coupling of s
+           into in (csv, tau_sf).
+3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
+           (room, soft, rest) and the HBT's base current at the operating input (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
-           stepped to 5 mV over the rising and under the falling threshold (delays -> tau_d).
+           stepped to 5 mV over the rising and under the falling threshold (delays -> tau_r, tau_f).
 5. model:  its own threshold (its 1600 e din amplitude at code 8, halved, as the channel's bench does),
            then the hits of the train below at codes 0, 8 and 15.
 6. train:  the transistors: thr (code 8, 1600 e, vth idle: vth = din baseline + half its amplitude),

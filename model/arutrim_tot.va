@@ -11,10 +11,11 @@
 // a time t0 that carry no physics), so each equation below is written as it reads.
 //
 // Every parameter comes from block runs of the `model` bench at the corner it is used at
-// (arutrim/model.py): an .ac run of the blocks at the channel's operating point (cin, cf, the
-// gain A(s), ks, tau_s, beta, ck, gsf, tau_hp), a DC run of fb, trimdac and bias as the channel
-// biases them and a step of amp there (inet, lam, nut, csv, tau_sf), a DC run of csa and bias (room, soft, ib0) and a run of disc and
-// bias (vrise, vhys, tau_r, tau_f). None comes from the channel's runs that the model is compared with.
+// (arutrim/model.py): an .ac run of the blocks at the channel's operating point (the gain A(s): b0..b3,
+// a1..a4; cin, cf; ks, tau_s; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases
+// them and a step of amp there (inet, lam, nut; beta, ck; csv, tau_sf), a DC run of csa and bias
+// (room, soft, rest, ib0) and a run of disc and bias (vrise, vhys, tau_r, tau_f). None comes from
+// the channel's runs that the model is compared with.
 `include "constants.vams"
 `include "disciplines.vams"
 

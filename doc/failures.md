@@ -310,3 +310,36 @@ figures that stand.
   40 to 62 kHz and margin at least 70 deg at every corner and code, but 8000 e recovered in 6.8 us at
   slow code 0 and the 2 us baseline error 2.2 % at fast_cold code 0 (signoff sim servo, five corners,
   scratch tree). A ratio between them, with the layout's eight more units, is the next step.
+
+## Verilog-A model (helper)
+Runs: the `model` bench's block decks at tt (`signoff sim signoff/arutrim_csa.toml model --corner tt`,
+and the same decks run by hand from its run folder while fitting), schematic.
+- **A bare .op of the channel landed on the bias's off state** (iref 1 pA, `in` at -1.36 V). Cause: the
+  deck had no `vdd` source (the fixture leaves it to each deck). Fix: the deck adds it; every block run
+  checks iref and the HBT current (`check_started`), so an off bias fails the run.
+- **A one-pole CSA gain was 4x off at the pulse's frequencies.** A(f) = -v(amp)/v(in) from the .ac is
+  433 at DC but falls slowly from 30 kHz (398 at 100 kHz, 141 at 10 MHz, 35 at 100 MHz, phase near
+  -50 deg over two decades): a single-pole fit gave A0 = 105. Fix: a rational A(s) of order 3/4 fitted
+  over 10 kHz to 500 MHz (within 6.5 %), realised in the model as four states.
+- **cin, cf and an input conductance cannot be told apart from the input node's KCL.** With a
+  near-one-pole A the base conductance and the feedback conductance trade exactly; the free fit gave
+  17 uS on `in` (the HBT's r_pi is 1.6 uS) and cin from 12 to 94 fF with the band. A 17 uS conductance
+  drains several nA from `in` and shortened ToT by 9 to 35 %. Fix: the base conductance fixed to
+  ib0 / U_T (the model's base-current term), cin and cf fitted to the closed-loop transimpedance
+  against the model's own A(s) (within 6 % over 1 to 300 MHz): 70 fF and 4.07 fF at tt.
+- **ToT 30 % long with the mirror alone.** The transistors discharged about 1.4x faster at high V_SD
+  than I_net (1 - exp(-V_SD / U_T)) with the gate node's boost. A step of amp on fb + trimdac + bias
+  (in held) showed the mirror's ids as the model has it (5.29 nA against 5.42 nA at 20 ns) and 2.3 nA
+  more into `in`: the servo's input low-pass (XMf, XCsf; ~140 ns) lifts the pair's tail, whose
+  capacitance to `in` returns csv dsf/dt. Fix: that path in the model (csv 6.3 fF, tau_sf 141 ns at
+  tt, fitted to the step); ToT at 1600 e, code 8 then 5.2 % long.
+- **The gate node's small-signal share and pole were not its large-signal ones.** The .ac ifb/s gives
+  beta 0.765 and C_ifb/K 30 fF at code 8; the 45 mV step gives 0.72 and 20 fF, and they move with the
+  code (0.78 / 0.67 at codes 0 / 15: the DAC's switched drains). Fix: beta and ck per code from the
+  step: the worst error over charge and code fell from 18.5 % (3200 e, code 15) to 11.6 % (8000 e,
+  code 15), 1600 e code 8 3.6 % (dev run, tt).
+- **A smoothly switched decision time constant stalled the solver** ('timestep too small' at the
+  8000 e hit): tau_d ddt(h) with tau_d a function of h made OpenVAF's implicit equation ill-posed.
+  Fix: dh/dt = (dec - h) / tau_d, the derivative alone on the node.
+- **Model states scaled by 1 pF had gmin-sized currents** (the DC point of the gain's states shifted
+  amp by 3.6 mV). Fix: every state's equation scaled by 1 uS (and 1 ns where it is a rate).
