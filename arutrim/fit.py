@@ -305,3 +305,16 @@ def gate_node(t, s, ifb, inet, nut, t_from, t_to):
         err += (w - wg[k + 1]) ** 2
     i = int(np.argmin(err))
     return float(betas[i]), float(cks[i])
+
+
+def pad_order(b, a, nnum, nden, far=300.0):
+    """The same H(x) with numerator and denominator multiplied by (1 + x / far) until their orders
+    reach nnum and nden (a pole and a zero that cancel, far above the fitted band): the model's
+    fixed-order states stay a proper ODE."""
+    b, a = np.asarray(b, dtype=float), np.asarray(a, dtype=float)
+    if len(b) - 1 > nnum or len(a) - 1 > nden or (nden - len(a)) != (nnum - len(b)):
+        raise MeasureError("pad_order: orders do not fit the model's")
+    while len(a) - 1 < nden:
+        b = np.convolve(b, [1.0, 1.0 / far])
+        a = np.convolve(a, [1.0, 1.0 / far])
+    return b, a

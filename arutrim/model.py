@@ -52,8 +52,8 @@ VBL = 0.5                      # the fixture's vbl (bench/fixture.spice)
 Q_E = 1.602176634e-19
 TR, TF = 0.1e-9, 1e-9          # the detector's triangle (bench/detector.spice)
 AC_BAND_IN = (1e6, 300e6)      # closed-loop transimpedance: above the servo, up to the edge's band
-AC_BAND_A = (1e4, 500e6)       # CSA gain: a rational function of order A_ORDER
-A_ORDER = (3, 4)
+AC_BAND_A = (1e4, 500e6)       # CSA gain: a rational function, candidates (orders, top of band)
+A_FITS = [(3, 4, 500e6), (3, 4, 1e9), (2, 3, 300e6), (3, 4, 300e6), (2, 3, 500e6), (1, 2, 300e6)]
 A_W0 = 2 * np.pi * 10e6
 AC_BAND_S = (1e6, 300e6)       # s against amp: the level shift's pole
 AC_BAND_IFB = (1e5, 300e6)     # ifb against s: bootstrap share and the gate node's pole
@@ -139,10 +139,23 @@ def ac_params(data, gin, csv, tau_sf):
     f = data["f"]
     v_in, v_amp, v_s, v_ifb, v_din = (data[k] for k in ("in", "x1.amp", "x1.s", "x1.ifb", "x1.din"))
     p = {}
-    p["b"], p["a"] = fit.rational(f, -v_amp / v_in, A_ORDER[0], A_ORDER[1], A_W0, *AC_BAND_A)
+    # A(s): the first stable fit of the candidates with the least error over 10 kHz to 300 MHz
+    meas = -v_amp / v_in
+    judge = (f >= 1e4) & (f <= 300e6)
+    best = None
+    for nnum, nden, hi in A_FITS:
+        try:
+            b, a = fit.rational(f, meas, nnum, nden, A_W0, AC_BAND_A[0], hi)
+        except MeasureError:
+            continue
+        err = float(np.max(np.abs(fit.rational_eval(f, b, a, A_W0) / meas - 1)[judge]))
+        if best is None or err < best[0]:
+            best = (err, b, a)
+    if best is None or best[0] > 0.2:
+        raise MeasureError("no stable rational fit of the CSA's gain within 20 %")
+    p["a_fit_err"] = best[0]
+    p["b"], p["a"] = fit.pad_order(best[1], best[2], 3, 4)
     gain = fit.rational_eval(f, p["b"], p["a"], A_W0)
-    band = (f >= AC_BAND_A[0]) & (f <= AC_BAND_A[1])
-    p["a_fit_err"] = float(np.max(np.abs(gain / (-v_amp / v_in) - 1)[band]))
     # the source injects 1 A into in: v_amp is the transimpedance; the servo input's coupling
     # (fbstep) is a known further current into in
     y_sv = csv * 2j * np.pi * f * (v_s / v_amp) / (1 + 2j * np.pi * f * tau_sf)

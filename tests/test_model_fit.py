@@ -229,3 +229,14 @@ def test_gate_node_known():
     gbeta, gck = fit.gate_node(t, s, s - w, inet, nut, 0.0, t[-1])
     assert gbeta == pytest.approx(beta, abs=0.011)
     assert gck == pytest.approx(ck, rel=0.08)
+
+
+def test_pad_order_keeps_h():
+    w0 = 2 * np.pi * 1e7
+    b, a = np.array([400.0, 200.0]), np.array([1.0, 12.0, 2.0])
+    pb, pa = fit.pad_order(b, a, 3, 4)
+    assert len(pb) == 4 and len(pa) == 5
+    f = np.logspace(3, 9, 50)
+    assert np.allclose(fit.rational_eval(f, pb, pa, w0), fit.rational_eval(f, b, a, w0), rtol=1e-12)
+    with pytest.raises(MeasureError):
+        fit.pad_order(np.ones(5), a, 3, 4)
