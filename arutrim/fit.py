@@ -318,3 +318,32 @@ def pad_order(b, a, nnum, nden, far=300.0):
         b = np.convolve(b, [1.0, 1.0 / far])
         a = np.convolve(a, [1.0, 1.0 / far])
     return b, a
+
+
+def two_lowpass(t, x, y, t_from):
+    """y = k1 LP(x, tau1) + k2 LP(x, tau2): a fast and a slow path from x to y (tau1 < tau2), fitted
+    after t_from (grids of tau1 and tau2, k1 and k2 by linear least squares).
+    Returns (k1, tau1, k2, tau2)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    _finite(t, x, y)
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("two_lowpass: fewer than 10 points after t_from")
+    taus1 = np.geomspace(0.1e-9, 10e-9, 30)
+    taus2 = np.geomspace(10e-9, 3e-6, 40)
+    lp1 = {tau: lowpass_states(t, x, tau)[keep] for tau in taus1}
+    lp2 = {tau: lowpass_states(t, x, tau)[keep] for tau in taus2}
+    best = None
+    for t1 in taus1:
+        for t2 in taus2:
+            m = np.stack([lp1[t1], lp2[t2]], 1)
+            (k1, k2), *_ = np.linalg.lstsq(m, y[keep], rcond=None)
+            err = float(np.sum((m @ [k1, k2] - y[keep]) ** 2))
+            if best is None or err < best[0]:
+                best = (err, k1, t1, k2, t2)
+    _, k1, t1, k2, t2 = best
+    if not k1 + k2 > 0:
+        raise MeasureError("two_lowpass: no positive gain from x to y")
+    return float(k1), float(t1), float(k2), float(t2)

@@ -8,14 +8,14 @@ compared with:
 
 1. opac:   the channel's operating point at code 8, detector idle (100 pA), discriminator idle; then
            .ac with 1 A injected into `in`: the CSA's gain in -> amp, A(s) (a rational function of
-           order 3/4), the closed-loop transimpedance (cin and cf against the model's own A), s
-           against amp (ks, tau_s), din against amp (gsf, tau_hp).
+           order 3/4), the closed-loop transimpedance (cin and cf against the model's own A), din
+           against amp (gsf, tau_hp).
 2. fbdc:   fb + trimdac + bias as the channel biases them: `in` held at the channel's DC level, `amp`
            swept up from its DC level; the mirror output's current (PSP's ids) against V_SD at codes
            0, 8 and 15: inet(code), lam, and the gate's n U_T from V_SG at codes 0 and 15; the level
            shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
-           of the step and its relaxation (beta, ck), and at code 8 the servo input's coupling of s
-           into in (csv, tau_sf).
+           of the step and its relaxation (beta, ck), and at code 8 s's fast and slow paths from amp
+           (ks1, tau_s1, ks2, tau_s2) and the servo input's coupling of s into in (csv, tau_sf).
 3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
            (room, soft, rest) and the HBT's base current at the operating input (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
@@ -55,7 +55,6 @@ AC_BAND_IN = (1e6, 300e6)      # closed-loop transimpedance: above the servo, up
 AC_BAND_A = (1e4, 500e6)       # CSA gain: a rational function, candidates (orders, top of band)
 A_FITS = [(3, 4, 500e6), (3, 4, 1e9), (2, 3, 300e6), (3, 4, 300e6), (2, 3, 500e6), (1, 2, 300e6)]
 A_W0 = 2 * np.pi * 10e6
-AC_BAND_S = (1e6, 300e6)       # s against amp: the level shift's pole
 AC_BAND_IFB = (1e5, 300e6)     # ifb against s: bootstrap share and the gate node's pole
 AC_BAND_HP = (1e3, 10e6)       # din against amp: follower gain and high pass
 STEP_V = 0.045                 # fbstep: amp's step (about the 1600 e amplitude) and the run's length
@@ -160,7 +159,6 @@ def ac_params(data, gin, csv, tau_sf):
     # (fbstep) is a known further current into in
     y_sv = csv * 2j * np.pi * f * (v_s / v_amp) / (1 + 2j * np.pi * f * tau_sf)
     p["cin"], p["cf"], p["g_ac"] = fit.transimpedance(f, v_amp, gain, gin, *AC_BAND_IN, y_extra=y_sv)
-    p["ks"], p["tau_s"] = fit.lowpass(f, v_s / v_amp, *AC_BAND_S)
     p["share"], p["tau_ifb"] = fit.highpass(f, 1 - v_ifb / v_s, *AC_BAND_IFB)
     p["gsf"], p["tau_hp"] = fit.highpass(f, v_din / v_amp, *AC_BAND_HP)
     return p
@@ -228,7 +226,9 @@ def fbdc(folder, point, vdd, ut):
         if code == 8:
             extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
             csv, tau_sf = fit.servo_coupling(t, s - s[k0], extra, t_step + 5e-9)
-    return out, nut, csv, tau_sf
+            amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
+            level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
+    return out, nut, csv, tau_sf, level
 
 
 # ---- 3. the CSA's DC transfer: ceiling and base current ----
@@ -298,7 +298,7 @@ def model_params(code, ac, fb, nut, csa, dsc, vdd, ut):
         "cf": ac["cf"], "cin": ac["cin"], "ib0": csa["ib0"],
         "b0": b[0], "b1": b[1], "b2": b[2], "b3": b[3], "a1": a[1], "a2": a[2], "a3": a[3], "a4": a[4],
         "w0": A_W0, "room": csa["room"], "soft": csa["soft"], "rest": csa["rest"],
-        "ks": ac["ks"], "tau_s": ac["tau_s"], "csv": ac["csv"], "tau_sf": ac["tau_sf"],
+        "ks1": ac["ks1"], "tau_s1": ac["tau_s1"], "ks2": ac["ks2"], "tau_s2": ac["tau_s2"], "csv": ac["csv"], "tau_sf": ac["tau_sf"],
         "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": fb[code]["beta"], "ck": fb[code]["ck"],
         "gsf": ac["gsf"], "tau_hp": ac["tau_hp"], "vbl": VBL,
         "vrise": dsc["vrise"], "vhys": dsc["vhys"], "tau_r": dsc["tau_r"], "tau_f": dsc["tau_f"], "vdd": vdd,
@@ -438,10 +438,11 @@ def main():
     spiceinit(folder)
     osdi = compile_model(folder)
     point, acdata = opac(folder)
-    fb, nut, csv, tau_sf = fbdc(folder, point, vdd, ut)
+    fb, nut, csv, tau_sf, level = fbdc(folder, point, vdd, ut)
     csa = csadc(folder, point, fb[8]["ils"])
     ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf)
     ac["csv"], ac["tau_sf"] = csv, tau_sf
+    ac["ks1"], ac["tau_s1"], ac["ks2"], ac["tau_s2"] = level
     dsc = disc(folder, vdd)
     model, vth_m, a_din_m = model_runs(
         folder, osdi, lambda code: model_params(code, ac, fb, nut, csa, dsc, vdd, ut), vdd)
@@ -462,8 +463,10 @@ def main():
     emit("cin_ff", ac["cin"] * 1e15)
     emit("a0", ac["b"][0])
     emit("a_fit_err_pct", ac["a_fit_err"] * 100)
-    emit("ks", ac["ks"])
-    emit("tau_s_ns", ac["tau_s"] * 1e9)
+    emit("ks1", ac["ks1"])
+    emit("tau_s1_ns", ac["tau_s1"] * 1e9)
+    emit("ks2", ac["ks2"])
+    emit("tau_s2_ns", ac["tau_s2"] * 1e9)
     emit("a0_dc", csa["a0_dc"])
     emit("room_mv", csa["room"] * 1e3)
     emit("soft_mv", csa["soft"] * 1e3)

@@ -12,8 +12,8 @@
 //
 // Every parameter comes from block runs of the `model` bench at the corner it is used at
 // (arutrim/model.py): an .ac run of the blocks at the channel's operating point (the gain A(s): b0..b3,
-// a1..a4; cin, cf; ks, tau_s; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases
-// them and a step of amp there (inet, lam, nut; beta, ck; csv, tau_sf), a DC run of csa and bias
+// a1..a4; cin, cf; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases
+// them and a step of amp there (inet, lam, nut; beta, ck; ks1, tau_s1, ks2, tau_s2; csv, tau_sf), a DC run of csa and bias
 // (room, soft, rest, ib0) and a run of disc and bias (vrise, vhys, tau_r, tau_f). None comes from
 // the channel's runs that the model is compared with.
 `include "constants.vams"
@@ -22,7 +22,7 @@
 module arutrim_tot(in, vth, din, hit);
     inout in, vth, din, hit;
     electrical in, vth, din, hit;
-    electrical amp, s, sf, w, y, h, z1, z2, z3, z4;
+    electrical amp, s1, s2, sf, w, y, h, z1, z2, z3, z4;
 
     // --- CSA ---------------------------------------------------------------------------------
     parameter real cf = 3.6e-15 from (0:inf);     // feedback capacitance in -> amp (cap_cmim, mirror)
@@ -37,8 +37,10 @@ module arutrim_tot(in, vth, din, hit);
     parameter real soft = 0.02 from (0:inf);      // width of the ceiling's knee
     parameter real rest = 0 from [0:1);           // slope of amp against u above the ceiling
     // --- feedback: level shift and trimmed PMOS mirror in weak inversion -------------------------
-    parameter real ks = 1 from (0:inf);           // s follows amp by ks ...
-    parameter real tau_s = 1e-9 from (0:inf);     // ... behind the pole of s's capacitance
+    parameter real ks1 = 0.9 from [0:inf);        // s follows amp by ks1 behind tau_s1 (s's own
+    parameter real tau_s1 = 2e-9 from (0:inf);    // capacitance on the level shift's rhigh) ...
+    parameter real ks2 = 0.1 from [0:inf);        // ... and by ks2 behind tau_s2 (the servo's
+    parameter real tau_s2 = 60e-9 from (0:inf);   // input low pass loading s)
     parameter real inet = 5e-9 from (0:inf);      // mirror output's saturated current at this code
     parameter real lam = 0;                       // its slow rise with V_SD (DIBL), per volt
     parameter real nut = 0.035 from (0:inf);      // n U_T of the mirror's gate (V_SG per e-fold)
@@ -63,15 +65,21 @@ module arutrim_tot(in, vth, din, hit);
     parameter real t0 = 1e-9;
     parameter real tau_o = 20e-12;
 
-    real ut, vsd, iout, dib, u, x, arg, dec, tau_d;
+    real ut, vs_, vsd, iout, dib, u, x, arg, dec, tau_d;
 
     analog begin
         ut = $vt;
 
+        // Level shift: s follows amp through the rhigh along a fast and a slow path:
+        //   s = ks1 s1 + ks2 s2,   tau_s1 ds1/dt = amp - s1,   tau_s2 ds2/dt = amp - s2
+        I(s1) <+ g0 * (tau_s1 * ddt(V(s1)) + V(s1) - V(amp));
+        I(s2) <+ g0 * (tau_s2 * ddt(V(s2)) + V(s2) - V(amp));
+        vs_ = ks1 * V(s1) + ks2 * V(s2);
+
         // Mirror output (weak inversion, bulk on its source s): the saturated current inet, raised
         // by the gate's excess drive w, times the drain knee 1 - exp(-V_SD / U_T) and its slow rise
         // (1 + lam V_SD); V_SD = V(s) - V(in) (excursions: 0 at DC, where the servo holds it).
-        vsd = V(s) - V(in);
+        vsd = vs_ - V(in);
         iout = inet * limexp(V(w) / nut) * (1 - limexp(-vsd / ut)) * (1 + lam * vsd);
 
         // Base-current change: the servo holds the DC base current ib0 and is slow against a hit,
@@ -80,7 +88,7 @@ module arutrim_tot(in, vth, din, hit);
 
         // The servo's input: its pair senses sf, s low-passed (tau_sf dsf/dt = s - sf); the pair's
         // tail follows sf and its capacitance to in returns csv dsf/dt into in on a hit.
-        I(sf) <+ g0 * (tau_sf * ddt(V(sf)) + V(sf) - V(s));
+        I(sf) <+ g0 * (tau_sf * ddt(V(sf)) + V(sf) - vs_);
 
         // Charge at in (KCL): the detector's current (the bench's source), the input capacitance, the
         // feedback capacitance to amp, the mirror's return, the servo input's coupling and the
@@ -103,15 +111,11 @@ module arutrim_tot(in, vth, din, hit);
         x = (u - room) / soft;
         I(amp) <+ g0 * (tau_o * ddt(V(amp)) + V(amp) - (u - (1 - rest) * soft * (max(x, 0) + ln(1 + exp(-abs(x))))));
 
-        // Level shift: s follows amp through the rhigh, behind the pole of s's capacitance:
-        //   tau_s ds/dt = ks amp - s
-        I(s) <+ g0 * (tau_s * ddt(V(s)) + V(s) - ks * V(amp));
-
         // Gate node ifb of the mirror: on a fast step of s it follows by the share beta (its
         // capacitance to s against that to ground), so the mirror's V_SG gains w; the K diode
         // units then carry K inet exp(w / nut) against the DAC's K inet and pull w back:
         //   dw/dt = (1 - beta) ds/dt - (inet / ck) (exp(w / nut) - 1)
-        I(w) <+ g0 * t0 * (ddt(V(w) - (1 - beta) * V(s)) + (inet / ck) * (limexp(V(w) / nut) - 1));
+        I(w) <+ g0 * t0 * (ddt(V(w) - (1 - beta) * vs_) + (inet / ck) * (limexp(V(w) / nut) - 1));
 
         // Follower and high pass: din = vbl + gsf V(amp) - y, y the high pass's low-passed part:
         //   tau_hp dy/dt = gsf V(amp) - y

@@ -240,3 +240,14 @@ def test_pad_order_keeps_h():
     assert np.allclose(fit.rational_eval(f, pb, pa, w0), fit.rational_eval(f, b, a, w0), rtol=1e-12)
     with pytest.raises(MeasureError):
         fit.pad_order(np.ones(5), a, 3, 4)
+
+
+def test_two_lowpass_known():
+    t = np.linspace(0, 400e-9, 4001)
+    x = _step(t)
+    y = 0.89 * fit.lowpass_states(t, x, 1.7e-9) + 0.1 * fit.lowpass_states(t, x, 60e-9)
+    k1, t1, k2, t2 = fit.two_lowpass(t, x, y, 0.0)
+    assert k1 == pytest.approx(0.89, rel=0.03)
+    assert k2 == pytest.approx(0.10, rel=0.15)
+    assert t1 == pytest.approx(1.7e-9, rel=0.15)
+    assert t2 == pytest.approx(60e-9, rel=0.15)
