@@ -116,11 +116,13 @@ def softclip(u, room, soft, rest=0.0):
     return u - (1 - rest) * soft * (np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x))))
 
 
-def ceiling(v_in, amp, amp0, top=0.45):
+def ceiling(v_in, amp, amp0, top=0.45, umax=1.0, gain=None):
     """The CSA's DC transfer amp(V_in) near and above its DC level amp0: the operating input v0 where
     amp = amp0 (interpolated on the falling curve), the local gain a0 = -d amp / d V_in there, and the
     ceiling (room, soft, rest) of softclip fitted to amp - amp0 against u = -a0 (V_in - v0) for
-    amp - amp0 up to top (grid over room and soft, rest by linear least squares).
+    amp - amp0 up to top and u up to umax, the knee's region (grid over room and soft, rest by linear
+    least squares). With gain given (the model's own DC gain), u = -gain (V_in - v0) instead, so that
+    the model reaches the ceiling at the input voltage where the CSA does.
     Returns (v0, a0, room, soft, rest)."""
     v_in = np.asarray(v_in, dtype=float)
     amp = np.asarray(amp, dtype=float)
@@ -134,13 +136,13 @@ def ceiling(v_in, amp, amp0, top=0.45):
     a0 = -(amp[i + 1] - amp[i]) / (v_in[i + 1] - v_in[i])
     if not a0 > 1:
         raise MeasureError(f"ceiling: gain {a0:.3g} at the operating point is not above 1")
-    u = -a0 * (v_in - v0)
+    u = -(a0 if gain is None else gain) * (v_in - v0)
     y = amp - amp0
-    keep = (y > -0.05) & (y < top)
+    keep = (y > -0.05) & (y < top) & (u < umax)
     u, y = u[keep], y[keep]
     if u.size < 10:
         raise MeasureError("ceiling: fewer than 10 points of the transfer curve in range")
-    if u.max() < 2 * y.max():
+    if u.max() < 1.5 * y.max():
         raise MeasureError("ceiling: the sweep does not reach past the ceiling")
     best = None
     for room in np.linspace(0.02, top, 200):

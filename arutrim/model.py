@@ -232,7 +232,7 @@ def fbdc(folder, point, vdd, ut):
 
 
 # ---- 3. the CSA's DC transfer: ceiling and base current ----
-def csadc(folder, point, ils):
+def csadc_deck(point, ils):
     v_in, amp0 = point["in"], point["x1.amp"]
     lines = [
         "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
@@ -246,15 +246,27 @@ def csadc(folder, point, ils):
         "let ib = -i(vin)",
         "write csadc.raw v(amp) ib",
     ]
-    plot = run(folder, "csadc", block_deck("csadc", lines, control))[0]
+    return block_deck("csadc", lines, control)
+
+
+def csadc(folder, point, ils):
+    """The CSA's DC transfer: the operating input v0 (where amp is at its DC level), the gain there
+    and the HBT's base current there (ib0); the curve is kept for the ceiling's fit."""
+    plot = run(folder, "csadc", csadc_deck(point, ils))[0]
     vin = plot.scale.real
     amp = plot["v(amp)"]
     ib = plot["ib"] if "ib" in plot else plot["i(ib)"]
-    v0, a0, room, soft, rest = fit.ceiling(vin, amp, amp0)
+    v0, a0 = fit.ceiling(vin, amp, point["x1.amp"])[:2]
     ib0 = float(np.interp(v0, vin, ib))
     if not ib0 > 0:
         raise MeasureError(f"csadc: base current {ib0:.3g} A at the operating input is not positive")
-    return {"a0_dc": a0, "room": room, "soft": soft, "rest": rest, "ib0": ib0, "v0": v0}
+    return {"vin": vin, "amp": amp, "amp0": point["x1.amp"], "a0_dc": a0, "ib0": ib0, "v0": v0}
+
+
+def csa_ceiling(csa, gain):
+    """The ceiling of amp (room, soft, rest) against u = -gain (V_in - v0), gain the model's own."""
+    _, _, csa["room"], csa["soft"], csa["rest"] = fit.ceiling(csa["vin"], csa["amp"], csa["amp0"], gain=gain)
+    return csa
 
 
 # ---- 4. the discriminator's thresholds and delay ----
@@ -441,6 +453,7 @@ def main():
     fb, nut, csv, tau_sf, level = fbdc(folder, point, vdd, ut)
     csa = csadc(folder, point, fb[8]["ils"])
     ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf)
+    csa = csa_ceiling(csa, ac["b"][0])
     ac["csv"], ac["tau_sf"] = csv, tau_sf
     ac["ks1"], ac["tau_s1"], ac["ks2"], ac["tau_s2"] = level
     dsc = disc(folder, vdd)
