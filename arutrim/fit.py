@@ -142,7 +142,7 @@ def ceiling(v_in, amp, amp0, top=0.45, umax=1.0, gain=None):
     u, y = u[keep], y[keep]
     if u.size < 10:
         raise MeasureError("ceiling: fewer than 10 points of the transfer curve in range")
-    if u.max() < 1.5 * y.max():
+    if u.max() < 1.2 * y.max():
         raise MeasureError("ceiling: the sweep does not reach past the ceiling")
     best = None
     for room in np.linspace(0.02, top, 200):

@@ -263,8 +263,10 @@ def csadc(folder, point, ils):
     return {"vin": vin, "amp": amp, "amp0": point["x1.amp"], "a0_dc": a0, "ib0": ib0, "v0": v0}
 
 
-def csa_ceiling(csa, gain):
-    """The ceiling of amp (room, soft, rest) against u = -gain (V_in - v0), gain the model's own."""
+def csa_ceiling(csa, gain=None):
+    """The ceiling of amp (room, soft, rest) against u = -gain (V_in - v0); by default the DC
+    transfer's own gain at v0 (the .ac fit's DC gain differs from it by up to a few times at fast,
+    where the knee is under 1 mV of V_in wide)."""
     _, _, csa["room"], csa["soft"], csa["rest"] = fit.ceiling(csa["vin"], csa["amp"], csa["amp0"], gain=gain)
     return csa
 
@@ -453,7 +455,7 @@ def main():
     fb, nut, csv, tau_sf, level = fbdc(folder, point, vdd, ut)
     csa = csadc(folder, point, fb[8]["ils"])
     ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf)
-    csa = csa_ceiling(csa, ac["b"][0])
+    csa = csa_ceiling(csa, None)
     ac["csv"], ac["tau_sf"] = csv, tau_sf
     ac["ks1"], ac["tau_s1"], ac["ks2"], ac["tau_s2"] = level
     dsc = disc(folder, vdd)
