@@ -254,32 +254,47 @@ def lowpass_states(t, x, tau):
     return y
 
 
-def servo_coupling(t, s, extra, t_from):
-    """The servo's input path couples s into in: its low-pass sf (tau_sf dsf/dt = s - sf) moves the
-    pair's tail, whose capacitance to in returns i = c_sv dsf/dt. Fitted to the extra current into
-    in (beyond the mirror's) after a step of s, from t_from on: tau_sf by a grid, c_sv by linear least
-    squares. Returns (c_sv, tau_sf)."""
-    t = np.asarray(t, dtype=float)
-    s = np.asarray(s, dtype=float)
-    extra = np.asarray(extra, dtype=float)
-    _finite(t, s, extra)
-    keep = t >= t_from
-    if np.count_nonzero(keep) < 10:
-        raise MeasureError("servo_coupling: fewer than 10 points after t_from")
+def servo_response(t, s, extra, t_from, vlins=(None,)):
+    """The servo's input path on a step of s (in held). Its low-pass sf (tau_sf dsf/dt = s - sf)
+    moves the pair's tail, whose capacitance to in returns c_sv dsf/dt; the pair's imbalance, up to
+    its linear range vlin, is integrated onto the servo's output device, which returns
+    k_sv integral of vlin tanh(sf / vlin) dt:
+        extra = c_sv dsf/dt + k_sv integral vlin tanh(sf / vlin) dt
+    t, s and extra are lists of runs (steps of different size), fitted together after t_from: tau_sf
+    and vlin by grids, c_sv and k_sv by linear least squares. vlin None means a linear integrator.
+    Returns (c_sv, tau_sf, k_sv, vlin)."""
+    runs = []
+    for tt, ss, ee in zip(t, s, extra):
+        tt, ss, ee = (np.asarray(x, dtype=float) for x in (tt, ss, ee))
+        _finite(tt, ss, ee)
+        keep = tt >= t_from
+        if np.count_nonzero(keep) < 10:
+            raise MeasureError("servo_response: fewer than 10 points after t_from")
+        runs.append((tt, ss, ee, keep))
     best = None
-    for tau in np.geomspace(5e-9, 5e-6, 150):
-        rate = (s - lowpass_states(t, s, tau)) / tau
-        r, e = rate[keep], extra[keep]
-        den = float(np.dot(r, r))
-        if den <= 0:
-            continue
-        c = float(np.dot(r, e) / den)
-        err = float(np.sum((c * r - e) ** 2))
-        if best is None or err < best[0]:
-            best = (err, c, tau)
+    for tau in np.geomspace(5e-9, 5e-6, 100):
+        lps = [lowpass_states(tt, ss, tau) for tt, ss, _, _ in runs]
+        for vlin in vlins:
+            rows, rhs = [], []
+            for (tt, ss, ee, keep), sf in zip(runs, lps):
+                rate = (ss - sf) / tau
+                drive = sf if vlin is None else vlin * np.tanh(sf / vlin)
+                integ = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(tt))])
+                rows.append(np.stack([rate[keep], integ[keep]], 1))
+                rhs.append(ee[keep])
+            m, r = np.concatenate(rows), np.concatenate(rhs)
+            scale = np.linalg.norm(m, axis=0)
+            if np.any(scale <= 0):
+                continue
+            sol, *_ = np.linalg.lstsq(m / scale, r, rcond=None)
+            c, k = sol / scale
+            err = float(np.sum((m @ [c, k] - r) ** 2))
+            if best is None or err < best[0]:
+                best = (err, c, tau, k, vlin)
     if best is None or not best[1] > 0:
-        raise MeasureError("servo_coupling: no positive coupling fits the extra current")
-    return best[1], best[2]
+        raise MeasureError("servo_response: no positive coupling fits the extra current")
+    _, c, tau, k, vlin = best
+    return float(c), float(tau), float(max(k, 0.0)), vlin
 
 
 def gate_node(t, s, ifb, inet, nut, t_from, t_to):

@@ -15,7 +15,8 @@ compared with:
            0, 8 and 15: inet(code), lam, and the gate's n U_T from V_SG at codes 0 and 15; the level
            shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
            of the step and its relaxation (beta, ck), and at code 8 s's fast and slow paths from amp
-           (ks1, tau_s1, ks2, tau_s2) and the servo input's coupling of s into in (csv, tau_sf).
+           (ks1, tau_s1, ks2, tau_s2); with a second, 200 mV step at code 8, the servo's response:
+           its input's coupling of s into in (csv, tau_sf) and its integrator (ksv, vlin).
 3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
            (room, soft, rest) and the HBT's base current at the operating input (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
@@ -59,6 +60,7 @@ AC_BAND_IFB = (1e5, 300e6)     # ifb against s: bootstrap share and the gate nod
 AC_BAND_HP = (1e3, 10e6)       # din against amp: follower gain and high pass
 STEP_V = 0.045                 # fbstep: amp's step (about the 1600 e amplitude) and the run's length
 STEP_STOP = 400e-9
+VLINS = (10.0,)                # the servo pair taken as linear (10 V): fitted on the 45 mV step alone
 DISC_VTH = 0.02                # the disc run's vth above vbl (about half a 1600 e din amplitude)
 
 
@@ -131,7 +133,7 @@ def opac(folder):
     return point, data
 
 
-def ac_params(data, gin, csv, tau_sf):
+def ac_params(data, gin, csv, tau_sf, ksv):
     """The .ac run's parameters: the CSA's gain A(s) (a rational function), the input node's cin, cf
     and g against the closed-loop transimpedance (with the model's A and the base conductance gin),
     s against amp, ifb against s, din against amp."""
@@ -157,7 +159,9 @@ def ac_params(data, gin, csv, tau_sf):
     gain = fit.rational_eval(f, p["b"], p["a"], A_W0)
     # the source injects 1 A into in: v_amp is the transimpedance; the servo input's coupling
     # (fbstep) is a known further current into in
-    y_sv = csv * 2j * np.pi * f * (v_s / v_amp) / (1 + 2j * np.pi * f * tau_sf)
+    jw = 2j * np.pi * f
+    sf = v_s / (1 + jw * tau_sf)
+    y_sv = (csv * jw * sf + ksv / jw * (sf - v_in)) / v_amp
     p["cin"], p["cf"], p["g_ac"] = fit.transimpedance(f, v_amp, gain, gin, *AC_BAND_IN, y_extra=y_sv)
     p["share"], p["tau_ifb"] = fit.highpass(f, 1 - v_ifb / v_s, *AC_BAND_IFB)
     p["gsf"], p["tau_hp"] = fit.highpass(f, v_din / v_amp, *AC_BAND_HP)
@@ -197,13 +201,15 @@ def fbdc(folder, point, vdd, ut):
     # its relaxation, ck) and, at code 8, the extra current into in beyond the mirror's, from the
     # servo's input path
     t_step = 10e-9
-    for code in CODES:
+    servo_runs = []
+    for code, step in [(c, STEP_V) for c in CODES]:
+        name = f"fbstep_c{code}" if step == STEP_V else f"fbstep_big_c{code}"
         lines = [
             "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
             "xfb vdd 0 in amp ifb vpb s fb",
             "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
             f"vin in 0 {v_in!r}",
-            f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})",
+            f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + step!r})",
             *code_sources(code, vdd),
         ]
         control = [
@@ -211,24 +217,28 @@ def fbdc(folder, point, vdd, ut):
             f"tran 0.1n {STEP_STOP!r} 0 0.5n",
             "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
             "let iin = i(vin)",
-            f"write fbstep_c{code}.raw v(s) v(ifb) ids iin",
+            f"write {name}.raw v(s) v(ifb) ids iin",
         ]
-        plot = run(folder, f"fbstep_c{code}", block_deck(f"fbstep code {code}", lines, control))[0]
+        plot = run(folder, name, block_deck(f"{name}", lines, control))[0]
         t = plot.scale
         if t[-1] < STEP_STOP * 0.999:
-            raise MeasureError(f"fbstep at code {code} stopped at {t[-1] * 1e9:.1f} ns")
+            raise MeasureError(f"{name} stopped at {t[-1] * 1e9:.1f} ns")
         ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
         iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
         s, ifb = plot["v(s)"], plot["v(ifb)"]
         k0 = int(np.searchsorted(t, t_step - 1e-9))
-        out[code]["beta"], out[code]["ck"] = fit.gate_node(
-            t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
+        if step == STEP_V:
+            out[code]["beta"], out[code]["ck"] = fit.gate_node(
+                t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
         if code == 8:
             extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
-            csv, tau_sf = fit.servo_coupling(t, s - s[k0], extra, t_step + 5e-9)
-            amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
-            level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
-    return out, nut, csv, tau_sf, level
+            servo_runs.append((t, s - s[k0], extra))
+            if step == STEP_V:
+                amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
+                level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
+    ts, ss, es = zip(*servo_runs)
+    servo = fit.servo_response(ts, ss, es, t_step + 5e-9, VLINS)
+    return out, nut, servo, level
 
 
 # ---- 3. the CSA's DC transfer: ceiling and base current ----
@@ -312,7 +322,7 @@ def model_params(code, ac, fb, nut, csa, dsc, vdd, ut):
         "cf": ac["cf"], "cin": ac["cin"], "ib0": csa["ib0"],
         "b0": b[0], "b1": b[1], "b2": b[2], "b3": b[3], "a1": a[1], "a2": a[2], "a3": a[3], "a4": a[4],
         "w0": A_W0, "room": csa["room"], "soft": csa["soft"], "rest": csa["rest"],
-        "ks1": ac["ks1"], "tau_s1": ac["tau_s1"], "ks2": ac["ks2"], "tau_s2": ac["tau_s2"], "csv": ac["csv"], "tau_sf": ac["tau_sf"],
+        "ks1": ac["ks1"], "tau_s1": ac["tau_s1"], "ks2": ac["ks2"], "tau_s2": ac["tau_s2"], "csv": ac["csv"], "tau_sf": ac["tau_sf"], "ksv": ac["ksv"], "vlin": ac["vlin"],
         "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": fb[code]["beta"], "ck": fb[code]["ck"],
         "gsf": ac["gsf"], "tau_hp": ac["tau_hp"], "vbl": VBL,
         "vrise": dsc["vrise"], "vhys": dsc["vhys"], "tau_r": dsc["tau_r"], "tau_f": dsc["tau_f"], "vdd": vdd,
@@ -452,11 +462,12 @@ def main():
     spiceinit(folder)
     osdi = compile_model(folder)
     point, acdata = opac(folder)
-    fb, nut, csv, tau_sf, level = fbdc(folder, point, vdd, ut)
+    fb, nut, servo, level = fbdc(folder, point, vdd, ut)
+    csv, tau_sf, ksv, vlin = servo
     csa = csadc(folder, point, fb[8]["ils"])
-    ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf)
+    ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf, ksv)
     csa = csa_ceiling(csa, None)
-    ac["csv"], ac["tau_sf"] = csv, tau_sf
+    ac["csv"], ac["tau_sf"], ac["ksv"], ac["vlin"] = csv, tau_sf, ksv, vlin
     ac["ks1"], ac["tau_s1"], ac["ks2"], ac["tau_s2"] = level
     dsc = disc(folder, vdd)
     model, vth_m, a_din_m = model_runs(
@@ -499,6 +510,8 @@ def main():
     emit("g_ac_ns", ac["g_ac"] * 1e9)
     emit("csv_ff", ac["csv"] * 1e15)
     emit("tau_sf_ns", ac["tau_sf"] * 1e9)
+    emit("ksv_na_per_mv_us", ac["ksv"] * 1e9 / 1e3 / 1e6)
+    emit("vlin_mv", ac["vlin"] * 1e3)
     emit("gsf", ac["gsf"])
     emit("tau_hp_us", ac["tau_hp"] * 1e6)
     emit("vrise_mv", dsc["vrise"] * 1e3)

@@ -11,18 +11,18 @@
 // a time t0 that carry no physics), so each equation below is written as it reads.
 //
 // Every parameter comes from block runs of the `model` bench at the corner it is used at
-// (arutrim/model.py): an .ac run of the blocks at the channel's operating point (the gain A(s): b0..b3,
-// a1..a4; cin, cf; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases
-// them and a step of amp there (inet, lam, nut; beta, ck; ks1, tau_s1, ks2, tau_s2; csv, tau_sf), a DC run of csa and bias
-// (room, soft, rest, ib0) and a run of disc and bias (vrise, vhys, tau_r, tau_f). None comes from
-// the channel's runs that the model is compared with.
+// (arutrim/model.py): an .ac run of the blocks at the channel's operating point (the gain A(s):
+// b0..b3, a1..a4; cin, cf; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases them
+// and steps of amp there (inet, lam, nut; beta, ck; ks1, tau_s1, ks2, tau_s2; csv, tau_sf, ksv,
+// vlin), a DC run of csa and bias (room, soft, rest, ib0) and a run of disc and bias (vrise, vhys,
+// tau_r, tau_f). None comes from the channel's runs that the model is compared with.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module arutrim_tot(in, vth, din, hit);
     inout in, vth, din, hit;
     electrical in, vth, din, hit;
-    electrical amp, s1, s2, sf, w, y, h, z1, z2, z3, z4;
+    electrical amp, s1, s2, sf, isv, w, y, h, z1, z2, z3, z4;
 
     // --- CSA ---------------------------------------------------------------------------------
     parameter real cf = 3.6e-15 from (0:inf);     // feedback capacitance in -> amp (cap_cmim, mirror)
@@ -48,6 +48,8 @@ module arutrim_tot(in, vth, din, hit);
     parameter real ck = 30e-15 from (0:inf);      // capacitance on ifb per mirror ratio (C_ifb / K)
     parameter real csv = 0 from [0:inf);          // servo input: coupling of its low-passed s into in
     parameter real tau_sf = 100e-9 from (0:inf);  // ... and the low pass's time constant
+    parameter real ksv = 0 from [0:inf);          // servo integrator: d(current into in)/dt per volt
+    parameter real vlin = 10 from (0:inf);        // ... of its pair's imbalance, linear up to vlin
     // --- follower and high pass ----------------------------------------------------------------
     parameter real gsf = 0.8 from (0:inf);        // follower gain with the C_hp divider
     parameter real tau_hp = 1.9e-6 from (0:inf);  // high pass R_hp (C_hp + C_din)
@@ -90,10 +92,15 @@ module arutrim_tot(in, vth, din, hit);
         // tail follows sf and its capacitance to in returns csv dsf/dt into in on a hit.
         I(sf) <+ g0 * (tau_sf * ddt(V(sf)) + V(sf) - vs_);
 
+        // The servo's integrator: the pair's imbalance sf - in, limited to its linear range, is
+        // integrated onto the output device, whose current change isv (held in V(isv) / g0) goes
+        // into in:   d isv/dt = ksv vlin tanh((sf - in) / vlin)
+        I(isv) <+ g0 * t0 * (ddt(V(isv)) - ksv * vlin * tanh((V(sf) - V(in)) / vlin) / g0);
+
         // Charge at in (KCL): the detector's current (the bench's source), the input capacitance, the
-        // feedback capacitance to amp, the mirror's return, the servo input's coupling and the
-        // base-current change.
-        I(in) <+ ddt(cin * V(in)) + ddt(cf * (V(in) - V(amp))) - iout - csv * ddt(V(sf)) + dib;
+        // feedback capacitance to amp, the mirror's return, the servo input's coupling and its
+        // integrator, and the base-current change.
+        I(in) <+ ddt(cin * V(in)) + ddt(cf * (V(in) - V(amp))) - iout - csv * ddt(V(sf)) - g0 * V(isv) + dib;
 
         // CSA voltage gain A(s) on -V(in), in controllable canonical form (time in units of 1/w0,
         // z(k+1) the derivative of z(k)):

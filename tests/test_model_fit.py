@@ -201,20 +201,38 @@ def test_lowpass_states_ramp():
     assert np.allclose(y[late], exact[late], atol=0.045 * 0.01)
 
 
-def test_servo_coupling_known():
+def _servo_extra(t, s, c, tau, k, vlin):
+    sf = fit.lowpass_states(t, s, tau)
+    drive = vlin * np.tanh(sf / vlin)
+    integ = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(t))])
+    return c * (s - sf) / tau + k * integ
+
+
+def test_servo_response_linear_known():
     t = np.linspace(0, 400e-9, 4001)
     s = _step(t)
-    c, tau = 6e-15, 140e-9
-    extra = c * (s - fit.lowpass_states(t, s, tau)) / tau
-    gc, gtau = fit.servo_coupling(t, s, extra, 15e-9)
-    assert gc == pytest.approx(c, rel=0.05)
-    assert gtau == pytest.approx(tau, rel=0.05)
+    extra = _servo_extra(t, s, 4e-15, 60e-9, 0.045, 10.0)
+    c, tau, k, vlin = fit.servo_response([t], [s], [extra], 15e-9, (10.0,))
+    assert c == pytest.approx(4e-15, rel=0.05)
+    assert tau == pytest.approx(60e-9, rel=0.05)
+    assert k == pytest.approx(0.045, rel=0.05)
+    assert vlin == 10.0
 
 
-def test_servo_coupling_none_fails():
+def test_servo_response_range_from_two_steps():
+    t = np.linspace(0, 400e-9, 4001)
+    runs = [_step(t, v=0.045), _step(t, v=0.2)]
+    extras = [_servo_extra(t, s, 4e-15, 60e-9, 0.045, 0.04) for s in runs]
+    vlins = tuple(np.geomspace(0.01, 1.0, 21))
+    c, tau, k, vlin = fit.servo_response([t, t], runs, extras, 15e-9, vlins)
+    assert vlin == pytest.approx(0.04, rel=0.15)
+    assert k == pytest.approx(0.045, rel=0.15)
+
+
+def test_servo_response_none_fails():
     t = np.linspace(0, 400e-9, 4001)
     with pytest.raises(MeasureError):
-        fit.servo_coupling(t, _step(t), -1e-9 * np.ones_like(t), 15e-9)
+        fit.servo_response([t], [_step(t)], [-1e-9 * np.ones_like(t)], 15e-9, (10.0,))
 
 
 def test_gate_node_known():
