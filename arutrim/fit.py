@@ -259,9 +259,11 @@ def servo_response(t, s, extra, t_from, vlins=(None,)):
     moves the pair's tail, whose capacitance to in returns c_sv dsf/dt; the pair's imbalance, up to
     its linear range vlin, is integrated onto the servo's output device, which returns
     k_sv integral of vlin tanh(sf / vlin) dt:
-        extra = c_sv dsf/dt + k_sv integral vlin tanh(sf / vlin) dt
-    t, s and extra are lists of runs (steps of different size), fitted together after t_from: tau_sf
-    and vlin by grids, c_sv and k_sv by linear least squares. vlin None means a linear integrator.
+        extra = c_fast ds/dt + c_sv dsf/dt + k_sv integral vlin tanh(sf / vlin) dt
+    c_fast is the capacitance from s to in that follows s at once (the mirror output's and the pair's
+    gate capacitances): the channel's .ac counts it in cf, so it is fitted here only so that it is
+    not taken for the servo. t, s and extra are lists of runs (a step, a pulse), fitted together
+    after t_from: tau_sf and vlin by grids, c_fast, c_sv and k_sv by linear least squares.
     Returns (c_sv, tau_sf, k_sv, vlin)."""
     runs = []
     for tt, ss, ee in zip(t, s, extra):
@@ -278,17 +280,18 @@ def servo_response(t, s, extra, t_from, vlins=(None,)):
             rows, rhs = [], []
             for (tt, ss, ee, keep), sf in zip(runs, lps):
                 rate = (ss - sf) / tau
+                fast = np.gradient(ss, tt)
                 drive = sf if vlin is None else vlin * np.tanh(sf / vlin)
                 integ = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(tt))])
-                rows.append(np.stack([rate[keep], integ[keep]], 1))
+                rows.append(np.stack([fast[keep], rate[keep], integ[keep]], 1))
                 rhs.append(ee[keep])
             m, r = np.concatenate(rows), np.concatenate(rhs)
             scale = np.linalg.norm(m, axis=0)
             if np.any(scale <= 0):
                 continue
             sol, *_ = np.linalg.lstsq(m / scale, r, rcond=None)
-            c, k = sol / scale
-            err = float(np.sum((m @ [c, k] - r) ** 2))
+            cfast, c, k = sol / scale
+            err = float(np.sum((m @ [cfast, c, k] - r) ** 2))
             if best is None or err < best[0]:
                 best = (err, c, tau, k, vlin)
     if best is None or not best[1] > 0:

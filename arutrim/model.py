@@ -15,8 +15,9 @@ compared with:
            0, 8 and 15: inet(code), lam, and the gate's n U_T from V_SG at codes 0 and 15; the level
            shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
            of the step and its relaxation (beta, ck), and at code 8 s's fast and slow paths from amp
-           (ks1, tau_s1, ks2, tau_s2); with a second, 200 mV step at code 8, the servo's response:
-           its input's coupling of s into in (csv, tau_sf) and its integrator (ksv, vlin).
+           (ks1, tau_s1, ks2, tau_s2); with a pulse of amp at code 8 (up 45 mV, back with 30 ns),
+           the servo's response: its input's coupling of s into in (csv, tau_sf) and its
+           integrator (ksv).
 3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
            (room, soft, rest) and the HBT's base current at the operating input (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
@@ -60,7 +61,8 @@ AC_BAND_IFB = (1e5, 300e6)     # ifb against s: bootstrap share and the gate nod
 AC_BAND_HP = (1e3, 10e6)       # din against amp: follower gain and high pass
 STEP_V = 0.045                 # fbstep: amp's step (about the 1600 e amplitude) and the run's length
 STEP_STOP = 400e-9
-VLINS = (10.0,)                # the servo pair taken as linear (10 V): fitted on the 45 mV step alone
+VLINS = (10.0,)                # the servo pair taken as linear (10 V) at these sizes
+PULSE_TAU = 30e-9              # fbpulse: amp back down with about a 1600 e hit's decay
 DISC_VTH = 0.02                # the disc run's vth above vbl (about half a 1600 e din amplitude)
 
 
@@ -202,14 +204,18 @@ def fbdc(folder, point, vdd, ut):
     # servo's input path
     t_step = 10e-9
     servo_runs = []
-    for code, step in [(c, STEP_V) for c in CODES]:
-        name = f"fbstep_c{code}" if step == STEP_V else f"fbstep_big_c{code}"
+    for code, shape in [(c, "step") for c in CODES] + [(8, "pulse")]:
+        name = f"fbstep_c{code}" if shape == "step" else f"fbpulse_c{code}"
+        if shape == "step":
+            wave = f"pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})"
+        else:    # a hit's shape: 1 ns up by STEP_V, back down with PULSE_TAU
+            wave = (f"exp({amp0!r} {amp0 + STEP_V!r} {t_step!r} {0.3e-9!r} {t_step + 1e-9!r} {PULSE_TAU!r})")
         lines = [
             "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
             "xfb vdd 0 in amp ifb vpb s fb",
             "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
             f"vin in 0 {v_in!r}",
-            f"vamp amp 0 pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + step!r})",
+            f"vamp amp 0 {wave}",
             *code_sources(code, vdd),
         ]
         control = [
@@ -227,13 +233,13 @@ def fbdc(folder, point, vdd, ut):
         iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
         s, ifb = plot["v(s)"], plot["v(ifb)"]
         k0 = int(np.searchsorted(t, t_step - 1e-9))
-        if step == STEP_V:
+        if shape == "step":
             out[code]["beta"], out[code]["ck"] = fit.gate_node(
                 t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
         if code == 8:
             extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
             servo_runs.append((t, s - s[k0], extra))
-            if step == STEP_V:
+            if shape == "step":
                 amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
                 level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
     ts, ss, es = zip(*servo_runs)
