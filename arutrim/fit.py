@@ -23,20 +23,29 @@ def _finite(*arrays):
 
 
 def mirror_current(vsd, ids, ut, vmax=0.3):
-    """Mirror output in weak inversion: I = inet (1 - exp(-V_SD / U_T)) (1 + lam V_SD), fitted by
-    linear least squares over 0 < V_SD <= vmax. Returns (inet, lam)."""
+    """Mirror output in weak inversion: I = inet (1 - exp(-V_SD / vk)) (1 + lam V_SD), vk near U_T
+    (PSP's knee is a little softer than U_T's), fitted over 0.5 mV < V_SD <= vmax with each point's
+    relative error (the knee, where the tail of a hit is read, weighs as much as the top): vk by a
+    grid from 0.8 to 2 U_T, inet and lam by linear least squares. Returns (inet, lam, vk)."""
     vsd = np.asarray(vsd, dtype=float)
     ids = np.asarray(ids, dtype=float)
     _finite(vsd, ids)
-    keep = (vsd > 0) & (vsd <= vmax)
+    keep = (vsd > 0.5e-3) & (vsd <= vmax) & (ids > 0)
     if np.count_nonzero(keep) < 5:
-        raise MeasureError("mirror_current: fewer than 5 points with 0 < V_SD <= vmax")
-    k = 1 - np.exp(-vsd[keep] / ut)
-    m = np.stack([k, k * vsd[keep]], axis=1)
-    (a, b), *_ = np.linalg.lstsq(m, ids[keep], rcond=None)
+        raise MeasureError("mirror_current: fewer than 5 points with 0.5 mV < V_SD <= vmax")
+    v, i = vsd[keep], ids[keep]
+    best = None
+    for vk in np.linspace(0.8, 2.0, 121) * ut:
+        k = 1 - np.exp(-v / vk)
+        m = np.stack([k, k * v], axis=1) / i[:, None]
+        sol, *_ = np.linalg.lstsq(m, np.ones_like(v), rcond=None)
+        err = float(np.sum((m @ sol - 1) ** 2))
+        if best is None or err < best[0]:
+            best = (err, sol[0], sol[1], vk)
+    _, a, b, vk = best
     if not a > 0:
         raise MeasureError(f"mirror_current: fitted I_net {a:.3g} A is not positive")
-    return float(a), float(b / a)
+    return float(a), float(b / a), float(vk)
 
 
 def gate_slope(inet_lo, vsg_lo, inet_hi, vsg_hi):

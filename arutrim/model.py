@@ -12,7 +12,7 @@ compared with:
            against amp (gsf, tau_hp).
 2. fbdc:   fb + trimdac + bias as the channel biases them: `in` held at the channel's DC level, `amp`
            swept up from its DC level; the mirror output's current (PSP's ids) against V_SD at codes
-           0, 8 and 15: inet(code), lam, and the gate's n U_T from V_SG at codes 0 and 15; the level
+           0, 8 and 15: inet(code), lam, the knee vk, and the gate's n U_T from V_SG at codes 0 and 15; the level
            shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
            of the step and its relaxation (beta, ck), and at code 8 s's fast and slow paths from amp
            (ks1, tau_s1, ks2, tau_s2); with a pulse of amp at code 8 (up 45 mV, back with 30 ns),
@@ -195,9 +195,9 @@ def fbdc(folder, point, vdd, ut):
         ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
         ils = plot["ils"] if "ils" in plot else plot["i(ils)"]
         vsd = s - v_in
-        inet, lam = fit.mirror_current(vsd, np.abs(ids), ut)
+        inet, lam, vk = fit.mirror_current(vsd, np.abs(ids), ut)
         at0 = int(np.argmin(np.abs(vsd)))
-        out[code] = {"inet": inet, "lam": lam, "vsg": float(s[at0] - ifb[at0]), "ils": float(-ils[at0])}
+        out[code] = {"inet": inet, "lam": lam, "vk": vk, "vsg": float(s[at0] - ifb[at0]), "ils": float(-ils[at0])}
     nut = fit.gate_slope(out[0]["inet"], out[0]["vsg"], out[15]["inet"], out[15]["vsg"])
     # a step of amp at each code (in held): the mirror's gate node (its share beta of s's step and
     # its relaxation, ck) and, at code 8, the extra current into in beyond the mirror's, from the
@@ -329,7 +329,7 @@ def model_params(code, ac, fb, nut, csa, dsc, vdd, ut):
         "b0": b[0], "b1": b[1], "b2": b[2], "b3": b[3], "a1": a[1], "a2": a[2], "a3": a[3], "a4": a[4],
         "w0": A_W0, "room": csa["room"], "soft": csa["soft"], "rest": csa["rest"],
         "ks1": ac["ks1"], "tau_s1": ac["tau_s1"], "ks2": ac["ks2"], "tau_s2": ac["tau_s2"], "csv": ac["csv"], "tau_sf": ac["tau_sf"], "ksv": ac["ksv"], "vlin": ac["vlin"],
-        "inet": fb[code]["inet"], "lam": fb[code]["lam"], "nut": nut, "beta": fb[code]["beta"], "ck": fb[code]["ck"],
+        "inet": fb[code]["inet"], "lam": fb[code]["lam"], "vk": fb[code]["vk"], "nut": nut, "beta": fb[code]["beta"], "ck": fb[code]["ck"],
         "gsf": ac["gsf"], "tau_hp": ac["tau_hp"], "vbl": VBL,
         "vrise": dsc["vrise"], "vhys": dsc["vhys"], "tau_r": dsc["tau_r"], "tau_f": dsc["tau_f"], "vdd": vdd,
     }
@@ -507,6 +507,7 @@ def main():
     for code in CODES:
         emit(f"inet_na_c{code}", fb[code]["inet"] * 1e9)
         emit(f"lam_per_v_c{code}", fb[code]["lam"])
+        emit(f"vk_mv_c{code}", fb[code]["vk"] * 1e3)
     emit("nut_mv", nut * 1e3)
     for code in CODES:
         emit(f"beta_c{code}", fb[code]["beta"])

@@ -43,6 +43,7 @@ module arutrim_tot(in, vth, din, hit);
     parameter real tau_s2 = 60e-9 from (0:inf);   // input low pass loading s)
     parameter real inet = 5e-9 from (0:inf);      // mirror output's saturated current at this code
     parameter real lam = 0;                       // its slow rise with V_SD (DIBL), per volt
+    parameter real vk = 0.026 from (0:inf);       // its drain knee's voltage (U_T ideally)
     parameter real nut = 0.035 from (0:inf);      // n U_T of the mirror's gate (V_SG per e-fold)
     parameter real beta = 0.7 from [0:1];         // share of a fast step of s that ifb follows
     parameter real ck = 30e-15 from (0:inf);      // capacitance on ifb per mirror ratio (C_ifb / K)
@@ -82,7 +83,7 @@ module arutrim_tot(in, vth, din, hit);
         // by the gate's excess drive w, times the drain knee 1 - exp(-V_SD / U_T) and its slow rise
         // (1 + lam V_SD); V_SD = V(s) - V(in) (excursions: 0 at DC, where the servo holds it).
         vsd = vs_ - V(in);
-        iout = inet * limexp(V(w) / nut) * (1 - limexp(-vsd / ut)) * (1 + lam * vsd);
+        iout = inet * limexp(V(w) / nut) * (1 - limexp(-vsd / vk)) * (1 + lam * vsd);
 
         // Base-current change: the servo holds the DC base current ib0 and is slow against a hit,
         // so when in moves by V(in) the base draws ib0 (exp(V(in) / U_T) - 1) more from in.

@@ -14,10 +14,11 @@ def test_thermal_voltage():
 
 def test_mirror_current_known():
     vsd = np.linspace(-0.01, 0.3, 200)
-    ids = np.abs(4.9e-9 * (1 - np.exp(-vsd / UT)) * (1 + 0.05 * vsd))
-    inet, lam = fit.mirror_current(vsd, ids, UT)
+    ids = np.abs(4.9e-9 * (1 - np.exp(-vsd / (1.1 * UT))) * (1 + 0.05 * vsd))
+    inet, lam, vk = fit.mirror_current(vsd, ids, UT)
     assert inet == pytest.approx(4.9e-9, rel=1e-6)
     assert lam == pytest.approx(0.05, rel=1e-4)
+    assert vk == pytest.approx(1.1 * UT, rel=1e-6)
 
 
 def test_mirror_current_too_few_points():
