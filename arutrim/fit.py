@@ -376,3 +376,37 @@ def two_lowpass(t, x, y, t_from):
     if not k1 + k2 > 0:
         raise MeasureError("two_lowpass: no positive gain from x to y")
     return float(k1), float(t1), float(k2), float(t2)
+
+
+def decision_fall(tau_f, slope, vhys, vs, tau_r, dt=0.02e-9, t_end=100e-9):
+    """The model's discriminator (model/arutrim_tot.va) from h = 1 as din falls through its falling
+    threshold at slope V/s (din - falling threshold = -slope t): the time h passes 1/2."""
+    h, t = 1.0, -20e-9
+    while t < t_end:
+        over = -slope * t                       # din minus the falling threshold
+        dec = 0.5 * (1 + np.tanh((over - vhys + vhys * h) / vs))
+        tau = tau_f + (tau_r - tau_f) * 0.5 * (1 + np.tanh((dec - h) / 0.05))
+        h += dt * (dec - h) / tau
+        t += dt
+        if h < 0.5:
+            return t
+    raise MeasureError("decision_fall: the decision does not fall")
+
+
+def decision_tau_ramp(delay, slope, vhys, vs, tau_r):
+    """tau_f for which the model's decision falls delay after din passes its falling threshold on a
+    ramp of slope (bisection; the delay grows with tau_f)."""
+    if not delay > 0:
+        raise MeasureError(f"decision_tau_ramp: delay {delay:.3g} s is not positive")
+    lo, hi = 0.05e-9, 100e-9
+    if decision_fall(lo, slope, vhys, vs, tau_r) > delay:
+        raise MeasureError("decision_tau_ramp: the delay is shorter than the model's least")
+    if decision_fall(hi, slope, vhys, vs, tau_r, t_end=1e-6) < delay:
+        raise MeasureError("decision_tau_ramp: the delay is longer than the model's most")
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        if decision_fall(mid, slope, vhys, vs, tau_r, t_end=1e-6) < delay:
+            lo = mid
+        else:
+            hi = mid
+    return float(0.5 * (lo + hi))

@@ -21,7 +21,9 @@ compared with:
 3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
            (room, soft, rest) and the HBT's base current at the operating input (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
-           stepped to 5 mV over the rising and under the falling threshold (delays -> tau_r, tau_f).
+           stepped to 5 mV over the rising and under the falling threshold (delays), then down
+           through the falling threshold on a ramp of a hit's tail (0.4 mV/ns): tau_r from the
+           rising step, tau_f so that the model's decision gives the tail ramp's delay.
 5. model:  its own threshold (its 1600 e din amplitude at code 8, halved, as the channel's bench does),
            then the hits of the train below at codes 0, 8 and 15.
 6. train:  the transistors: thr (code 8, 1600 e, vth idle: vth = din baseline + half its amplitude),
@@ -63,6 +65,8 @@ STEP_V = 0.045                 # fbstep: amp's step (about the 1600 e amplitude)
 STEP_STOP = 400e-9
 VLINS = (10.0,)                # the servo pair taken as linear (10 V) at these sizes
 PULSE_TAU = 30e-9              # fbpulse: amp back down with about a 1600 e hit's decay
+TAIL_SLOPE = 0.4e6             # disc: a hit's tail at the falling threshold, about 0.4 mV/ns at din
+DISC_VS = 0.5e-3               # the model's decision width (its default vs), far under the hysteresis
 DISC_VTH = 0.02                # the disc run's vth above vbl (about half a 1600 e din amplitude)
 
 
@@ -309,15 +313,23 @@ def disc(folder, vdd):
     t_f = measure.first_crossing(t, hit, vdd / 2, "fall", t_r, "disc falling threshold")
     v_r = float(np.interp(t_r, t, din))
     v_f = float(np.interp(t_f, t, din))
-    # steps: from 30 mV under vth to 5 mV over the rising threshold, then to 5 mV under the falling one
+    # steps: from 30 mV under vth to 5 mV over the rising threshold, then to 5 mV under the falling
+    # one; then up again and down through the falling threshold on a ramp of a hit's tail
     a, b, c = vth - 0.03, v_r + 0.005, v_f - 0.005
-    pwl = f"0 {a!r} 1u {a!r} {1e-6 + 1e-10!r} {b!r} 1.5u {b!r} {1.5e-6 + 1e-10!r} {c!r}"
-    plot = run(folder, "disc_step", disc_deck("disc_step", pwl, 2e-6))[0]
+    top, bottom = v_r + 0.01, v_f - 0.02
+    t_ramp = 2.5e-6 + (top - v_f) / TAIL_SLOPE       # when the ramp passes the falling threshold
+    pwl = (f"0 {a!r} 1u {a!r} {1e-6 + 1e-10!r} {b!r} 1.5u {b!r} {1.5e-6 + 1e-10!r} {c!r} "
+           f"2u {c!r} {2e-6 + 1e-9!r} {top!r} 2.5u {top!r} {2.5e-6 + (top - bottom) / TAIL_SLOPE!r} {bottom!r}")
+    plot = run(folder, "disc_step", disc_deck("disc_step", pwl, 3e-6))[0]
     t, hit = plot.scale, plot["v(hit)"]
     d_r = fit.step_delay(t, hit, 1e-6, vdd / 2)
     d_f = fit.step_delay(t, hit, 1.5e-6, vdd / 2)
-    return {"vrise": v_r - vth, "vhys": v_r - v_f, "delay_r": d_r, "delay_f": d_f,
-            "tau_r": fit.decision_tau(d_r), "tau_f": fit.decision_tau(d_f)}
+    d_tail = measure.first_crossing(t, hit, vdd / 2, "fall", 2.4e-6, "disc on the tail's ramp") - t_ramp
+    vhys = v_r - v_f
+    tau_r = fit.decision_tau(d_r)
+    tau_f = fit.decision_tau_ramp(d_tail, TAIL_SLOPE, vhys, DISC_VS, tau_r)
+    return {"vrise": v_r - vth, "vhys": vhys, "delay_r": d_r, "delay_f": d_f, "delay_tail": d_tail,
+            "tau_r": tau_r, "tau_f": tau_f}
 
 
 # ---- the model's parameters from the block runs ----
@@ -525,6 +537,9 @@ def main():
     emit("vhys_mv", dsc["vhys"] * 1e3)
     emit("disc_delay_rise_ns", dsc["delay_r"] * 1e9)
     emit("disc_delay_fall_ns", dsc["delay_f"] * 1e9)
+    emit("disc_delay_tail_ns", dsc["delay_tail"] * 1e9)
+    emit("tau_r_ns", dsc["tau_r"] * 1e9)
+    emit("tau_f_ns", dsc["tau_f"] * 1e9)
     emit("din_amp_model_mv", a_din_m * 1e3)
     emit("din_amp_tran_mv", a_din_t * 1e3)
     emit("iref_na", iref)
