@@ -270,3 +270,18 @@ def test_two_lowpass_known():
     assert k2 == pytest.approx(0.10, rel=0.15)
     assert t1 == pytest.approx(1.7e-9, rel=0.15)
     assert t2 == pytest.approx(60e-9, rel=0.15)
+
+
+def test_decision_tau_ramp_round_trip():
+    """tau_f found for a delay gives that delay back; a longer delay needs a longer tau_f."""
+    slope, vhys, vs, tau_r = 0.4e6, 8e-3, 0.5e-3, 6e-9
+    tau = fit.decision_tau_ramp(6e-9, slope, vhys, vs, tau_r)
+    assert fit.decision_fall(tau, slope, vhys, vs, tau_r, t_end=1e-6) == pytest.approx(6e-9, abs=0.05e-9)
+    assert fit.decision_tau_ramp(8e-9, slope, vhys, vs, tau_r) > tau
+
+
+def test_decision_tau_ramp_bad_delay_fails():
+    with pytest.raises(MeasureError):
+        fit.decision_tau_ramp(0.0, 0.4e6, 8e-3, 0.5e-3, 6e-9)
+    with pytest.raises(MeasureError):
+        fit.decision_tau_ramp(10e-6, 0.4e6, 8e-3, 0.5e-3, 6e-9)   # beyond tau_f = 100 ns

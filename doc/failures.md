@@ -333,6 +333,28 @@ and the same decks run by hand from its run folder while fitting), schematic.
   more into `in`: the servo's input low-pass (XMf, XCsf; ~140 ns) lifts the pair's tail, whose
   capacitance to `in` returns csv dsf/dt. Fix: that path in the model (csv 6.3 fF, tau_sf 141 ns at
   tt, fitted to the step); ToT at 1600 e, code 8 then 5.2 % long.
+- **The step alone misread the servo's path.** Fitted to a step, the coupling (4 fF, 70 ns at
+  slow_hot) returned +0.8 nA into `in` on a hit's tail, where the block run (the tail's own amp
+  waveform on fb, in held) showed -1.6 nA: most of the extra current follows ds/dt at once (the
+  mirror's and the pair's gate capacitances, which the .ac already counts in cf). A 200 mV step
+  with a saturating pair (tanh, linear range fitted) made 3200 e 15 % long at slow. Fix: the
+  servo's response fitted to a 45 mV step and a hit-shaped pulse of amp together, with a fast
+  c ds/dt term set apart (not used: it is in cf), a slower csv dsf/dt and the servo's integrator
+  ksv (linear at these sizes); the integrator is what returns the clipped charge of 8000 e faster
+  (second review, case 2). At slow the worst error fell from 19 to 10 %.
+- **The mirror's knee is softer than U_T at 60 C.** At slow_hot the .ac feedback conductance was
+  262 nS against I_net / U_T = 314 nS; the DC sweep's slope at V_SD = 0 was 267 nS. The model's tail
+  then fell too fast: ToT 18 % short at 1600 e, code 8. Fix: the knee's voltage vk fitted with the
+  sweep's relative error (1.04 to 1.14 U_T over the corners): 12.5 %.
+- **The discriminator's delay on a step is not its delay on a hit's tail.** A 5 mV step under the
+  falling threshold gave 6.4 ns at slow_hot; on a 0.4 mV/ns ramp (a hit's tail there) the disc took
+  7.0 ns, while the model's decision, with its hysteresis feeding back, fell sooner on a ramp than
+  on a step. Fix: tau_f fitted so that the model's decision reproduces the disc block's delay on
+  the ramp (tau_r stays from the rising step): slow_hot 8.9 % at 1600 e, code 8.
+- **The ceiling fit was held by the flat top.** The DC sweep reached 6 V of linear output u, so the
+  saturated points weighed most and the knee (where 8000 e sits) was fitted 20 % soft. Fix: the fit
+  over u up to 1 V and amp up to 0.45 V above its level; against the DC transfer's own gain (the
+  .ac fit's DC gain is several times lower at fast, whose knee is under 1 mV of V_in wide).
 - **The gate node's small-signal share and pole were not its large-signal ones.** The .ac ifb/s gives
   beta 0.765 and C_ifb/K 30 fF at code 8; the 45 mV step gives 0.72 and 20 fF, and they move with the
   code (0.78 / 0.67 at codes 0 / 15: the DAC's switched drains). Fix: beta and ck per code from the
