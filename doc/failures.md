@@ -365,3 +365,16 @@ and the same decks run by hand from its run folder while fitting), schematic.
   Fix: dh/dt = (dec - h) / tau_d, the derivative alone on the node.
 - **Model states scaled by 1 pF had gmin-sized currents** (the DC point of the gain's states shifted
   amp by 3.6 mV). Fix: every state's equation scaled by 1 uS (and 1 ns where it is a rate).
+- **Open: fast_cold and the code ends at fast.** The five corners of commit 9dd0ea2 (`signoff sim
+  signoff/arutrim_csa.toml model --corner C -j 1`, schematic, 2026-12-22): model_tot 3.5 / 1.1 / 8.9 /
+  6.0 / 12.4 % at tt / slow / slow_hot / fast / fast_cold (at most 10); worst over 1000 to 8000 e and
+  codes 0, 8, 15: 12.8 / 11.1 / 10.5 / 16.6 / 20.0 % (at most 15). At fast_cold the model's din
+  amplitude is 5 % under the transistors' (49.2 against 51.8 mV, so its own 800 e threshold sits
+  1.3 mV lower) and its tail falls about 10 % slower from 20 ns on; there the servo path's current
+  into `in` is half the mirror's late in the tail (fb block with the transistors' own din shape
+  replayed on amp), so the servo's path (csv, ksv), not the mirror (its ids matched the model's
+  formula within 3 % on the same replay at slow), is the next to measure: a fit that keeps the fast
+  capacitive part tied to the .ac's cf instead of fitting it apart. Tried and not kept: a saturating
+  servo pair fitted with a 200 mV step (3200 e 15 % long at slow), the .ac fit's band 3 to 100 MHz or
+  10 to 300 MHz (fast_cold 14.8 / 12.0 %), the disc's ramp at the model's own tail slope (0.44 to
+  0.53 mV/ns; fast_cold 13.4 %).
