@@ -377,4 +377,6 @@ and the same decks run by hand from its run folder while fitting), schematic.
   capacitive part tied to the .ac's cf instead of fitting it apart. Tried and not kept: a saturating
   servo pair fitted with a 200 mV step (3200 e 15 % long at slow), the .ac fit's band 3 to 100 MHz or
   10 to 300 MHz (fast_cold 14.8 / 12.0 %), the disc's ramp at the model's own tail slope (0.44 to
-  0.53 mV/ns; fast_cold 13.4 %).
+  0.53 mV/ns; fast_cold 13.4 %), an order 4/5 gain A(s) (within 1 % of the .ac instead of 9 %;
+  fast_cold 12.8 %: the closed-loop transimpedance was already within 4 % over 1 to 300 MHz, so the
+  5 % amplitude gap arises in the large-signal rise, not in the linear part).
