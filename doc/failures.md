@@ -379,4 +379,6 @@ and the same decks run by hand from its run folder while fitting), schematic.
   10 to 300 MHz (fast_cold 14.8 / 12.0 %), the disc's ramp at the model's own tail slope (0.44 to
   0.53 mV/ns; fast_cold 13.4 %), an order 4/5 gain A(s) (within 1 % of the .ac instead of 9 %;
   fast_cold 12.8 %: the closed-loop transimpedance was already within 4 % over 1 to 300 MHz, so the
-  5 % amplitude gap arises in the large-signal rise, not in the linear part).
+  5 % amplitude gap arises in the large-signal rise, not in the linear part), and the blocks' step of
+  amp at fast_cold's own 1600 e amplitude (63 mV instead of 45: csv 3.4 -> 3.0 fF, fast_cold 16.1 %):
+  the servo path is not linear at these sizes, and its fit, not the mirror's, sets the open error.
