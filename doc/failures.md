@@ -438,3 +438,75 @@ taken out (not committed).
   only) sets vth before its operating point again: a breakpoint train that was to keep its steps at
   1 ns only from the noise's onset did not hold the solver's steps (50 points a us instead of 1000),
   and 17 us at 1 ns steps cost 5 minutes a run.
+
+## Verilog-A model (helper)
+Runs: the `model` bench's block decks at tt (`signoff sim signoff/arutrim_csa.toml model --corner tt`,
+and the same decks run by hand from its run folder while fitting), schematic.
+- **A bare .op of the channel landed on the bias's off state** (iref 1 pA, `in` at -1.36 V). Cause: the
+  deck had no `vdd` source (the fixture leaves it to each deck). Fix: the deck adds it; every block run
+  checks iref and the HBT current (`check_started`), so an off bias fails the run.
+- **A one-pole CSA gain was 4x off at the pulse's frequencies.** A(f) = -v(amp)/v(in) from the .ac is
+  433 at DC but falls slowly from 30 kHz (398 at 100 kHz, 141 at 10 MHz, 35 at 100 MHz, phase near
+  -50 deg over two decades): a single-pole fit gave A0 = 105. Fix: a rational A(s) of order 3/4 fitted
+  over 10 kHz to 500 MHz (within 6.5 %), realised in the model as four states.
+- **cin, cf and an input conductance cannot be told apart from the input node's KCL.** With a
+  near-one-pole A the base conductance and the feedback conductance trade exactly; the free fit gave
+  17 uS on `in` (the HBT's r_pi is 1.6 uS) and cin from 12 to 94 fF with the band. A 17 uS conductance
+  drains several nA from `in` and shortened ToT by 9 to 35 %. Fix: the base conductance fixed to
+  ib0 / U_T (the model's base-current term), cin and cf fitted to the closed-loop transimpedance
+  against the model's own A(s) (within 6 % over 1 to 300 MHz): 70 fF and 4.07 fF at tt.
+- **ToT 30 % long with the mirror alone.** The transistors discharged about 1.4x faster at high V_SD
+  than I_net (1 - exp(-V_SD / U_T)) with the gate node's boost. A step of amp on fb + trimdac + bias
+  (in held) showed the mirror's ids as the model has it (5.29 nA against 5.42 nA at 20 ns) and 2.3 nA
+  more into `in`: the servo's input low-pass (XMf, XCsf; ~140 ns) lifts the pair's tail, whose
+  capacitance to `in` returns csv dsf/dt. Fix: that path in the model (csv 6.3 fF, tau_sf 141 ns at
+  tt, fitted to the step); ToT at 1600 e, code 8 then 5.2 % long.
+- **The step alone misread the servo's path.** Fitted to a step, the coupling (4 fF, 70 ns at
+  slow_hot) returned +0.8 nA into `in` on a hit's tail, where the block run (the tail's own amp
+  waveform on fb, in held) showed -1.6 nA: most of the extra current follows ds/dt at once (the
+  mirror's and the pair's gate capacitances, which the .ac already counts in cf). A 200 mV step
+  with a saturating pair (tanh, linear range fitted) made 3200 e 15 % long at slow. Fix: the
+  servo's response fitted to a 45 mV step and a hit-shaped pulse of amp together, with a fast
+  c ds/dt term set apart (not used: it is in cf), a slower csv dsf/dt and the servo's integrator
+  ksv (linear at these sizes); the integrator is what returns the clipped charge of 8000 e faster
+  (second review, case 2). At slow the worst error fell from 19 to 10 %.
+- **The mirror's knee is softer than U_T at 60 C.** At slow_hot the .ac feedback conductance was
+  262 nS against I_net / U_T = 314 nS; the DC sweep's slope at V_SD = 0 was 267 nS. The model's tail
+  then fell too fast: ToT 18 % short at 1600 e, code 8. Fix: the knee's voltage vk fitted with the
+  sweep's relative error (1.04 to 1.14 U_T over the corners): 12.5 %.
+- **The discriminator's delay on a step is not its delay on a hit's tail.** A 5 mV step under the
+  falling threshold gave 6.4 ns at slow_hot; on a 0.4 mV/ns ramp (a hit's tail there) the disc took
+  7.0 ns, while the model's decision, with its hysteresis feeding back, fell sooner on a ramp than
+  on a step. Fix: tau_f fitted so that the model's decision reproduces the disc block's delay on
+  the ramp (tau_r stays from the rising step): slow_hot 8.9 % at 1600 e, code 8.
+- **The ceiling fit was held by the flat top.** The DC sweep reached 6 V of linear output u, so the
+  saturated points weighed most and the knee (where 8000 e sits) was fitted 20 % soft. Fix: the fit
+  over u up to 1 V and amp up to 0.45 V above its level; against the DC transfer's own gain (the
+  .ac fit's DC gain is several times lower at fast, whose knee is under 1 mV of V_in wide).
+- **The gate node's small-signal share and pole were not its large-signal ones.** The .ac ifb/s gives
+  beta 0.765 and C_ifb/K 30 fF at code 8; the 45 mV step gives 0.72 and 20 fF, and they move with the
+  code (0.78 / 0.67 at codes 0 / 15: the DAC's switched drains). Fix: beta and ck per code from the
+  step: the worst error over charge and code fell from 18.5 % (3200 e, code 15) to 11.6 % (8000 e,
+  code 15), 1600 e code 8 3.6 % (dev run, tt).
+- **A smoothly switched decision time constant stalled the solver** ('timestep too small' at the
+  8000 e hit): tau_d ddt(h) with tau_d a function of h made OpenVAF's implicit equation ill-posed.
+  Fix: dh/dt = (dec - h) / tau_d, the derivative alone on the node.
+- **Model states scaled by 1 pF had gmin-sized currents** (the DC point of the gain's states shifted
+  amp by 3.6 mV). Fix: every state's equation scaled by 1 uS (and 1 ns where it is a rate).
+- **Open: fast_cold and the code ends at fast.** The five corners of commit 9dd0ea2 (`signoff sim
+  signoff/arutrim_csa.toml model --corner C -j 1`, schematic, 2026-12-22): model_tot 3.5 / 1.1 / 8.9 /
+  6.0 / 12.4 % at tt / slow / slow_hot / fast / fast_cold (at most 10); worst over 1000 to 8000 e and
+  codes 0, 8, 15: 12.8 / 11.1 / 10.5 / 16.6 / 20.0 % (at most 15). At fast_cold the model's din
+  amplitude is 5 % under the transistors' (49.2 against 51.8 mV, so its own 800 e threshold sits
+  1.3 mV lower) and its tail falls about 10 % slower from 20 ns on; there the servo path's current
+  into `in` is half the mirror's late in the tail (fb block with the transistors' own din shape
+  replayed on amp), so the servo's path (csv, ksv), not the mirror (its ids matched the model's
+  formula within 3 % on the same replay at slow), is the next to measure: a fit that keeps the fast
+  capacitive part tied to the .ac's cf instead of fitting it apart. Tried and not kept: a saturating
+  servo pair fitted with a 200 mV step (3200 e 15 % long at slow), the .ac fit's band 3 to 100 MHz or
+  10 to 300 MHz (fast_cold 14.8 / 12.0 %), the disc's ramp at the model's own tail slope (0.44 to
+  0.53 mV/ns; fast_cold 13.4 %), an order 4/5 gain A(s) (within 1 % of the .ac instead of 9 %;
+  fast_cold 12.8 %: the closed-loop transimpedance was already within 4 % over 1 to 300 MHz, so the
+  5 % amplitude gap arises in the large-signal rise, not in the linear part), and the blocks' step of
+  amp at fast_cold's own 1600 e amplitude (63 mV instead of 45: csv 3.4 -> 3.0 fF, fast_cold 16.1 %):
+  the servo path is not linear at these sizes, and its fit, not the mirror's, sets the open error.
