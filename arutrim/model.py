@@ -40,7 +40,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, design, fit, measure, rawfile
+from . import MeasureError, run_bench, design, fit, measure, rawfile
 from .post import currents, emit
 from .trim import breakpoints, deck, env, ngspice, spiceinit
 
@@ -547,8 +547,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        print(f"error: model: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("model", main)
