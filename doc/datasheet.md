@@ -94,7 +94,7 @@ within +-10 % of 35 ns by the search's own count; the time-walk correction is ca
 
 **Bias.** The channel biases itself from `vdd` (bias block: a V_GS/R reference with a start-up that
 has no zero-current state, so both a supply ramp and an operating point start it; supply bench and
-tests/test_bias_startup.py). The DAC's reference iref rises with temperature (39 / 69 / 97 nA at
+tests/test_bias_startup.py). The DAC's reference iref rises with temperature (about 49 / 87 / 122 nA at
 -20 / 27 / 60 C, tt) so that ToT at a fixed code stays within 36.2 to 37.9 ns from -20 to 60 C at
 tt (codes bench). `vbl` and `vth` come from outside; `vth` is set per channel at `din`'s baseline plus
 half the 1600 e amplitude there.

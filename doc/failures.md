@@ -510,3 +510,16 @@ and the same decks run by hand from its run folder while fitting), schematic.
   5 % amplitude gap arises in the large-signal rise, not in the linear part), and the blocks' step of
   amp at fast_cold's own 1600 e amplitude (63 mV instead of 45: csv 3.4 -> 3.0 fF, fast_cold 16.1 %):
   the servo path is not linear at these sizes, and its fit, not the mirror's, sets the open error.
+
+## The extracted core (lead)
+- **ToT at a fixed code came out 10 % long on the extracted core.** The first whole run on the
+  extracted core (make signoff, -j 8 default, 2026-12-22 15:24 UTC) gave ToT at code 8 of 39.9 ns
+  at tt before trim (36.2 on the schematic), 39.8 to 41.1 ns over -20 to 60 C (tot_temp, at most
+  38.5), the untrimmed spread up to +54 % at slow_hot sample 17, 8 of 100 searches out of the window
+  at code 15 (tot_trimmed 24.1 % there) and the LSB step 6.13 % (at most 6). Cause: the wiring adds
+  to Cf (`in` to `amp` 0.26 fF, to `s` 0.19 fF) and to `amp` (8.7 fF); the smaller amplitude puts
+  the threshold's crossing further into the mirror's knee (V_SD about U_T there), where the
+  discharge is slower. Fix: the DAC's reference 1.25x (53 I_B + P/25.6 in bias, undrawn, so the
+  core's layout stays): ToT at code 8 35.5 / 36.5 / 36.0 ns at 27 / -20 / 60 C, the LSB step 5.98 %,
+  searched codes 5 to 9 at the five nominal corners (signoff sim codes, trim, extracted core);
+  1.12x brought it only to 37.6 ns (ToT goes about as I_net^-0.5 here).
