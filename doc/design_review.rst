@@ -16,7 +16,8 @@ final window check (a parameter; 1 in the transistor bench, whose transient has 
 search's own bench ``rtl/tb/tb_trim_search.sv`` (signoff bench ``logic``) drives it with a
 behavioural pixel with 5 ns rms Gaussian ToT noise: with 64 injections a decision no search ended
 more than one LSB from the noise-free code (row ``logic_noise64``, limit 10%); with one injection,
-45.8% did (``logic_noise1``, printed). Run: ``signoff sim signoff/arutrim_csa.toml logic``.
+50% did (``logic_noise1``, printed), on the 500 MHz clock (one count 2 ns) that the search's flow
+closes. Run: the whole run named in the README's results (bench ``logic``).
 
 2. The ToT model omits clipping and is checked at 1600 e only
 -------------------------------------------------------------

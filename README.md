@@ -9,12 +9,13 @@ carries no DC current. The blocks are hand-written SPICE on the kit's devices (n
 MOS, rppd, rhigh, cap_cmim); the trim search is synthesisable SystemVerilog, simulated with the
 transistors under ngspice's d_cosim.
 
-Status: see the results below and `signoff/pending`, which CI prints: every row of the
-specification is judged at the five corners, the rows marked "extracted layout" on the drawn and
-extracted core (csa, fb and trimdac as one cell, `layout/core.py`). The trim search is placed and
-routed with the kit's cells at its 500 MHz bench clock (`make flow`, the `flow` bench; the routed
-block: `doc/trim_search_routed.png`, from the flow bench's run of commit a91956d). The Verilog-A
-model and the datasheet are not built yet.
+Status: SIGNOFF OPEN, not signed off: every row of the specification is built and judged, at the
+five corners with 20 mismatch samples where a row asks, the rows marked "extracted layout" on the
+drawn and extracted core (csa, fb and trimdac as one cell, `layout/core.py`); the rows still missed
+are on `signoff/pending`, which CI prints, each with its best figure and attempts. The Verilog-A
+model (`model/arutrim_tot.va`) is compared with the transistors at every corner, the trim search is
+placed and routed with the kit's cells at its 500 MHz bench clock (`flow/`), and the datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -24,10 +25,10 @@ model and the datasheet are not built yet.
  1600 e pulse        |   +--- Cf -----|                          |   |   +------+       +------+
                      |   |            +--------------------------+   |   follower,   vth --^
           inj --[inj]+   |                                           |   C_hp + rhigh
-                     |   +-- fb: s = amp + dV (rppd level shift) ----+   to vbl
+                     |   +-- fb: s = amp + dV (rhigh level shift) ---+   to vbl
                      +------ mirror output (PMOS pair on s) -- ifb --[trimdac]-- t3..t0 <-- trim search
                      +------ DC servo: nulls V(s) - V(in), sources the base current
-                             bias (rppd reference, start-up): vpl vcas vnsf vndi vpb iref
+                             bias (rppd reference, start-up; PTAT and base-current iref): vpl vcas vnsf vndi vpb iref
                      [ csa + fb + trimdac: the drawn core, netlist/core.spice, layout/core.py ]
 ```
 
@@ -42,15 +43,18 @@ model and the datasheet are not built yet.
 | inj | netlist/inj.spice | Cinj, 2.5 fF |
 | core | netlist/core.spice | csa, fb and trimdac as one drawn cell (layout/core.py), so its extraction holds the routes of `in`, `amp`, `s` and `ifb` |
 | arutrim_csa | netlist/arutrim_csa.spice | the channel: wires the blocks |
-| trim search | rtl/trim_search.sv | successive approximation on the ToT count; typical ToT in rtl/tot_typical.svh |
+| trim search | rtl/trim_search.sv | successive approximation on the ToT count at 500 MHz; typical ToT and clock in rtl/tot_typical.svh; placed and routed by flow/ |
+| model | model/arutrim_tot.va | Verilog-A (OpenVAF) model of ToT against charge and code, fitted at each corner from block runs by the `model` bench |
 
 ## Results
 
-Every figure below is the worst that one whole `signoff run signoff/arutrim_csa.toml` judged over
-the three corners (tt; slow: ss, wcs, 1.14 V, -20 C; fast: ff, bcs, 1.26 V, 60 C), the noise rows at
--20 and 60 C at each, and 20 mismatch samples where the row asks. All are on the schematic: no
-layout is extracted yet. Jitter is an estimate: the .noise sigma_V at `din` over the slope where the
-1600 e edge crosses the threshold.
+Every figure below is the worst that one whole sign-off (`make signoff`: the core's own
+configuration, then `signoff run signoff/arutrim_csa.toml`) judged over the five corners (tt;
+slow: ss, wcs, 1.14 V, -20 C; slow_hot: ss, wcs, 1.14 V, 60 C; fast: ff, bcs, 1.26 V, 60 C;
+fast_cold: ff, bcs, 1.26 V, -20 C) and 20 mismatch samples where the row asks. The core (csa, fb,
+trimdac) is simulated as extracted from its layout (C only, Magic); bias, follower, discriminator
+and injector from their schematics, with estimated wire loads to the core. Jitter is an estimate:
+the .noise sigma_V at `din` over the slope where the 1600 e edge crosses the threshold.
 
 <!-- results:begin -->
 No whole run of this commit's design had finished when it was committed; CI's run is the first
@@ -66,40 +70,45 @@ mismatch samples at tt, slow, slow_hot and fast, all in the search's window, ToT
 
 ## Commands
 
-The main job, the sign-off (`make signoff`): it draws the core (`make layout`, KLayout with the kit's
-PCells; the GDS is built, never committed), signs the core's layout off (`signoff run
-signoff/core.toml`: DRC, LVS, C extraction, one row on the core alone), then the channel
+The main job, the sign-off: it draws the core (`make layout`: KLayout with the kit's PCells; the GDS
+is built, never committed), signs the core off alone (`signoff run signoff/core.toml`: DRC with the
+kit's KLayout deck, LVS with Magic and Netgen, C extraction, one row on the core), then the channel
 (`signoff run signoff/arutrim_csa.toml`: every row, every corner, every sample, on the extracted
-core, and the planted faults):
+core; the model bench; the trim search's flow; the planted faults):
 
     make signoff
 
-The tests (pytest on the measuring package, then the same sign-off); CI runs this through `.ci/run`:
+The tests (pytest on the measuring and fitting package, then the same sign-off); CI runs this
+through `.ci/run`:
 
     make test
 
-One bench at the typical corner while designing: `make sim-pulse` (or noise, supply, servo, codes,
-noisyhit, trim, logic). The trim search's place and route (OpenROAD flow scripts in `$FLOW_HOME`,
-`flow/config.mk`; work folders under build/flow, never committed): `make flow`; the `flow` bench
-runs it and judges the routed block (slack, the kit's DRC and LVS, antennas). The time of the whole run and its sum of run times are stated with the
-results above.
+While designing: one bench at the typical corner, `make sim-pulse` (or noise, supply, servo, codes,
+noisyhit, trim, model, logic, flow); the search's place and route alone, `make flow` (OpenROAD flow
+scripts in `$FLOW_HOME`, `flow/config.mk`, work folders under build/flow); the layout pictures,
+`make plot`; the results tables of README and datasheet from a finished run, `python3 doc/results.py
+RUN [FOLDER]`, and the datasheet's curves, `python3 doc/plots.py RUN [FOLDER]` (matplotlib).
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command on this machine (`signoff help`). Its last line is the verdict,
   and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on
   `signoff/pending`.
-- ngspice 45 with the kit's OSDI models (IHP SG13G2 under `$PDK_ROOT`), KLayout (the core's layout
-  script), Icarus Verilog (the trim search under d_cosim, and its own bench), Verilator and Yosys
-  (`make rtl`), the OpenROAD flow scripts with OpenROAD and Yosys (`make flow`, `$FLOW_HOME`), the
-  kit's KLayout DRC and LVS decks, Python 3 with numpy and pytest.
+- ngspice 45 with the kit's OSDI models (IHP SG13G2 under `$PDK_ROOT`); OpenVAF (the model);
+  KLayout with its Python module (`$PYTHON_EXE`: the core's layout script and pictures; the kit's
+  DRC and LVS decks); Magic and Netgen (through signoff); Icarus Verilog (the trim search under
+  d_cosim, and its own bench); Verilator and Yosys (`make rtl`); the OpenROAD flow scripts with
+  OpenROAD and Yosys (`make flow`, `$FLOW_HOME`); Python 3 with numpy and pytest (matplotlib for the
+  datasheet's curves).
 
 ## Layout of the project
 
 `netlist/` the blocks, the drawn core and the channel; `bench/` the decks, the detector model and the
 bench fixture; `arutrim/` the Python that reads ngspice raw files and measures, and the command
-benches (trim, codes, noisyhit, flow); `tests/` its pytest cases and the planted faults; `rtl/` the
-trim search and its own bench; `flow/` the search's OpenROAD flow configuration and constraints; `layout/` the core's klayout.db script and its picture's generator;
-`signoff/` the locked limits copy, the project's configurations (the channel, the core) and `pending`;
-`doc/` the review tables (`review.md`, `design_review.rst`), the design failures (`failures.md`), the
-results table's generator and the core's picture.
+benches (trim, codes, noisyhit, model with its fits, flow); `tests/` its pytest cases and the
+planted faults; `model/` the Verilog-A model; `rtl/` the trim search and its own bench; `flow/` the
+search's OpenROAD flow configuration and constraints; `layout/` the core's klayout.db script and the
+pictures' generator; `signoff/` the locked limits copy, the project's configurations (the channel,
+the core) and `pending`; `doc/` the datasheet with its curves and their generators (`plots.py`,
+`results.py`), the review tables (`review.md`, `design_review.rst`), the design failures
+(`failures.md`) and the layout pictures.

@@ -523,3 +523,19 @@ and the same decks run by hand from its run folder while fitting), schematic.
   core's layout stays): ToT at code 8 35.5 / 36.5 / 36.0 ns at 27 / -20 / 60 C, the LSB step 5.98 %,
   searched codes 5 to 9 at the five nominal corners (signoff sim codes, trim, extracted core);
   1.12x brought it only to 37.6 ns (ToT goes about as I_net^-0.5 here).
+- **The higher reference moved the servo's crossover under its floor.** The whole run with iref
+  1.25x (clean-clone CI run of 5f52ef3, 2026-12-22 16:07 UTC) gave 17.1 kHz at slow_hot code 15 (at
+  least 20): g_f rose with iref and the servo's gain did not. The same run met the phase margin at
+  fast_cold code 0 (62.3 deg at 143.5 kHz; 58.6 deg before at 170 kHz). Fix: the integrator 0.40 ->
+  0.33 pF (2 x 10.5u x 10.5u, drawn): 20.1 kHz at slow_hot code 15, 61.6 deg at fast_cold code 0
+  (166 kHz), 8000 e recovered within 3.34 us (signoff sim servo --corner slow_hot,fast_cold,
+  extracted core). The crossover's floor keeps 0.6 % of margin: the servo's gain that follows the
+  reference (above) is still the fix that would widen it.
+- **One sample's untrimmed ToT lies beyond the trim range.** In the same run fast sample 17 started
+  at 47.1 ns at code 8 (+34.6 %) and the search ended at code 15 at 38.4 ns, one count (2 ns) over
+  its window (trim_in_window 0; tot_trimmed 9.7 %, within its 20 %). The same sample is the
+  longest at every corner (+27 to +37 %), and slow_hot sample 19 the shortest (27.1 ns, code 0): on
+  the extracted core the untrimmed spread at slow_hot is 27.1 to 48.1 ns, 1.78x, while codes 0 to
+  15 span ToT(0)/ToT(15) = 1.35 / 0.84 = 1.61x. A wider range needs a larger LSB, and the LSB step
+  is already 5.98 % (at most 6). Open: the spread itself (servo pair and mirror offsets, 4 % of ToT
+  per mV) is the cause to lower.
