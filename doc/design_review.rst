@@ -26,10 +26,16 @@ closes. Run: the whole run named in the README's results (bench ``logic``).
 surplus returns it faster than I_net alone: the model's ToT there is wrong, and a 1600 e comparison
 does not show it.
 
-*Answer: not built yet.* The Verilog-A model is step 3 of the architecture; its pending row
-(``model_verilog_a``) carries the rule: the ``amp`` ceiling and the base-current change in the model,
-and a comparison with the transistors at 1000, 1600, 3200 and 8000 e at codes 0, 8 and 15, errors
-printed.
+*Answer: built, and not yet within its bounds.* ``model/arutrim_tot.va`` (OpenVAF) carries the
+``amp`` ceiling and the base-current change ``ib0 (exp(V_in/U_T) - 1)`` beside the mirror's
+discharge, the gate node and the servo's path; its ``model`` bench fits them at each corner from
+block runs (a DC sweep of csa and bias for the ceiling and the base current) and compares the model
+with the transistors at 1000, 1600, 3200 and 8000 e at codes 0, 8 and 15, every error printed, the
+worst in its own row ``model_tot_range`` (at most 15 %, 1.5 x the locked 1600 e bound). Against the
+extracted core the worst is 20.8 to 51.9 % over the corners, at 8000 e and code 15 (fast) or at
+the code's ends: the clipped ``amp`` and the servo's surplus return the charge faster than the fitted
+ceiling and servo path give, and the block runs use the schematic csa and fb, without the core's
+wiring. Both model rows are pending with their figures (the whole run named in the README).
 
 3. ``hit`` can break into several pulses on the slow falling edge
 -----------------------------------------------------------------

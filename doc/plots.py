@@ -4,8 +4,8 @@
                                               build/signoff/arutrim_csa; needs matplotlib)
 
 Each PNG names the run in its title. What it reads, all under FOLDER/spec:
-- plot_pulse.png:  pulse/tt/pulse.raw, the second transient (threshold set): amp, din, hit, vth at
-                   code 8, 1600 e at 100 ns.
+- plot_pulse.png:  pulse/tt/pulse.raw at code 8: amp from the first transient (1600 e at 100 ns,
+                   discriminator idle), din, vth and hit from the second (1600 e at 15.1 us).
 - plot_noise.png:  noise/slow_hot_code_0/noise_spec.raw (the worst corner and code of the noise
                    rows): the output noise density at din and the five largest devices' densities.
 - plot_trim.png:   trim/CORNER_sample_N/command.log: ToT before trim (tot_mid_ns, the search's first
@@ -41,20 +41,23 @@ def plot_pulse(plt, spec, run, out):
     plots = [p for p in rawfile.read(spec / "pulse" / "tt" / "pulse.raw") if "transient" in p.name.lower()]
     if len(plots) != 2:
         raise SystemExit("plots: pulse/tt/pulse.raw lacks its two transients")
-    p = plots[1]
-    t = p.scale * 1e9
-    keep = t <= 250
+    # run 1: the hit at 100 ns, discriminator idle (amp); run 2: the hit at 15.1 us with vth set
+    r1, r2 = plots
+    t1 = (r1.scale - 100e-9) * 1e9
+    t2 = (r2.scale - 15.1e-6) * 1e9
+    k1 = (t1 >= -20) & (t1 <= 200)
+    k2 = (t2 >= -20) & (t2 <= 200)
     fig, ax = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True)
-    ax[0].plot(t[keep], p["v(x1.amp)"][keep] * 1e3)
+    ax[0].plot(t1[k1], r1["v(x1.amp)"][k1] * 1e3)
     ax[0].set_ylabel("amp (mV)")
-    ax[1].plot(t[keep], p["v(x1.din)"][keep] * 1e3, label="din")
-    ax[1].plot(t[keep], p["v(vth)"][keep] * 1e3, "--", label="vth")
+    ax[1].plot(t2[k2], r2["v(x1.din)"][k2] * 1e3, label="din")
+    ax[1].plot(t2[k2], r2["v(vth)"][k2] * 1e3, "--", label="vth")
     ax[1].set_ylabel("din (mV)")
     ax[1].legend(loc="upper right", fontsize=8)
-    ax[2].plot(t[keep], p["v(hit)"][keep])
+    ax[2].plot(t2[k2], r2["v(hit)"][k2])
     ax[2].set_ylabel("hit (V)")
-    ax[2].set_xlabel("time (ns)")
-    ax[0].set_title(f"1600 e at 100 ns, code 8, tt ({run})", fontsize=9)
+    ax[2].set_xlabel("time from the hit (ns)")
+    ax[0].set_title(f"1600 e, code 8, tt ({run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "plot_pulse.png", dpi=90)
 

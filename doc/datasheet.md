@@ -80,11 +80,12 @@ Drawn by `doc/plots.py` from the same run's raw files and logs.
 sets the code, waits a dead time of 25 us (at least five time constants of the slowest settling,
 the servo at slow_hot, code 15), injects, counts ToT on its clock until `hit` has stayed low 8
 clocks, and keeps the bit if the ToT is too long. A final measurement at the found code sets
-`in_window` when the count is within +-10 % of 35 ns. Its clock is 400 MHz (one count is 2.5 ns):
-the flow (flow/, OpenROAD with the kit's cells) closes it at the slow corner. Each decision sums
+`in_window` when the count is within +-10 % of 35 ns (16 to 19 counts). Its clock is 500 MHz (one
+count is 2 ns): the flow (flow/, OpenROAD with the kit's cells) closes it at the kit's slow Liberty
+corner (1.08 V, 125 C) with 64 injections a decision; 1 GHz missed by 1.5 ns there. Each decision sums
 N_SUM injections: the transistor bench uses 1 (it has no noise); in a system use 64, since one count
-carries about 5 ns rms of ToT noise (logic bench: 46 % of searches end off by more than one LSB with
-1, under 10 % with 64). A search with N_SUM = 1 takes about 130 us; `done` always rises (every wait
+carries about 5 ns rms of ToT noise (logic bench: 50 % of searches end off by more than one LSB with
+1, none with 64). A search with N_SUM = 1 takes about 130 us; `done` always rises (every wait
 is bounded), and `error` marks a hit that never rose.
 
 **What `hit` means.** `hit` rises when `din` crosses `vth` (ToA) and falls when `din` has come back
@@ -105,4 +106,10 @@ step's amplitude against the pulse's), so the search trims on 1596 to 1637 e at 
 (trim bench, q_inj_e). A system does the same once per die with a known charge (a source or a
 calibrated pulser).
 
-**Area.** See the core's layout section of the README (the lvs figure core.area_um2 of the run).
+**Area.** The drawn core (csa, fb, trimdac): 26,363 um2, 112.9 x 233.5 um (signoff/core.toml, lvs
+figure core.area_um2, in the run named above); bias, follower, discriminator and injector are not
+drawn yet (their wires to the core carry estimated loads: 0.5 fF on `in`, 1 fF on `amp`). The trim
+search, placed and routed: a 170.5 x 170.5 um die, 29,077 um2, 624 cells with 64 injections a
+decision (flow bench).
+
+![routed search](trim_search_routed.png)
