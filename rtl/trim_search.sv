@@ -27,9 +27,11 @@ module trim_search #(
     parameter int TOT_TYP_NS       = 35,      // typical ToT (rtl/tot_typical.svh)
     parameter int WINDOW_PCT       = 10,      // in_window: |sum*CLK - N_SUM*TOT_TYP| <= N_SUM*TOT_TYP*WINDOW_PCT/100
     parameter int N_SUM            = 1,       // injections summed for each decision
-    // dead time before each injection, a design constant: 25 us is at least 5 time constants of the
-    // slowest settling, the servo at slow, code 15 (34 kHz crossover, tau 4.6 us; servo bench); the
-    // high pass (tau <= 2.9 us) and ifb after a code step (2% in 4.2 us, fbdc bench) settle sooner
+    // dead time before each injection, a design constant: 25 us is over 8 time constants of the high
+    // pass (tau <= 2.9 us), which carries the injection step's reply, and ifb settles to 2% within
+    // 1.6 us of a code step (codes bench); the servo's slowest time constant is 7.9 us (slow_hot,
+    // code 15, 20.1 kHz; servo bench), and a 1600 e hit leaves the baseline within 1.2% of its
+    // amplitude 2 us later (row baseline_2us), so its tail after 25 us is far under one count
     parameter int DEAD_NS          = 25000,
     parameter int LOW_CYCLES       = 8,       // hit must stay low this many clocks to end a count (deglitch)
     parameter int START_TIMEOUT_NS = 2000,    // from the injection to hit's first rise

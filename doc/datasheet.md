@@ -7,7 +7,8 @@ feedback keeps the ToT of a 1600-electron hit inside +-10 % of 35 ns over the su
 box and mismatch, after a per-channel trim search (rtl/trim_search.sv).
 
 Every figure here names the run that made it; the table is written by `doc/results.py` from one
-whole `signoff run signoff/arutrim_csa.toml`. Jitter is an estimate throughout: the .noise sigma_V
+whole sign-off (`make signoff`: the core's own configuration, then `signoff run
+signoff/arutrim_csa.toml`), the core simulated as extracted from its layout. Jitter is an estimate throughout: the .noise sigma_V
 at `din` over the slope where the 1600 e edge crosses the threshold.
 
 ## Function
@@ -21,7 +22,8 @@ at `din` over the slope where the 1600 e edge crosses the threshold.
   bias: 1 uA V_GS/R reference (vpl vcas vnsf vndi vpb) and the DAC's reference iref (PTAT + base current)
 ```
 
-A hit of Q electrons on `in` moves `amp` up by Q/Cf_eff (about 51 mV for 1600 e at tt). The mirror's
+A hit of Q electrons on `in` moves `amp` up by Q/Cf_eff (43.6 mV for 1600 e at tt on the extracted
+core; Cf_eff is about 7 fF: the 2.1 fF MIM, the mirror's output unit and the wiring). The mirror's
 output unit, whose source `s` follows `amp` through a level shift, returns the charge with the
 current I_net(code) (1 - exp(-V_SD/U_T)): a nearly constant current while V_SD is over a few U_T,
 so ToT grows with the charge and falls with the code. The DC servo feeds the HBT's base current
@@ -33,17 +35,18 @@ drive the discriminator, which compares `din` with `vth`.
 
 | port | dir | level | function |
 |---|---|---|---|
-| vdd | supply | 1.14 to 1.26 V | supply, 70.7 uA at 1.2 V 27 C (supply bench, run below) |
+| vdd | supply | 1.14 to 1.26 V | supply, 70.8 uA at 1.2 V 27 C (row supply_current below) |
 | vss | supply | 0 V | ground and substrate |
 | in | in | DC 0.72 to 0.81 V (the HBT's V_BE) | detector input: the npn13G2 base; 80 fF detector, 0 to 100 pA leakage drawn |
 | inj | in | rest level V_inj, a falling step injects | test charge through Cinj (2.54 fF typ.): about 100 mV for 1600 e, calibrated per die (see Injection) |
 | vbl | in | 0.5 V | baseline of `din`, from outside (a shared reference) |
-| vth | in | vbl + about 21 mV | discriminator threshold: `din`'s baseline plus half the 1600 e amplitude at `din` (800 e) |
+| vth | in | vbl + about 17 mV (tt) | discriminator threshold: `din`'s baseline plus half the 1600 e amplitude at `din` (800 e) |
 | t3..t0 | in | CMOS 0 / vdd | trim code, t3 the MSB; from the trim search |
 | hit | out | CMOS 0 / vdd, 5 fF load | rises at ToA; its width is ToT; hysteresis on the falling edge (7 to 9 mV) |
 
-The core (csa, fb and trimdac, netlist/core.spice) is the drawn cell; its extra pins `s`, `ifb`
-and `ve` are inner nodes brought out for the benches and need no connection.
+The core (csa, fb and trimdac, netlist/core.spice) is the drawn cell. Its pin `ve`, the HBT's
+emitter, goes to vss (the channel does it through an ammeter); `s` and `ifb` are inner nodes brought
+out so that the benches probe them, and take no connection.
 
 ## Operating conditions
 
@@ -77,8 +80,9 @@ Drawn by `doc/plots.py` from the same run's raw files and logs.
 
 **Trim procedure.** After power-up (the channel settles within 50 us, servo bench) the search
 (rtl/trim_search.sv) sets the code by successive approximation from t3 down to t0: for each bit it
-sets the code, waits a dead time of 25 us (at least five time constants of the slowest settling,
-the servo at slow_hot, code 15), injects, counts ToT on its clock until `hit` has stayed low 8
+sets the code, waits a dead time of 25 us (the servo's slowest time constant is 7.9 us, at slow_hot
+code 15, 20.1 kHz; a 1600 e hit leaves the baseline within 1.2 % of its amplitude 2 us later, row
+baseline_2us, and `ifb` settles to 2 % within 1.6 us of a code step), injects, counts ToT on its clock until `hit` has stayed low 8
 clocks, and keeps the bit if the ToT is too long. A final measurement at the found code sets
 `in_window` when the count is within +-10 % of 35 ns (16 to 19 counts). Its clock is 500 MHz (one
 count is 2 ns): the flow (flow/, OpenROAD with the kit's cells) closes it at the kit's slow Liberty
@@ -96,13 +100,13 @@ within +-10 % of 35 ns by the search's own count; the time-walk correction is ca
 **Bias.** The channel biases itself from `vdd` (bias block: a V_GS/R reference with a start-up that
 has no zero-current state, so both a supply ramp and an operating point start it; supply bench and
 tests/test_bias_startup.py). The DAC's reference iref rises with temperature (about 49 / 87 / 122 nA at
--20 / 27 / 60 C, tt) so that ToT at a fixed code stays within 36.2 to 37.9 ns from -20 to 60 C at
-tt (codes bench). `vbl` and `vth` come from outside; `vth` is set per channel at `din`'s baseline plus
+-20 / 27 / 60 C, tt) so that ToT at code 8 stays within 35.5 to 36.5 ns from -20 to 60 C at tt on
+the extracted core (codes bench, row tot_temp). `vbl` and `vth` come from outside; `vth` is set per channel at `din`'s baseline plus
 half the 1600 e amplitude there.
 
 **Injection calibration.** Cinj spreads with the kit's capacitor corners (about +-10 %). The trim
 bench calibrates the step on `inj` against the amplitude of an ideal 1600 e pulse at `amp` (the
-step's amplitude against the pulse's), so the search trims on 1596 to 1637 e at the five corners
+step's amplitude against the pulse's), so the search trims on 1599 to 1621 e at the five corners
 (trim bench, q_inj_e). A system does the same once per die with a known charge (a source or a
 calibrated pulser).
 
