@@ -29,7 +29,7 @@ module trim_search #(
     parameter int N_SUM            = 1,       // injections summed for each decision
     // dead time before each injection, a design constant: 25 us is over 8 time constants of the high
     // pass (tau <= 2.9 us), which carries the injection step's reply, and ifb settles to 2% within
-    // 1.6 us of a code step (codes bench); the servo's slowest time constant is 7.9 us (slow_hot,
+    // 3.9 us of a code step (codes bench, tt); the servo's slowest time constant is 7.9 us (slow_hot,
     // code 15, 20.1 kHz; servo bench), and a 1600 e hit leaves the baseline within 1.2% of its
     // amplitude 2 us later (row baseline_2us), so its tail after 25 us is far under one count
     parameter int DEAD_NS          = 25000,
