@@ -32,7 +32,7 @@ $(CORE_GDS): layout/core.py
 plot: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/core_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py $(FLOW_WORK)/results/ihp-sg13g2/trim_search/base/6_final.gds \
-		doc/trim_search_routed.png
+		doc/trim_search_routed.png 480
 
 pytest:
 	$(PYTHON) -m pytest -q tests

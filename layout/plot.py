@@ -1,7 +1,7 @@
 # plot: draws a layout's picture in the kit's KLayout colours (a generated picture; regenerate it,
 # never edit it): doc/core_layout.png from the core's GDS, build/layout/core.gds (`make layout`),
 # and doc/trim_search_routed.png from the search's routed GDS under build/flow (`make flow`).
-# Run: $PYTHON_EXE layout/plot.py [GDS] [PNG]   (`make plot` draws both)
+# Run: $PYTHON_EXE layout/plot.py [GDS] [PNG] [HEIGHT_PX]   (`make plot` draws both)
 import os
 import sys
 
@@ -21,7 +21,7 @@ view.load_layer_props(LYP)
 view.max_hier()
 view.zoom_fit()
 bb = view.active_cellview().cell.bbox()
-height = 900
+height = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 width = int(height * bb.width() / bb.height()) + 1
 view.save_image(PNG, width, height)
 print("wrote %s (%d x %d px)" % (PNG, width, height))
