@@ -29,12 +29,14 @@
 #   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
 #   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
 # Figures (signoff run signoff/core.toml, commit of this header; signoff extract
-# signoff/arutrim_csa.toml core for the nets): DRC, LVS clean; 112.9 x 235.0 um = 26,532 um2
-#   (core.area_um2); wiring 1,038 fF in all (core.wiring_fF; the DAC's gate line iref 475 fF of it).
+# signoff/arutrim_csa.toml core for the nets): DRC, LVS clean; 112.9 x 233.5 um = 26,363 um2
+#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u; the clean-clone CI run of
+#   be9d9a5); wiring 1,038 fF in all (core.wiring_fF; the DAC's gate line iref 475 fF of it).
 #   Per net: in 6.2 fF (to amp 0.26, to s 0.19, to ifb 0.16 fF), amp 8.7 fF (2.0 of it to col in the
 #   cascode), s 47.9 fF (19.9 to ifb, in the mirror), ifb 69.9 fF (30.5 to ground, 19.9 to s).
 # On the channel (signoff sim signoff/arutrim_csa.toml pulse|noise --corner tt|slow_hot --samples 0
-#   -j 2, extracted against --schematic, 2026-12-22): amplitude at code 8 45.1 mV tt (schematic
+#   -j 2, extracted against --schematic, 2026-12-22, before the DAC's reference rose 1.25x; the
+#   whole run's figures on the extracted core are in the README): amplitude at code 8 45.1 mV tt (schematic
 #   50.6), 37.4 mV slow_hot (40.5); estimated jitter at codes 0 / 8 / 15 124.6 / 113.2 / 107.7 ps tt
 #   (103.6 / 96.9 / 88.7), 144.2 / 135.9 / 132.9 ps slow_hot (121.9 / 108.3 / 106.0); ENC 126.8 /
 #   123.9 / 122.8 e tt (114.8 / 113.9 / 114.5), 154.8 / 149.2 / 146.2 e slow_hot (141.8 / 139.6 /
