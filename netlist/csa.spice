@@ -2,7 +2,8 @@
 *
 * Ports: vdd vss in amp vpl vcas ve
 *   in   : detector node = HBT base (virtual ground); the fb block nulls the DC current here
-*   amp  : output, positive-going (+50.0 mV for 1600 e at tt, code 8); DC = in - dV, set by fb's level shift
+*   amp  : output, positive-going (+43.5 mV for 1600 e at tt, code 8, extracted core); DC = in - dV,
+*          set by fb's level shift
 *   vpl  : gate of bias's PMOS reference (w=1u l=1u at 1.0 uA); the load is 10 copies of it, and
 *          it also turns on the collector bleed (XMbs), so no bleed flows before the bias starts
 *   ve   : the HBT's emitter (a port added to the architecture's list): the channel grounds it through
@@ -14,18 +15,19 @@
 *   jitter missed 150 ps at 60 C (tt 323 ps, slow 595 ps). Slope ~ Q gm / (2 C_in C_out) rises with
 *   I_C, the base shot noise's jitter falls as 1/sqrt(I_C), and the extra 10 uA enters at the
 *   collector (bleed into col), so C_out does not grow with it, as it did with more load fingers.
-*   The channel draws 69.2 uA (supply bench, tt; limit 75): 58.5 uA with this csa and the first
-*   follower, 69.2 uA with the 13 uA follower of sfhp's third pass.
-* Noise bench (the whole signoff run named in the README, schematic; -20 / 60 C): estimated
-*   jitter 77.5 / 122.8 ps tt, 88.2 / 140.7 ps slow, - / 108.2 ps fast (the fast -20 C run stops in
-*   its supply ramp); ENC 100.9 / 129.6, 113.0 / 154.6, - / 108.0 e; din rise 1.20 / 2.01 ns tt.
+*   The channel draws 70.8 uA (supply bench, tt; limit 75; the run named in the README): 58.5 uA
+*   with this csa and the first follower, 69.2 uA with the 13 uA follower of sfhp's third pass.
+* Noise bench (the whole run named in the README, extracted core, codes 0 / 8 / 15): estimated
+*   jitter 135.4 / 131.3 / 128.9 ps and ENC 149.9 / 145.1 / 142.9 e at slow_hot, the worst corner;
+*   din rise 1.38 (slow) to 2.13 ns (fast) at code 8.
 * Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
 *   = load + bleed + fb's 2 uA level shift; the cascode and amp carry only load + level shift.
-* Charge gain: 1600 e -> 50.0 / 50.8 / 52.5 mV at amp at tt / slow / fast, code 8 (pulse bench,
-*   the same run); 47.2 to 55.2 mV over 20 mismatch samples at each corner; amp3200_ratio
-*   2.19 / 2.07 / 2.22. Cf_eff =
+* Charge gain (pulse bench, the same run, extracted core, code 8): 1600 e -> 43.5 / 47.2 / 36.6 /
+*   42.5 / 54.2 mV at amp at tt / slow / slow_hot / fast / fast_cold; 35.3 to 55.7 mV over 20
+*   mismatch samples at each corner (slow_hot under 40: pending); amp3200_ratio at least 2.01.
+*   Cf_eff (about 6 to 7 fF) =
 *   cap_cmim 2.1 fF + fb's mirror output (its gate-channel capacitance to in at V_SD = 0, ~1.5 fF)
-*   + finite open-loop gain.
+*   + the core's wiring from in to amp and s (0.45 fF extracted) + finite open-loop gain.
 *
 * DC ladder (scratch deck ceil.ctl: the channel, detector with 100 pA, code 8, .op; ceiling = amp
 * where one load device's current falls 5%, swept at the .op's vpl):
