@@ -1,14 +1,14 @@
-* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/24 (~2.9 nA at
-* tt, 27 C; 1.4 nA at fast_cold to 5.4 nA at slow_hot, following bias's iref).
+* trimdac: trim current DAC, sinks I_ifb = (17 + code) x I_u from ifb, I_u = iref/24 (~3.6 nA at
+* tt, 27 C; 1.7 nA at fast_cold to 6.8 nA at slow_hot, following bias's iref of 87 / 42 / 164 nA).
 * Ports: vdd vss iref t0 t1 t2 t3 ifb  (t3 the MSB; logic 0 / vdd)
 * Cell: every unit is its own instance pair, a long bottom B (w=0.5u l=20u, mismatch) under a
 *   wide top T (w=3u l=2u, gate also on iref): a self-cascoded (Sooch) composite in weak
 *   inversion, y set by S_T/S_B = 60 (measured 66 to 100 mV); the reference diode is 24 such cells,
 *   so the output bottoms sit near the reference's V_DS: I_ifb moves 2 to 4% from ifb 0.25 to 0.9 V
 *   (a plain w=0.5u l=20u unit moved 20%).
-*   Reference diode of 24 cells (16 in the first cut): bias's iref rises with temperature (39 to
-*   97 nA at tt over -20 to 60 C) and must stay above 25 nA everywhere, mismatch included (33.2 nA
-*   nominal at fast_cold); the cell count sets I_u, and with it ToT at code 8, at that iref.
+*   Reference diode of 24 cells (16 in the first cut): bias's iref rises with temperature (about 49
+*   to 122 nA at tt over -20 to 60 C) and must stay above 31 nA everywhere, mismatch included (41.8
+*   nA nominal at fast_cold); the cell count sets I_u, and with it ToT at code 8, at that iref.
 *   Fixed part 17 cells straight to ifb; binary parts 1 2 4 8 cells, steered: bit high -> to
 *   ifb (XSN), bit low -> to vdd (XSP). No node floats; the cells never stop conducting.
 *   ifb's capacitance is that of the tops' and switches' drains (~0.1 pF at code 15) and the drawn
@@ -17,12 +17,11 @@
 *   decouples the mirror output's gate from s: a designed 96 fF more cut the effective feedback
 *   capacitance and raised the estimated jitter by 11 % at fast and 7 % at slow_hot, code 0
 *   (doc/failures.md, 'Integration of the reference and the servo').
-* Supply current (from vdd, the steered-off units only): 15 x I_u = 43 nA at code 0, 0 at code 15
+* Supply current (from vdd, the steered-off units only): 15 x I_u = 55 nA at code 0, 0 at code 15
 *   (tt); iref comes from bias.
-* Figures: ToT per code from transients (codes bench, tt, 27 C; signoff sim signoff/arutrim_csa.toml
-*   codes --corner tt, the 25-cell diode, I_u 4 % under this one): ToT(0)/ToT(8) 1.37, ToT(15)/ToT(8)
-*   0.81, every step of one code under 4.9 %, monotonic. The whole sign-off run named in the README
-*   gives them for these sizes.
+* Figures: ToT per code from transients (codes bench, tt, extracted core; the whole run named in the
+*   README): ToT(0)/ToT(8) 1.34 to 1.35, ToT(15)/ToT(8) 0.84 to 0.85 over -20 / 27 / 60 C, every step
+*   of one code at most 5.97 %, monotonic.
 *   First-cut figures (16 cells, not rerun): mismatch (20 tt samples) sigma(I_u) 2.7%, code 0
 *   0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held at 0.4 V, 1.2 us to 1%, 3.1 us to
 *   0.25% (charge kicked into the iref gate line through the tops' C_gd).
