@@ -6,9 +6,9 @@
 // saturated count reads too long); (d) pixels beyond
 // either end: codes 0 and 15; (e) 5 ns rms ToT noise (second review, case 1), N_SUM = 64: the final
 // code within one LSB of the noise-free search's; and the same with N_SUM = 1, printed as a share;
-// (f) one search with the design's own dead time: every injection at least 5 servo time constants
-// (23 us) after the start, the last code step and inj's last restoring edge, and at most 25 us and
-// a few clocks (review R6, R16); prints dead_min_us.
+// (f) one search with the design's own dead time: every injection at least 23 us (the design's
+// 25 us less a margin) after the start, the last code step and inj's last restoring edge, and at
+// most 25 us and a few clocks (review R6, R16); prints dead_min_us.
 // Prints 'name = number' lines for signoff and a last line 'N passed, N failed'.
 `timescale 1ns/1ps
 `include "tot_typical.svh"
@@ -55,10 +55,11 @@ module tb_trim_search;
   pixel_model p1 (.inj(inj1), .code(code1), .hit(hit1));
 
   // (f) the dead time as built: one search with the design's own dead time (no DEAD_NS given), on
-  // its own pixel; every injection must come at least 5 servo time constants (4.6 us at slow, code
-  // 15; servo bench) after the start, the last code step and the last restoring edge of inj, and
-  // no later than the design's 25 us and a few clocks (the trim bench's schedule counts on it)
-  localparam real DEAD_MIN_NS = 5 * 4600.0;
+  // its own pixel; every injection must come at least 23 us (the design's 25 us less a margin: over
+  // 8 time constants of the high pass, which carries inj's reply; rtl/trim_search.sv, DEAD_NS)
+  // after the start, the last code step and the last restoring edge of inj, and no later than the
+  // design's 25 us and a few clocks (the trim bench's schedule counts on it)
+  localparam real DEAD_MIN_NS = 23000.0;
   localparam real DEAD_MAX_NS = 25000.0 + 4 * CLK;
   logic start_dead = 0;
   wire hit_dead;

@@ -20,6 +20,13 @@ model (`model/arutrim_tot.va`) is compared with the transistors at every corner,
 placed and routed with the kit's cells at its 500 MHz bench clock (`flow/`), and the datasheet is
 `doc/datasheet.md`.
 
+Release: `signoff run signoff/arutrim_csa.toml --release` (a clean clone of commit 2255a57's
+design, 2026-12-22 17:08 UTC, after the core's own `signoff run signoff/core.toml --release`, which
+passed) ended SIGNOFF FAIL: at a release no item may be open, so the five pending rows fail spec;
+and faults stopped with an error, because the dead-time fault's patch no longer applied after a
+comment beside DEAD_NS in rtl/trim_search.sv changed. The patch is regenerated for the current
+source; every other check passed.
+
 ## Block diagram
 
 ```
