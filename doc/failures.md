@@ -68,7 +68,7 @@ of the first cut (not committed; their figures are restated in the block's heade
 ## Second pass on the core (csa, fb): jitter, ENC and spread
 - **Servo railed at slow, 60 C.** The triode output device capped its current near 54 nA against a
   57 nA base current; the mirror then carried 2.8 nA and ToT was 85 ns. Fix: an rhigh-degenerated Ms.
-- **More load fingers for more collector current made jitter worse** (381 against 369 ps): each finger
+- **More load fingers for more collector current made the estimated jitter worse** (an estimate: 381 against 369 ps): each finger
   adds capacitance on amp. Fix: a bleed of about 20 uA into the collector through an rppd, behind a
   PMOS switch on vpl.
 - **A bare resistor bleed stalled the fast vdd ramp** ('timestep too small' in the HBT at 1.19 us): it
@@ -414,7 +414,7 @@ taken out (not committed).
   middle, one trunk for each pair of columns; the `in` devices stacked in one column; an empty track
   in place of each shield. Then 24,700 um2, in 11 fF, ifb 99 fF.
 - **The extracted core lost 12 % of amplitude at slow_hot and its rise slowed 1.05 -> 1.48 ns**
-  (pulse, code 8: 35.7 against 40.5 mV; noise: jitter 150.9 ps, 160.4 ps at code 0). Scratch runs
+  (pulse, code 8: 35.7 against 40.5 mV; noise: estimated jitter 150.9 ps, 160.4 ps at code 0). Scratch runs
   without the wiring of one net: all nets 41.0 mV and 1.02 ns, amp 38.8 mV and 1.06 ns, in 39.8
   mV, s 37.5 mV, ifb 35.4 mV (ifb's wiring costs no amplitude). Causes: 16 fF on amp (stubs that
   crossed the whole HBT channel, load gates beside their drains, long stubs from low devices in
@@ -422,7 +422,7 @@ taken out (not committed).
   tracks) and amp (0.31 fF, Cf's own plates). Fix: the CSA rows lined up at their tops; amp's trunk
   right of every other stub of the HBT channel; load gate contacts beside the units; other trunks
   at least 6 um from in's and off its tracks. Now amp 8.7 fF, in-s 0.19 fF, in-amp 0.26 fF: 37.4 mV
-  and 1.29 ns at slow_hot; jitter 135.9 ps (144.2 ps at code 0).
+  and 1.29 ns at slow_hot; estimated jitter 135.9 ps (144.2 ps at code 0).
 - **Open: amplitude at slow_hot under 40 mV on the extracted core** (37.4 mV nominal, code 8; the
   schematic gives 40.5 mV). The rest of the loss is amp's wiring (8.7 fF: scratch run without it
   39.5 mV, rise 1.07 ns) and in's couplings (without in's wiring 40.5 mV); Cf's own in-amp fringe
