@@ -26,7 +26,7 @@ answered in `doc/design_review.rst`.
 | R15 | A standing current cannot set Cf/g_f | `servo` prints g_f and Cf from .ac | g_f 173 / 298 nS at codes 0 / 15, tt; Cf/g_f 41.2 ns at code 0, 26.5 ns at code 15 (full run), about 0.85 x that code's ToT rather than the plan's 0.6 x |
 | R16 | No bench exercises the servo or a large charge; the trim run's time | `servo`: start-up, baseline 2 us after 1600 e, recovery after 8000 e; the trim run's clocking and wall time | start-up at most 42.1 us, baseline error 2 us after 1600 e at most 1.04 %, 8000 e recovered within 4.19 us (full run). Clocking: the 500 MHz bench clock runs inside Icarus and forces no analog time point; the search and the final pulse (155 us simulated) took 36.7 s on average, 51.7 s at most (search_wall_s, full run) |
 | R17 | The trim range is spent by temperature alone | `codes`: ToT at code 8 over -20, 27, 60 C at tt (row tot_temp, 31.5 to 38.5 ns); `trim` at five corners, 20 samples (tot_trimmed, trim_in_window), the searched code of each nominal corner (trim_code, 2 to 13) | the DAC's reference has the temperature slope that ToT needs (bias: PTAT core and a base-current extractor): ToT at code 8 36.35 / 35.33 / 35.88 ns at -20 / 27 / 60 C; searched codes 5 to 9 at the nominal corners; tot_trimmed met at every corner and sample (at most 10.7 %) (full run) |
-| R18 | Jitter and ENC are judged at code 8 only | rows jitter_codes and enc_codes at codes 0 and 15, every corner; the split | code 0 is the worst: 135.4 ps and 149.9 e at slow_hot, against 131.3 ps and 145.1 e at code 8 (full run). The servo's share is not parted from the mirror's on the extracted core; on the schematic the servo gave 59.9 against base 74.7 e at slow_hot code 8 (whole run of 3d95415, schematic) |
+| R18 | Jitter and ENC are judged at code 8 only | rows jitter_codes and enc_codes at codes 0 and 15, every corner; the split | code 0 is the worst: estimated jitter (an estimate) 135.4 ps and ENC 149.9 e at slow_hot, against 131.3 ps and 145.1 e at code 8 (full run). The servo's share is not parted from the mirror's on the extracted core; on the schematic the servo gave 59.9 against base 74.7 e at slow_hot code 8 (whole run of 3d95415, schematic) |
 | R19 | Margins before layout; coupling from `in` adds to Cf | `noise` and `pulse` on the extracted core | estimated jitter (an estimate) 135.4 ps, ENC 149.9 e at the worst corner and code (limits 150, 160); amplitude 35.3 mV at slow_hot (limit 40, pending). The core's wiring: `in` 6.2 fF (to `amp` 0.26, to `s` 0.19 fF), `amp` 8.7 fF (layout/core.py header) |
 | R20 | The extracted core must hold the routes of `in`, `amp`, `s`, `ifb` | `layout/core.py` draws csa, fb and trimdac as one cell; `signoff run signoff/core.toml`: DRC, LVS, C extraction, one row | DRC and LVS clean, 26,363 um2 (core.area_um2, full run); the benches simulate the extracted core |
 | R21 | selft=0 on the schematic HBT, the kit's default on the extracted one | the schematic HBT carries the kit's default (self-heating on); the extracted `npn13g2 nx=1` takes the same default | both alike; every run of the full run completed with self-heating |
