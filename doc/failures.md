@@ -539,3 +539,53 @@ and the same decks run by hand from its run folder while fitting), schematic.
   15 span ToT(0)/ToT(15) = 1.35 / 0.84 = 1.61x. A wider range needs a larger LSB, and the LSB step
   is already 5.98 % (at most 6). Open: the spread itself (servo pair and mirror offsets, 4 % of ToT
   per mV) is the cause to lower.
+
+## Servo offset (helper)
+Runs named "scratch MC" are a .op deck of the channel (schematic, tt, code 8, detector with 100 pA)
+under every kit mismatch library (mos_tt_mismatch, res, cap, hbt), one ngspice run a seed, seeds
+1 to 100, not committed; "scratch servo" and "scratch noise" are `signoff sim
+signoff/arutrim_csa.toml servo|noise ... --schematic -j 2` on a scratch copy of the tree with a
+variant of fb. Against them the clean fb gives, on the schematic: offset sigma 2.50 mV (100
+samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot code 15, start-up
+15.0 us (fast_cold) and 30.9 / 41.3 us (slow_hot codes 0 / 15); ENC 139.7 e and jitter 109.3 ps
+(estimate) at slow_hot code 0, 104.6 e and 107.0 ps at fast code 0.
+- **The offset was judged on 20 samples** (2.59 mV in the header's run, 2.31 mV on seeds 1 to 20
+  here): a sigma from 20 samples is good to about +-16 %, and adding or removing an instance
+  reshuffles every later instance's draw, so two variants' 20-sample figures cannot be compared.
+  Fix: 100 samples (about 70 s at -j 2); the clean fb gives 2.50 mV.
+- **Where the offset comes from** (scratch MC, one part made 16x larger at the same W/L, so every
+  instance keeps its draw): XM2 8u x 8u leaves 1.78 mV, copies and pull-down 4x in each dimension
+  2.15 mV. So XM2 (2u x 2u on `in`) is 1.8 mV, the copies XP1o/XP2o and the pull-down XN3/XN3o
+  1.3 mV, the sf side and the diode loads 1.1 mV: the 1.3 mV aimed at needs XM2's term under about
+  0.6 mV (about 36 um2 on the in side) and the other parts' 1.7 mV brought to about 1.15 mV.
+- **A resistive low-pass in front of the pair's in side adds parallel noise at `in`** (the route
+  tried first). XMfi (PMOS w=0.15u l=3u, gate at vss, about 1 MOhm, as XMf) from `in` to a node inf
+  with a 96 fF cap_cmim, the in side 4 units of 2u x 2u on inf: ENC at code 0 139.7 -> 169.9 e at
+  slow_hot (limit 160) and 104.6 -> 154.2 e at fast, estimated jitter 109.3 -> 128.8 ps and 107.0
+  -> 141.0 ps, XMfi's own share 98.0 and 112.8 e (scratch noise --corner slow_hot,fast --at
+  code=0); with l=30u (about 10 MOhm) ENC 156.1 and 127.5 e, XMfi 59.3 and 66.9 e. Cause: above
+  the filter's corner the branch is a resistor from `in` to an AC ground, 4kT/R = 2qI_B x 2U_T /
+  (R I_B): 0.66 x the base shot noise at slow_hot for 1 MOhm and 3x at fast_cold (I_B 17 nA); a long
+  channel is a distributed RC whose real admittance at MHz, sqrt(w C / 2R), is as large. Keeping it
+  under a twentieth of 2qI_B needs R of at least about 60 MOhm (fast_cold) with only the pair's gate
+  on inf: R C of 3 us or more, and a MOS that gives that R in weak inversion passes at most about
+  U_T / R (0.4 nA) while `in` runs ahead of inf, so after the supply ramp inf would lag by tens of
+  us (start-up at most 50 us; 42.1 us now at slow_hot code 15); signoff's rshunt (1 TOhm at every
+  node) would also pull inf by R / 1 TOhm x 0.75 V (estimates, not built). Not kept.
+- **A PMOS source follower as the in side's buffer has no headroom.** With its well on its source
+  its gate capacitance is bootstrapped, so its area could grow; but V_SG is 0.33 V at 5 nA for
+  4u x 4u at ss, -20 C (0.28 V for 20u x 1u; scratch .op), which puts its source at 1.09 to 1.15 V
+  above `in` at 0.812 V (slow), against vdd 1.14 V. Not built.
+- **The copies and the pull-down cannot grow at their current** (scratch MC, scratch servo at
+  fast_cold and slow_hot, codes 0 and 15). The sf side as 8 units with 8 diode loads and a 1.8x tail
+  (each unit at its 56 nA), XCsf 7u x 7u: 2.43 mV, crossover +20 % (203.7 kHz at fast_cold code 0,
+  26.2 kHz at slow_hot code 15), margin 58.1 deg. With copies 2u x 16u as well: margin 50.0 deg
+  (fast_cold code 0). With a pull-down 2u x 80u instead: start-up 30.8 us at fast_cold and 53.4 us
+  at slow_hot code 0. Both: 2.18 mV. A 7.2x tail with 1u x 32u copies (same copy current): 2.42 mV,
+  margin 22.4 deg. Cause: the copies' gate capacitance sits on d2, whose pole is a diode's gm at
+  56 nA; the pull-down's on d3, at the 2.8 nA of the copy; and the copies' current is fixed by the
+  servo's gain (the 0.33 pF integrator and the 20 to 200 kHz crossover window). The sizes now sit
+  at the margin and start-up limits. Not kept: fb unchanged.
+- **Open: the servo offset stays at 2.50 mV sigma.** Within this topology only a larger XM2 lowers
+  it, at the cost of slope (2u x 4u: 6 % of slope, lead's run). Routes left: an offset-cancelled
+  (auto-zeroed) pair that samples V(s) - V(in) while no hit is expected, or a wider trim range.
