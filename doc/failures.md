@@ -586,6 +586,13 @@ samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot
   56 nA; the pull-down's on d3, at the 2.8 nA of the copy; and the copies' current is fixed by the
   servo's gain (the 0.33 pF integrator and the 20 to 200 kHz crossover window). The sizes now sit
   at the margin and start-up limits. Not kept: fb unchanged.
+- **A larger pair costs the noise rows** (all five pair units the same size, so the systematic
+  part stays; scratch MC, scratch noise --corner slow_hot,fast --at code=0): 3u x 3u 1.93 mV,
+  estimated jitter 116.6 ps (+6.6 %), ENC 143.8 e, servo share 66.5 e at slow_hot (fast: 108.8 ps,
+  107.4 e); 4u x 4u 1.68 mV, 129.0 ps (+18 %), 152.0 e, 78.9 e (fast: 130.9 ps, 114.4 e); against
+  2.50 mV, 109.3 ps, 139.7 e and 60.3 e. Cause: XM2's gate on `in` (the slope at din falls 6 and
+  13 %). On the extracted core (135.4 ps at slow_hot code 0) 3u x 3u would read about 144 ps. Not
+  kept: the noise rows are not to get worse.
 - **Open: the servo offset stays at 2.50 mV sigma.** Within this topology only a larger XM2 lowers
-  it, at the cost of slope (2u x 4u: 6 % of slope, lead's run). Routes left: an offset-cancelled
-  (auto-zeroed) pair that samples V(s) - V(in) while no hit is expected, or a wider trim range.
+  it, at the cost of slope (above). Routes left: an offset-cancelled (auto-zeroed) pair that
+  samples V(s) - V(in) while no hit is expected, or a wider trim range.
