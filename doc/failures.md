@@ -593,6 +593,14 @@ samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot
   2.50 mV, 109.3 ps, 139.7 e and 60.3 e. Cause: XM2's gate on `in` (the slope at din falls 6 and
   13 %). On the extracted core (135.4 ps at slow_hot code 0) 3u x 3u would read about 144 ps. Not
   kept: the noise rows are not to get worse.
+- **The systematic part (-0.10 to -1.08 mV over the corners at code 8) comes from the output
+  stage, not the filters** (scratch .op, nominal corners): sf - s is 3 to 4 uV, while d1 - d2 is
+  1.1 mV at fast. At fast m3 sits 21 mV over d3 (11 mV at tt, 5.5 mV at slow_hot: it grows with u),
+  since the short cascode XK3o (1u x 2u) sees V_DS = u - m3 up to 0.84 V and its replica XKb only
+  its V_GS (DIBL); XP1o's V_SD (about 1.1 V, drain d3) also differs from XP2o's (0.30 V at fast).
+  XK3o and XKb 1u x 8u: -1.08 -> -0.84 mV at fast, -0.32 -> -0.27 mV at tt, -0.17 -> -0.13 mV at
+  slow_hot, -0.40 -> -0.38 mV at fast_cold (m3 - d3 13 mV at fast). Not kept: about 1 % of ToT at
+  one corner, which the search absorbs, against a layout change and a new servo run.
 - **Open: the servo offset stays at 2.50 mV sigma.** Within this topology only a larger XM2 lowers
   it, at the cost of slope (above). Routes left: an offset-cancelled (auto-zeroed) pair that
   samples V(s) - V(in) while no hit is expected, or a wider trim range.
