@@ -599,7 +599,7 @@ samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot
   since the short cascode XK3o (1u x 2u) sees V_DS = u - m3 up to 0.84 V and its replica XKb only
   its V_GS (DIBL); XP1o's V_SD (about 1.1 V, drain d3) also differs from XP2o's (0.30 V at fast).
   XK3o and XKb 1u x 8u: -1.08 -> -0.84 mV at fast, -0.32 -> -0.27 mV at tt, -0.17 -> -0.13 mV at
-  slow_hot, -0.40 -> -0.38 mV at fast_cold (m3 - d3 13 mV at fast). Not kept: about 1 % of ToT at
+  slow_hot, -0.42 -> -0.38 mV at fast_cold (m3 - d3 13 mV at fast). Not kept: about 1 % of ToT at
   one corner, which the search absorbs, against a layout change and a new servo run.
 - **Open: the servo offset stays at 2.50 mV sigma.** Within this topology only a larger XM2 lowers
   it, at the cost of slope (above). Routes left: an offset-cancelled (auto-zeroed) pair that
