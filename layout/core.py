@@ -552,10 +552,10 @@ CF = Cap(1.14, 1.15, "amp", "in")
 rows.append(Row("csaN", [TS, MS] + [Q1, CF] +
                 with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",), top=True))
 # --- the CSA's load, bleed switch and resistor, the level shift's rhigh
-rows.append(Row("csaP", [Res("rppd", 0.5, 23.365, "col", "bl", b=2)] +
+rows.append(Row("csaP", [Res("rppd", 0.5, 22.08, "col", "bl", b=2)] +
                 with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)] +
                           [Mos("pmos", 2, 1, 2, "amp", "vpl", "vdd", "vdd", gate_out=True) for _ in range(5)]) +
-                [Res("rhigh", 0.5, 11.5, "amp", "s")], top=True))
+                [Res("rhigh", 0.5, 6.88, "amp", "s", b=2)], top=True))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -563,7 +563,7 @@ rows.append(Row("servoP", with_taps([
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d2", "d2", "vdd"),
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"),
     pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
-    pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
+    pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
     pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s")])))
 # --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
 RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]

@@ -62,7 +62,7 @@ XMl05 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=
 * (V_SD 70 mV) on vpl: a bare resistor fed col from 0 V up and stalled the fast-corner vdd ramp
 * (servo bench, timestep too small in the HBT at 1.19 us).
 XMbs bl vpl vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XRb bl col vss rppd w=0.5u l=72u
+XRb bl col vss rppd w=0.5u l=68.6u
 * Cf: 1.14u x 1.15u cap_cmim (the kit's minimum side; 1.15u so the area passes the deck's 1.30 um2
 * of MIM.f, which 1.14u x 1.14u = 1.2996 um2 misses) = 2.1 fF, top plate on amp; fb's larger mirror
 * output unit (1u x 4u, for matching) adds its gate-channel capacitance to in.
