@@ -568,7 +568,7 @@ rows.append(Row("servoP", with_taps([
 # --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
 RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]
 rows.append(Row("passive1", [Res("rhigh", 0.5, 29.205, a, b, b=6) for a, b in RS[:3]]))
-rows.append(Row("passive2", [Res("rhigh", 0.5, 29.205, *RS[3], b=6), Cap(10.5, 10.5, "u", "vdd"), Cap(10.5, 10.5, "u", "vss"),
+rows.append(Row("passive2", [Res("rhigh", 0.5, 29.205, *RS[3], b=6), Cap(11, 11, "u", "vdd"), Cap(11, 11, "u", "vss"),
                              Cap(8, 8, "sf", "vss")]))
 
 # ---------------------------------------------------------------------------------------------

@@ -182,7 +182,7 @@ XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
 *   them)
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
-XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=53
+XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=43
 * MBo: 53 x I_B to iref (76 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt, on the
 *   extracted core: 35.5 ns; codes bench)
 XCM c3 b3 cap_cmim w=4u l=4u
@@ -190,7 +190,7 @@ XCM c3 b3 cap_cmim w=4u l=4u
 *   overshoot on a 0.1 nA step into b3 at fast_cold; 24 fF: none; 150 fF: a 10 us tail after the
 *   vdd ramp)
 * --- P share ---
-XPO bir gp vdd vdd sg13_lv_pmos w=1u l=25.6u
+XPO bir gp vdd vdd sg13_lv_pmos w=1u l=31.2u
 * PO: about P / 25.6 to iref (11 nA tt, 13 %): trims the balance of the two slopes over corners
 XLIR bir bir iref vss sg13_lv_nmos w=0.3u l=1u
 * LIR: level shift, so the MBo and PO copies keep V_SD >= 0.5 V whatever trimdac's diode voltage
