@@ -604,3 +604,33 @@ samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot
 - **Open: the servo offset stays at 2.50 mV sigma.** Within this topology only a larger XM2 lowers
   it, at the cost of slope (above). Routes left: an offset-cancelled (auto-zeroed) pair that
   samples V(s) - V(in) while no hit is expected, or a wider trim range.
+
+## Amplitude at slow_hot (lead)
+Runs: scratch decks of the channel at slow_hot, code 8, schematic (an .op and .ac with 1 A into `in`;
+a 150 ns transient with 1600 e), then `signoff sim signoff/arutrim_csa.toml pulse|noise|codes|servo`
+at one corner, schematic and extracted, 2026-12-22.
+- **Cf_eff was 6.5 fF against a 2.1 fF MIM, and not for the reason the pending row gave.** The row
+  blamed the mirror's output unit's channel capacitance. Its share at 100 MHz is 0.5 fF (.ac with
+  its drain held); the amplitude at code 8 moves only 2.5 % from code 6 to 15, so the inversion
+  charge that grows with I_net is not it. Taking the output unit's drain off `in` raised 1600 e
+  from 39.2 to 67.7 mV, and units of half the area 47.3 mV: the unit's gate-drain capacitance carries
+  the gate node ifb, which follows s on the edge, into `in`. Smaller units cost matching, and every
+  try that lowered Cf_eff this way cost jitter: diodes 0.5u x 2u +14 % amplitude, +5.4 % jitter and
+  ToT -34 %; all units 0.7u x 2.8u with K = 16 +23 %, +16 % jitter. Not kept.
+- **Cause found: the level shift's rhigh loads amp.** Per branch at 62.5 MHz (ammeters in each
+  branch of amp), the 37 kOhm rhigh to s took 26 fF of the ~38 fF on amp: s, with the mirror's
+  ~50 fF, cannot follow amp at the edge's frequencies, so the rhigh is a load there and the CSA's
+  open-loop gain was 36. The amp node's own devices (load, cascode, follower) were 10 fF. Fix:
+  1 uA through 74 kOhm in place of 2 uA through 37 kOhm (the same dV): gain 47 at 62.5 MHz, 1600 e
+  39.3 -> 48.8 mV (schematic), estimated jitter at code 0 109.3 -> 106.6 ps, ENC 139.7 -> 130.1 e;
+  the bleed takes back the 1 uA that left the HBT's collector. 4 uA through 148 kOhm gave 57.8 mV
+  and gain 63, but ToT at code 8 then fell 21 % from -20 to 60 C (39.3 / 33.6 / 31.0 ns, codes
+  bench, schematic) with a 3.5 fF MIM to hold ToT: not kept.
+- **The faster discharge moved ToT.** With the gain up, ToT at code 8, tt was 30.5 ns on the
+  extracted core (codes bench). The DAC's reference back to 43 I_B + P/31.2 (x0.82): 37.1 / 34.5 /
+  33.5 ns at -20 / 27 / 60 C. The lower g_f raises the servo's crossover (fast_cold, code 0, 189 kHz
+  at x0.89): the integrator 2 x 11u x 11u (0.36 pF): 22.1 to 188.5 kHz, margin at least 61.5 deg.
+- **The lower g_f costs jitter at slow_hot, code 0.** Extracted: 140.0 ps at the old reference,
+  142.9 at x0.89, 145.5 at x0.82 (base shot noise 77.6 -> 83.7 e: the feedback's time constant
+  Cf/g_f integrates the parallel noise longer). 2.5 uA more bleed gave 144.7 ps for 1.9 uA more
+  supply (72.7 uA): not kept.
