@@ -8,10 +8,10 @@
 *   vnsf gate of an NMOS diode (sg13_lv_nmos w=1u l=1u, source vss) at 1.0 uA; sfhp sink
 *   vndi the same NMOS reference on its own node; disc
 *   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
-*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 87.4 nA at tt, 27 C; it rises
-*        with temperature (about 49 / 87 / 122 nA at -20 / 27 / 60 C, tt: the 1.25x of the figures
-*        below) and is higher at slow than at fast (nominal, trim bench on the extracted core:
-*        63.5 slow, 164.2 slow_hot, 99.0 fast, 41.8 fast_cold). A deck that includes this block needs the kit's HBT library (npn13G2).
+*   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 71.0 nA at tt, 27 C; it rises
+*        with temperature (40.1 / 71.0 / 99.8 nA at -20 / 27 / 60 C, tt, codes bench) and is higher
+*        at slow than at fast (nominal, trim bench on the extracted core: 51.6 slow, 133.3 slow_hot,
+*        80.5 fast, 34.0 fast_cold; signoff sim ... trim --samples 0, 2026-12-22, lead/exp). A deck that includes this block needs the kit's HBT library (npn13G2).
 * 1 uA reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
 *   (L1 = 15u chosen so that I is flat over tt/slow/fast, within -4%/+1%).
@@ -27,7 +27,7 @@
 *   diode XPD and its 1/20 copy XMB, feeds Q3's base until Q3 carries 4 P, so XMB carries
 *   I_B = 4 P / beta. beta falls with temperature and at wcs (ibei x1.33, is x0.74): I_B rises
 *   2.7x from -20 to 60 C, x1.40 at slow and x0.73 at fast, against P's spread.
-*   iref = 53 I_B (XMBo) + P/25.6 (XPO): 76 + 11 nA at tt. The channel at a fixed current drifts
+*   iref = 43 I_B (XMBo) + P/31.2 (XPO): 62 + 9 nA at tt. The channel at a fixed current drifts
 *   about +45% over the range and is ~11% longer at slow, ~13% shorter at fast; this iref, with
 *   the DAC's 24-cell diode, holds ToT at code 8 near 35 ns over temperature and the corners (the
 *   whole sign-off run named in the README: rows tot_temp and trim_code).
@@ -38,9 +38,9 @@
 *   Extractor loop: first order through the Miller capacitor XCM. After the 5 us vdd ramp iref is
 *   within 3% at 11 us and 0.02% at 16 us (bias start-up test deck with the HBT library, tt); a
 *   0.1 nA step into Q3's base settles without overshoot at the five corners (scratch step deck).
-* Figures (signoff sim, schematic, runs named), taken at 42 I_B + P/32: every iref below is 1.25x
-* lower than now (the copies were scaled by 1.25 when the extracted core's ToT at code 8 came out
-* 10 % long, doc/failures.md), and the ToT figures and codes were taken with the DAC's earlier
+* Figures (signoff sim, schematic, runs named), taken at 42 I_B + P/32: every iref below is about 2 %
+* lower than now (the copies went to 1.25x for the extracted core's ToT and back to 43 I_B + P/31.2
+* when the level shift's change made the discharge faster, doc/failures.md), and the ToT figures and codes were taken with the DAC's earlier
 * 32-cell diode, a 96 fF capacitor on ifb and the earlier threshold rule, all since changed, so they
 * show the reference's slope, not today's ToT:
 *   iref_na at tt over temperature, 39.0 / 69.2 / 97.2 nA at -20 / 27 / 60 C, and ToT at code 8
@@ -183,15 +183,15 @@ XPD gb gb vdd vdd sg13_lv_pmos w=1u l=2u m=20
 XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
 XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=43
-* MBo: 53 x I_B to iref (76 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt, on the
-*   extracted core: 35.5 ns; codes bench)
+* MBo: 43 x I_B to iref (62 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt, on the
+*   extracted core: 37.1 / 34.5 / 33.5 ns at -20 / 27 / 60 C; codes bench, lead/exp, 2026-12-22)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%
 *   overshoot on a 0.1 nA step into b3 at fast_cold; 24 fF: none; 150 fF: a 10 us tail after the
 *   vdd ramp)
 * --- P share ---
 XPO bir gp vdd vdd sg13_lv_pmos w=1u l=31.2u
-* PO: about P / 25.6 to iref (11 nA tt, 13 %): trims the balance of the two slopes over corners
+* PO: about P / 31.2 to iref (9 nA tt, 13 %): trims the balance of the two slopes over corners
 XLIR bir bir iref vss sg13_lv_nmos w=0.3u l=1u
 * LIR: level shift, so the MBo and PO copies keep V_SD >= 0.5 V whatever trimdac's diode voltage
 .ends

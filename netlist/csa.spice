@@ -21,13 +21,15 @@
 *   jitter 135.4 / 131.3 / 128.9 ps and ENC 149.9 / 145.1 / 142.9 e at slow_hot, the worst corner;
 *   din rise 1.38 (slow) to 2.13 ns (fast) at code 8.
 * Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
-*   = load + bleed + fb's 2 uA level shift; the cascode and amp carry only load + level shift.
+*   = load + bleed + fb's 1 uA level shift; the cascode and amp carry only load + level shift.
 * Charge gain (pulse bench, the same run, extracted core, code 8): 1600 e -> 43.5 / 47.2 / 36.6 /
 *   42.5 / 54.2 mV at amp at tt / slow / slow_hot / fast / fast_cold; 35.3 to 55.7 mV over 20
 *   mismatch samples at each corner (slow_hot under 40: pending); amp3200_ratio at least 2.01.
-*   Cf_eff (about 6 to 7 fF) =
-*   cap_cmim 2.1 fF + fb's mirror output (its gate-channel capacitance to in at V_SD = 0, ~1.5 fF)
-*   + the core's wiring from in to amp and s (0.45 fF extracted) + finite open-loop gain.
+*   Cf_eff (about 5.3 fF at slow_hot, schematic) = cap_cmim 2.4 fF (wcs) + fb's mirror output
+*   unit (its gate-drain capacitance carries ifb, which follows s, into in) + C_in / A: the CSA's
+*   open-loop gain A at the edge's frequencies (47 at 62.5 MHz, slow_hot) is set by amp's load,
+*   of which fb's level-shift rhigh to s is the largest part (doc/failures.md, 'Amplitude at
+*   slow_hot (lead)').
 *
 * DC ladder (scratch deck ceil.ctl: the channel, detector with 100 pA, code 8, .op; ceiling = amp
 * where one load device's current falls 5%, swept at the .op's vpl):
@@ -44,7 +46,7 @@
 * carries, review R21): about 13 uW, 0.1 to 0.15 K; the noise figures at the five corners are those
 * of selft=0 to four digits (signoff sim noise, both ways). The emitter is the port ve (ammeter).
 XQ1 col in ve vss npn13G2 Nx=1
-* Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (12 uA), and half the
+* Cascode: w=4u l=0.3u ng=2 (was 8u): it carries only load + level shift (11 uA), and half the
 * width halves its gate-drain overlap and drain diffusion on amp; the source-node pole stays in the
 * GHz. vcas = VGS_ref + 0.5 V holds col at 0.33 to 0.42 V at every corner.
 XMc amp vcas col vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
@@ -56,8 +58,9 @@ XMl02 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=
 XMl03 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl04 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMl05 amp vpl vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-* Collector bleed: 20 uA into col, the cascode's low-impedance source, so it raises the HBT's gm
-* without loading amp. rppd 0.5u x 72u (~36 kOhm) sets it from vdd - col; its noise (4kT/R,
+* Collector bleed: 21 uA into col, the cascode's low-impedance source, so it raises the HBT's gm
+* without loading amp. rppd 0.5u x 68.6u (~34 kOhm; 72u before the level shift went from 2 to
+* 1 uA, so the HBT keeps its current) sets it from vdd - col; its noise (4kT/R,
 * 10x below a 20 uA PMOS source's) reaches amp like the load's. XMbs is a wide switch in triode
 * (V_SD 70 mV) on vpl: a bare resistor fed col from 0 V up and stalled the fast-corner vdd ramp
 * (servo bench, timestep too small in the HBT at 1.19 us).
