@@ -119,6 +119,9 @@ class Item:
     def __init__(self):
         self.stubs = []
 
+    def offset(self, net):
+        return 0.0
+
 
 def via1_pad(x, ytop):
     """Metal1 pad 0.21 x 0.45 (its minimum area) under a Via1 whose top is ytop - 0.05; returns
@@ -167,7 +170,7 @@ class Mos(Item):
                 return self.dx + (st[0] + st[2]) / 2
         return self.dx + self.gx
 
-    def place(self, x, y, nostub=()):
+    def place(self, x, y, nostub=(), gate=True):
         ox, oy = x + self.dx, y + 0.31
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
         for i, st in enumerate(self.strips):
@@ -184,12 +187,14 @@ class Mos(Item):
         for g in self.gates:
             box("poly", ox + g[0], oy + g[3] - 0.02, ox + g[2], yb + 0.01)
         box("poly", gx0, yb, gx1, yb + 0.3)
+        self.bar = (gx0, yb, gx1, yb + 0.3)
         gx = ox + self.gx
-        box("poly", gx - 0.15, yb, gx + 0.15, yb + 0.3)
-        box("cont", gx - 0.08, yb + 0.07, gx + 0.08, yb + 0.23)
-        box("m1", gx - 0.105, yb + 0.005, gx + 0.105, yb + 0.455)
-        box("via1", gx - 0.095, yb + 0.055, gx + 0.095, yb + 0.245)
-        self.stubs.append((self.g, gx, yb + 0.005))
+        if gate:
+            box("poly", gx - 0.15, yb, gx + 0.15, yb + 0.3)
+            box("cont", gx - 0.08, yb + 0.07, gx + 0.08, yb + 0.23)
+            box("m1", gx - 0.105, yb + 0.005, gx + 0.105, yb + 0.455)
+            box("via1", gx - 0.095, yb + 0.055, gx + 0.095, yb + 0.245)
+            self.stubs.append((self.g, gx, yb + 0.005))
         # the well's extent (local to the row)
         self.box = (x, y, x + self.width + self.dx, y + 0.31 + self.height)
         self.act_abs = (ox, oy, ox + self.act[2], oy + self.atop)
@@ -211,7 +216,7 @@ class Tap(Item):
     def offset(self, net):
         return 0.74
 
-    def place(self, x, y):
+    def place(self, x, y, stub=True):
         ox, oy = x + 0.24, y + 0.24
         if self.kind == "ptap1":
             top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
@@ -222,11 +227,65 @@ class Tap(Item):
             for cx in (0.29, 0.71):
                 for cy in (0.29, 0.71):
                     box("cont", ox + cx - 0.08, oy + cy - 0.08, ox + cx + 0.08, oy + cy + 0.08)
-        box("via1", ox + 0.405, oy + 0.655, ox + 0.595, oy + 0.845)
-        self.stubs.append((self.net, ox + 0.5, oy + 0.605))
+        if stub:
+            box("via1", ox + 0.405, oy + 0.655, ox + 0.595, oy + 0.845)
+            self.stubs.append((self.net, ox + 0.5, oy + 0.605))
         self.width = 1.48
         self.box = (x, y, x + 1.48, y + 1.48)
         self.act_abs = (ox, oy, ox + 1, oy + 1)
+
+
+class LoadBank(Item):
+    """the CSA's load: n copies of one PMOS (drain d, gate g, source and well vdd) side by side in
+    one n-well, so that only their drains climb: the gates join in one poly bar with one contact at
+    the left, the sources in a Metal1 rail under the row between a well tap at each end (the left
+    one with the only vdd stub)"""
+
+    def __init__(self, n, w, l, ng, d, g, vdd="vdd", gap=0.8):
+        super().__init__()
+        self.devs = [Mos("pmos", w, l, ng, d, g, vdd, vdd) for _ in range(n)]
+        self.d, self.g, self.vdd, self.gap = d, g, vdd, gap
+        self.well = vdd
+        self.tapl, self.tapr = Tap("ntap1", vdd), Tap("ntap1", vdd)
+        m = self.devs[0]
+        self.pitch = m.act[2] + gap
+        self.x0 = 1.48 + 0.9  # the first device's active area
+        self.width = self.x0 + n * self.pitch - gap + 0.5 + 1.48
+        self.yo = 0.93  # the devices' origin above the item's bottom (the rail under them)
+        self.height = self.yo + m.atop + 0.22 + 0.46
+
+    def offset(self, net):
+        m = self.devs[0]
+        return self.x0 + m.offset(net) - m.dx
+
+    def place(self, x, y):
+        m = self.devs[0]
+        # drains only: the source strips (even) get no stub
+        src = tuple(i for i in range(len(m.strips)) if i % 2 == 0)
+        for k, d in enumerate(self.devs):
+            d.place(x + self.x0 + k * self.pitch - d.dx, y + self.yo - 0.31, nostub=src, gate=False)
+            self.stubs += d.stubs
+        oy = y + self.yo
+        ry0, ry1 = oy - 0.58, oy - 0.38  # the vdd rail
+        for d in self.devs:
+            ox = d.act_abs[0]
+            for i in src:
+                st = m.strips[i]
+                box("m1", ox + st[0], ry0, ox + st[2], oy + st[1] + 0.05)
+        self.tapl.place(x, y)
+        xr = x + self.x0 + len(self.devs) * self.pitch - self.gap + 0.5
+        self.tapr.place(xr, y, stub=False)
+        box("m1", x + 0.32, ry0, xr + 1.16, ry1)
+        # the gates: one poly bar over all, its contact left of the first device
+        b0, b1 = self.devs[0].bar, self.devs[-1].bar
+        gx = self.devs[0].act_abs[0] - 0.5
+        box("poly", gx - 0.15, b0[1], b1[2], b0[3])
+        box("cont", gx - 0.08, b0[1] + 0.07, gx + 0.08, b0[1] + 0.23)
+        box("m1", gx - 0.105, b0[1] + 0.005, gx + 0.105, b0[1] + 0.455)
+        box("via1", gx - 0.095, b0[1] + 0.055, gx + 0.095, b0[1] + 0.245)
+        self.stubs = self.tapl.stubs + [(self.g, gx, b0[1] + 0.005)] + self.stubs
+        self.box = (x, y, x + self.width, y + self.height)
+        self.act_abs = (x + 0.24, y + 0.24, xr + 1.24, max(d.act_abs[3] for d in self.devs))
 
 
 class Res(Item):
@@ -549,13 +608,22 @@ Q1.align = ("in", 0.0)
 TS = Tap("ntap1", "vdd")
 TS.align = ("in", -5.27)
 CF = Cap(1.14, 1.15, "amp", "in")
-rows.append(Row("csaN", [TS, MS] + [Q1, CF] +
-                with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",), top=True))
+MC = nmos(4, 0.3, "amp", "vcas", "col", ng=2)
+MC.anchor = "amp"
+rows.append(Row("csaN", [TS, MS] + [Q1, CF] + with_taps([MC]), gap=("in",), top=True))
 # --- the CSA's load, bleed switch and resistor, the level shift's rhigh
-rows.append(Row("csaP", [Res("rppd", 0.5, 22.08, "col", "bl", b=2)] +
-                with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)] +
-                          [Mos("pmos", 2, 1, 2, "amp", "vpl", "vdd", "vdd", gate_out=True) for _ in range(5)]) +
-                [Res("rhigh", 0.5, 6.88, "amp", "s", b=2)], top=True))
+# the load bank centred over the cascode's drain (amp's trunk climbs between its units), the level
+# shift's rhigh (amp end right) and Rb (col end right) in a chain left of it, the bleed switch left
+LB = LoadBank(5, 2, 1, 2, "amp", "vpl")
+LB.align = ("amp", -2.0 * LB.pitch + 2.85)
+RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)
+RB = Res("rppd", 0.5, 22.08, "bl", "col", b=2)
+BL = with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])
+xl = -2.0 * LB.pitch + 2.85 - LB.offset("amp") - 1.0 - RLS.width
+RLS.align = ("amp", xl)
+RB.align = ("amp", xl - 1.0 - RB.width)
+BL[0].align = ("amp", xl - 1.0 - RB.width - 1.0 - BL[1].width - 0.5 - BL[0].width)
+rows.append(Row("csaP", BL + [RB, RLS, LB], top=True))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -664,6 +732,7 @@ PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
 # amp climbs right of everything else in the HBT's channel, so it crosses none of its tracks
 csan = [c for c in channels if c[0] == "csaN"][0]
 PREF["amp"] = max(st[1] for st in csan[1]) + 1.5
+PREF["col"] = [st[1] for st in csan[1] if st[0] == "col"][0]
 trunk_x = {}
 trunks = []  # (x, y0, y1)
 xmax = max(it.box[2] for r in rows for it in r.items)
@@ -745,10 +814,11 @@ for n in multi:
     trunks.append((x, y0, y1))
     trunk_x[n] = x
     KEEP[x] = {"in": 6.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
-    if n == "in":  # no other trunk crosses in's tracks
+    if n in ("in", "amp"):  # no other trunk crosses in's tracks or amp's
+        mx = 5.0 if n == "in" else 1.0
         for sg in segs[n]:
             xs = list(sg[2]) + [x]
-            m4_obst.append((min(xs) - 5.0, sg[1][2] - 1.0, max(xs) + 5.0, sg[1][2] + 1.0))
+            m4_obst.append((min(xs) - mx, sg[1][2] - 1.0, max(xs) + mx, sg[1][2] + 1.0))
     box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for sg in segs[n]:
         ty = sg[1][2]
