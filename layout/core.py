@@ -171,6 +171,7 @@ class Mos(Item):
         return self.dx + self.gx
 
     def place(self, x, y, nostub=(), gate=True):
+        nostub = nostub or getattr(self, "nostub", ())
         ox, oy = x + self.dx, y + 0.31
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
         for i, st in enumerate(self.strips):
@@ -266,6 +267,8 @@ class LoadBank(Item):
             d.place(x + self.x0 + k * self.pitch - d.dx, y + self.yo - 0.31, nostub=src, gate=False)
             self.stubs += d.stubs
         oy = y + self.yo
+        psd = shapes_um(m.cell, "psd")[0]  # one pSD over the units (their gaps are under pSD.b)
+        box("psd", self.devs[0].act_abs[0] + psd[0], oy + psd[1], self.devs[-1].act_abs[0] + psd[2], oy + psd[3])
         ry0, ry1 = oy - 0.58, oy - 0.38  # the vdd rail
         for d in self.devs:
             ox = d.act_abs[0]
@@ -378,7 +381,7 @@ class Npn(Item):
         self.width, self.height = 6.7, 7.11 + 0.2
 
     def offset(self, net):
-        return 3.35 - 1.625
+        return 3.35 - 2.1
 
     def place(self, x, y):
         ox, oy = x + 3.35, y + 3.33
@@ -402,12 +405,15 @@ class Npn(Item):
         # collector: Via1 on the C strip (-0.975..0.975, 1.02..1.26)
         box("via1", ox + 0.505, oy + 1.045, ox + 0.695, oy + 1.235)
         self.stubs.append((self.c, ox + 0.6, oy + 0.995))
-        # emitter: its Metal2 (-0.925..0.925, -0.77..0.785) climbs at x = -0.5
-        self.stubs.append((self.e, ox - 0.5, oy + 0.5))
-        # base: the B strip (-0.925..0.925, -1.25..-1.01) runs left to a Via1 pad
-        box("m1", ox - 1.77, oy - 1.25, ox - 0.9, oy - 1.01)
-        box("via1", ox - 1.72, oy - 1.225, ox - 1.53, oy - 1.035)
-        self.stubs.append((self.b, ox - 1.625, oy - 1.275))
+        # emitter: its Metal2 (-0.925..0.925, -0.77..0.785) climbs at x = +0.1, 2.2 um from the base's
+        # stub
+        self.stubs.append((self.e, ox + 0.1, oy + 0.5))
+        # base: the B strip (-0.925..0.925, -1.25..-1.01) runs left to a Via1 pad at x = -2.1, 0.3 um
+        # inside the ring's Metal1; in's trunk comes down over it
+        box("m1", ox - 2.25, oy - 1.25, ox - 0.9, oy - 1.01)
+        box("via1", ox - 2.195, oy - 1.225, ox - 2.005, oy - 1.035)
+        self.base = (ox - 2.1, oy - 1.13)  # no stub: the base's net's trunk comes down to this pad
+        self.o = (ox, oy)
         # ring
         box("via1", ox + 2.705, oy + 3.135, ox + 2.895, oy + 3.325)
         self.stubs.append((self.sub, ox + 2.8, oy + 3.085))
@@ -610,16 +616,17 @@ TS.align = ("in", -5.27)
 CF = Cap(1.14, 1.15, "amp", "in")
 MC = nmos(4, 0.3, "amp", "vcas", "col", ng=2)
 MC.anchor = "amp"
-rows.append(Row("csaN", [TS, MS] + [Q1, CF] + with_taps([MC]), gap=("in",), top=True))
+MC.nostub = (0, 2)  # its sources (col) join under it and go to the HBT's collector on Metal2
+rows.append(Row("csaN", [TS, MS] + [Q1, CF, MC, Tap("ptap1", "vss")], gap=("in",), top=True))
 # --- the CSA's load, bleed switch and resistor, the level shift's rhigh
 # the load bank centred over the cascode's drain (amp's trunk climbs between its units), the level
 # shift's rhigh (amp end right) and Rb (col end right) in a chain left of it, the bleed switch left
-LB = LoadBank(5, 2, 1, 2, "amp", "vpl")
-LB.align = ("amp", -2.0 * LB.pitch + 2.85)
+LB = LoadBank(5, 2, 1, 2, "amp", "vpl", gap=0.5)
+LB.align = ("amp", -2.0 * LB.pitch)
 RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)
 RB = Res("rppd", 0.5, 22.08, "bl", "col", b=2)
 BL = with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])
-xl = -2.0 * LB.pitch + 2.85 - LB.offset("amp") - 1.0 - RLS.width
+xl = -2.0 * LB.pitch - LB.offset("amp") - 1.0 - RLS.width
 RLS.align = ("amp", xl)
 RB.align = ("amp", xl - 1.0 - RB.width)
 BL[0].align = ("amp", xl - 1.0 - RB.width - 1.0 - BL[1].width - 0.5 - BL[0].width)
@@ -707,6 +714,20 @@ for row in rows:
     y = ty0 + len(order) * TRACK + ROWGAP
     row.top = y
 
+# the cascode's two source strips join in a Metal1 bar under it; a Metal2 line 0.21 um over the
+# emitter's Metal2 runs from the HBT's collector stub to a Via1 on the left strip (no col stub
+# climbs beside amp's)
+ox, oy = Q1.o
+mx, my = MC.act_abs[0], MC.act_abs[1]
+cl, cr = [mx + (MC.strips[i][0] + MC.strips[i][2]) / 2 for i in (0, 2)]
+box("m1", cl - 0.145, my - 0.62, cl + 0.145, my + 0.1)
+box("m1", cr - 0.08, my - 0.62, cr + 0.08, my + 0.1)
+box("m1", cl - 0.145, my - 0.62, cr + 0.08, my - 0.42)
+ly2 = oy + 0.995
+assert ly2 + 0.2 < my - 0.05, (ly2, my)
+box("via1", cl - 0.095, ly2 + 0.005, cl + 0.095, ly2 + 0.195)
+box("m2", ox + 0.5, ly2, cl + 0.15, ly2 + 0.2)
+
 # ---------------------------------------------------------------------------------------------
 # tracks: x spans; trunks for nets in more than one channel
 segs = {}  # net -> list of [channel index, track, x0, x1]
@@ -731,7 +752,8 @@ XC = (dac1.items[1].box[2] + dac1.items[2].box[0]) / 2
 PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
 # amp climbs right of everything else in the HBT's channel, so it crosses none of its tracks
 csan = [c for c in channels if c[0] == "csaN"][0]
-PREF["amp"] = max(st[1] for st in csan[1]) + 1.5
+PREF["amp"] = ANCHOR["amp"]  # straight up from the cascode's drain: it crosses only vss's track
+PREF["in"] = Q1.base[0]  # in's trunk passes over the HBT's base pad and drops on it
 PREF["col"] = [st[1] for st in csan[1] if st[0] == "col"][0]
 trunk_x = {}
 trunks = []  # (x, y0, y1)
@@ -814,6 +836,13 @@ for n in multi:
     trunks.append((x, y0, y1))
     trunk_x[n] = x
     KEEP[x] = {"in": 6.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
+    if n == Q1.b:  # Via2 and Via3 on the base's Via1: the trunk is the base's only wire
+        assert abs(x - Q1.base[0]) < 0.03 and y0 < Q1.base[1] < y1, (x, Q1.base)
+        bx, by = x, Q1.base[1]
+        for lay in ("m2", "m3"):
+            box(lay, bx - 0.2, by - 0.2, bx + 0.2, by + 0.2)
+        for v in ("via2", "via3"):
+            box(v, bx - 0.095, by - 0.095, bx + 0.095, by + 0.095)
     if n in ("in", "amp"):  # no other trunk crosses in's tracks or amp's
         mx = 5.0 if n == "in" else 1.0
         for sg in segs[n]:
