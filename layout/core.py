@@ -239,8 +239,9 @@ class Tap(Item):
 class LoadBank(Item):
     """the CSA's load: n copies of one PMOS (drain d, gate g, source and well vdd) side by side in
     one n-well, so that only their drains climb: the gates join in one poly bar with one contact at
-    the left, the sources in a Metal1 rail under the row between a well tap at each end (the left
-    one with the only vdd stub)"""
+    the right, the sources in a Metal1 rail under the row between a well tap at each end (the left
+    one with the only vdd stub); the gate's and vdd's stubs stand at the two ends, so neither track
+    runs along the drains'"""
 
     def __init__(self, n, w, l, ng, d, g, vdd="vdd", gap=0.8):
         super().__init__()
@@ -251,7 +252,7 @@ class LoadBank(Item):
         m = self.devs[0]
         self.pitch = m.act[2] + gap
         self.x0 = 1.48 + 0.9  # the first device's active area
-        self.width = self.x0 + n * self.pitch - gap + 0.5 + 1.48
+        self.width = self.x0 + n * self.pitch - gap + 1.1 + 1.48
         self.yo = 0.93  # the devices' origin above the item's bottom (the rail under them)
         self.height = self.yo + m.atop + 0.22 + 0.46
 
@@ -276,17 +277,17 @@ class LoadBank(Item):
                 st = m.strips[i]
                 box("m1", ox + st[0], ry0, ox + st[2], oy + st[1] + 0.05)
         self.tapl.place(x, y)
-        xr = x + self.x0 + len(self.devs) * self.pitch - self.gap + 0.5
+        xr = x + self.x0 + len(self.devs) * self.pitch - self.gap + 1.1
         self.tapr.place(xr, y, stub=False)
         box("m1", x + 0.32, ry0, xr + 1.16, ry1)
-        # the gates: one poly bar over all, its contact left of the first device
+        # the gates: one poly bar over all, its contact right of the last device
         b0, b1 = self.devs[0].bar, self.devs[-1].bar
-        gx = self.devs[0].act_abs[0] - 0.5
-        box("poly", gx - 0.15, b0[1], b1[2], b0[3])
+        gx = self.devs[-1].act_abs[2] + 0.5
+        box("poly", b0[0], b0[1], gx + 0.15, b0[3])
         box("cont", gx - 0.08, b0[1] + 0.07, gx + 0.08, b0[1] + 0.23)
         box("m1", gx - 0.105, b0[1] + 0.005, gx + 0.105, b0[1] + 0.455)
         box("via1", gx - 0.095, b0[1] + 0.055, gx + 0.095, b0[1] + 0.245)
-        self.stubs = self.tapl.stubs + [(self.g, gx, b0[1] + 0.005)] + self.stubs
+        self.stubs = self.tapl.stubs + self.stubs + [(self.g, gx, b0[1] + 0.005)]
         self.box = (x, y, x + self.width, y + self.height)
         self.act_abs = (x + 0.24, y + 0.24, xr + 1.24, max(d.act_abs[3] for d in self.devs))
 
@@ -625,12 +626,10 @@ LB = LoadBank(5, 2, 1, 2, "amp", "vpl", gap=0.5)
 LB.align = ("amp", -2.0 * LB.pitch)
 RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)
 RB = Res("rppd", 0.5, 22.08, "bl", "col", b=2)
-BL = with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])
 xl = -2.0 * LB.pitch - LB.offset("amp") - 1.0 - RLS.width
 RLS.align = ("amp", xl)
 RB.align = ("amp", xl - 1.0 - RB.width)
-BL[0].align = ("amp", xl - 1.0 - RB.width - 1.0 - BL[1].width - 0.5 - BL[0].width)
-rows.append(Row("csaP", BL + [RB, RLS, LB], top=True))
+rows.append(Row("csaP", [RB, RLS, LB], top=True))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -639,7 +638,8 @@ rows.append(Row("servoP", with_taps([
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"),
     pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
     pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
-    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s")])))
+    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s"),
+    pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])))  # the CSA's bleed switch: its height kept off csaP
 # --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
 RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]
 rows.append(Row("passive1", [Res("rhigh", 0.5, 29.205, a, b, b=6) for a, b in RS[:3]]))
@@ -754,6 +754,7 @@ PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
 csan = [c for c in channels if c[0] == "csaN"][0]
 PREF["amp"] = ANCHOR["amp"]  # straight up from the cascode's drain: it crosses only vss's track
 PREF["in"] = Q1.base[0]  # in's trunk passes over the HBT's base pad and drops on it
+PREF["bl"] = [st[1] for st in RB.stubs if st[0] == "bl"][0]  # bl's track in csaP kept off amp's
 PREF["col"] = [st[1] for st in csan[1] if st[0] == "col"][0]
 trunk_x = {}
 trunks = []  # (x, y0, y1)
