@@ -15,32 +15,44 @@
 #   the servo's NMOS: its bias, the cascoded copy's small devices, the pair M1a M1b M2 M1c M1d (M2
 #     under the output unit) and XNb;
 #   the HBT (the kit's npn13G2 cell from sg13g2_pr.gds, its substrate ring contacted), Ms left of it,
-#     Cf right of it, the cascode; then the load (5 units), the bleed switch, Rb and Rls;
-#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct and Mf; the four
-#     rhigh bars of Ms's degeneration; the two integrator capacitors and Csf.
+#     Cf right of it, the cascode, a substrate tap; then Rb, Rls and the load: 5 units in one bank
+#     centred over the cascode's drain;
+#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct, Mf and the CSA's
+#     bleed switch (its 6 um height kept out of the load's row); the four rhigh bars of Ms's
+#     degeneration; the two integrator capacitors and Csf.
 # `in`: the output unit's drain, M2's gate, Q1's base, Ms's drain and Cf's bottom plate stand in one
 #   column; `in` takes the lowest track of its three channels (its stubs cross no track) with an
 #   empty track above it, and no other trunk runs within 6 um of its trunk or crosses its tracks.
-# `amp`: the CSA rows are lined up at their tops (short stubs); amp's trunk climbs right of every
-#   other stub of the HBT's channel, so it crosses none of that channel's tracks; the load units'
-#   gate contacts sit beside the units, off their drains. ifb, s and amp each have an empty track
-#   below them.
+#   Its trunk stands over the HBT's base pad (moved 0.3 um inside the ring's Metal1) and drops on
+#   it through Via2 and Via3, so the base has no stub of its own; the emitter's stub climbs 2.2 um
+#   from it.
+# `amp`: the CSA rows are lined up at their tops (short stubs). Every wire counts, since each fF on
+#   amp costs about 3 ps of estimated jitter at slow_hot (a scratch run without amp's wiring):
+#   amp's trunk climbs straight from the cascode's drain (it crosses only vss's track); the
+#   cascode's two sources join in Metal1 under it and reach the HBT's collector on a Metal2 line
+#   under the channel, so no col stub climbs beside amp's; the load is one bank of 5 units (gates
+#   in one poly bar with its contact at the bank's right end, sources on a Metal1 rail between a
+#   well tap at each end, vdd's only stub at the left) whose drains alone climb, centred on the
+#   trunk, with Rls's amp end next to it; no other trunk crosses amp's tracks, and bl's and col's
+#   trunks and vpl's track stay off them. Metal5 for in and amp was tried and was worse (a wire's
+#   fringe to the substrate is about 60 aF/um on every metal; the via pads add length).
+#   ifb, s and amp each have an empty track below them.
 # Folded resistors (rhigh b=6, rppd b=2): the PCell's l is one segment; l is chosen so that the
 #   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
 #   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
-# Figures (signoff run signoff/core.toml, commit of this header; signoff extract
-# signoff/arutrim_csa.toml core for the nets): DRC, LVS clean; 112.9 x 233.5 um = 26,363 um2
-#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u; the clean-clone CI run of
-#   be9d9a5); wiring 1,038 fF in all (core.wiring_fF; the DAC's gate line iref 475 fF of it).
-#   Per net: in 6.2 fF (to amp 0.26, to s 0.19, to ifb 0.16 fF), amp 8.7 fF (2.0 of it to col in the
-#   cascode), s 47.9 fF (19.9 to ifb, in the mirror), ifb 69.9 fF (30.5 to ground, 19.9 to s).
-# On the channel (signoff sim signoff/arutrim_csa.toml pulse|noise --corner tt|slow_hot --samples 0
-#   -j 2, extracted against --schematic, 2026-12-22, before the DAC's reference rose 1.25x; the
-#   whole run's figures on the extracted core are in the README): amplitude at code 8 45.1 mV tt (schematic
-#   50.6), 37.4 mV slow_hot (40.5); estimated jitter at codes 0 / 8 / 15 124.6 / 113.2 / 107.7 ps tt
-#   (103.6 / 96.9 / 88.7), 144.2 / 135.9 / 132.9 ps slow_hot (121.9 / 108.3 / 106.0); ENC 126.8 /
-#   123.9 / 122.8 e tt (114.8 / 113.9 / 114.5), 154.8 / 149.2 / 146.2 e slow_hot (141.8 / 139.6 /
-#   137.8). The wiring on amp (rise time) and in's couplings to amp and s (charge gain) cost most.
+# Figures (signoff run signoff/core.toml and signoff extract signoff/arutrim_csa.toml core, commit of
+#   this header, 2026-12-22): SIGNOFF PASS (DRC, LVS, extraction); 112.9 x 231.3 um = 26,117 um2
+#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u); wiring 1,024 fF in all
+#   (core.wiring_fF; the DAC's gate line iref about 475 fF of it).
+#   Per net: in 5.8 fF (3.6 to ground, to amp 0.26 (Cf's own fringe), to s 0.19, to ifb 0.15 fF),
+#   amp 5.4 fF (3.0 to ground, 0.9 to vdd and 0.6 to vpl in the load's units, 0.35 to col),
+#   s 43.7 fF (19.9 to ifb, in the mirror), ifb 69.8 fF (30.6 to ground, 19.9 to s).
+# On the channel (signoff sim signoff/arutrim_csa.toml noise --corner slow_hot --at code=0 and pulse
+#   --corner slow_hot --at code=8, -j 2, extracted core, the same commit, 2026-12-22): estimated
+#   jitter 130.7 ps at code 0 (140 before this placement; 106.6 on the schematic), ENC 140.0 e,
+#   din rise 1.47 ns (1.57); amplitude at code 8 45.6 mV nominal (45.2), 43.7 to 47.6 mV over 20
+#   mismatch samples. Scratch reruns of that noise deck with one net's wiring taken out: all
+#   103.6 ps, amp 114.7, ifb 125.1, in 128.3, s 130.4 ps: amp's wiring still costs most.
 import os
 import sys
 
@@ -619,9 +631,9 @@ MC = nmos(4, 0.3, "amp", "vcas", "col", ng=2)
 MC.anchor = "amp"
 MC.nostub = (0, 2)  # its sources (col) join under it and go to the HBT's collector on Metal2
 rows.append(Row("csaN", [TS, MS] + [Q1, CF, MC, Tap("ptap1", "vss")], gap=("in",), top=True))
-# --- the CSA's load, bleed switch and resistor, the level shift's rhigh
-# the load bank centred over the cascode's drain (amp's trunk climbs between its units), the level
-# shift's rhigh (amp end right) and Rb (col end right) in a chain left of it, the bleed switch left
+# --- the CSA's load, Rb and the level shift's rhigh: the load bank centred over the cascode's drain
+# (amp's trunk climbs to its middle unit), the rhigh (amp end right) and Rb (col end right) in a
+# chain left of it; the bleed switch stands in the servo's PMOS row
 LB = LoadBank(5, 2, 1, 2, "amp", "vpl", gap=0.5)
 LB.align = ("amp", -2.0 * LB.pitch)
 RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)

@@ -439,6 +439,41 @@ taken out (not committed).
   1 ns only from the noise's onset did not hold the solver's steps (50 points a us instead of 1000),
   and 17 us at 1 ns steps cost 5 minutes a run.
 
+## Core wiring (helper)
+Runs named are `signoff extract signoff/arutrim_csa.toml core` (per net capacitance), `signoff run
+signoff/core.toml` and `signoff sim signoff/arutrim_csa.toml noise --corner slow_hot --at code=0`
+(pulse at code=8) on the extracted core, 2026-12-22; "scratch" runs are that noise deck rerun by
+hand with one net's extracted wiring capacitors taken out (not committed).
+- **amp carried 8.8 fF of wiring, 2.0 of it to col** (estimated jitter 140 ps at slow_hot, code 0).
+  Causes: the load's 5 units stood left of the HBT's column, so amp's track in the load's row ran
+  39 um, beside col's track (which ran from Rb at the row's left end) for 36 um; each unit's two vdd
+  stubs and its gate stub crossed amp's track; the cascode's two col stubs climbed 0.48 um beside its
+  amp stub. Fix: the load as one bank centred over the cascode's drain (gates in one poly bar, sources
+  on a Metal1 rail between two well taps; only the drains climb), Rls's amp end next to it, Rb's col
+  end near the HBT and col's trunk at the HBT; amp's trunk straight up from the cascode's drain; the
+  cascode's sources joined in Metal1 and led to the HBT's collector on a Metal2 line under the
+  channel; no other trunk crosses amp's tracks. amp 5.4 fF (0.35 to col); 130.7 ps, rise 1.57 ->
+  1.47 ns, amplitude at code 8 45.2 -> 45.6 mV.
+- **Rb's bl track, moved with the bleed out of the load's row, ran 1.2 um above amp's track** (the
+  trunk search put bl's trunk right of the bank): 0.78 fF of amp to bl. Fix: bl's trunk at Rb's bl
+  end.
+- **The load's 5 units 0.5 um apart failed pSD.b** (0.31 um: the PCell's pSD of two units 0.14 um
+  apart). Fix: one pSD rectangle over the bank.
+- **Metal5 for in's and amp's tracks and trunks did not help**: in 6.22 -> 6.26 fF, amp 6.70 -> 7.02
+  fF, ground capacitance up. Magic's rules give a wire about 60 aF/um of fringe to the substrate on
+  every metal (Metal3 and Metal4 alike), and the Metal3/Metal4 pads of each Via2-Via4 stack (minimum
+  area) added length. Reverted: length is what counts.
+- **in's base stub ran 6 um 0.6 um from the emitter's Metal2 and 1.1 um beside the emitter's stub**
+  (in to ve 0.51 fF); in's trunk lay on the servo pair's tail stub (in to tail 0.27 fF). Fix: the base
+  pad 0.3 um inside the ring, in's trunk over it (dropping on it through Via2 and Via3, no base stub),
+  the emitter's stub 2.2 um away. in 6.2 -> 5.8 fF (to ve 0.21). in's wiring costs little jitter
+  (scratch run without it: 128.3 against 130.7 ps) but ENC (136.1 against 140.0 e).
+- **Open: amp's remaining 5.4 fF still costs about 16 ps** (scratch run without amp's wiring: 114.7
+  ps; without all wiring 103.6 ps). What is left is length (3.0 fF to ground: a 9.8 um trunk across
+  the HBT channel's 7 tracks, 20 um of track along the bank, the stubs) and the load units' own
+  drain strip beside their source strips and gates (0.9 to vdd, 0.6 to vpl). ifb's wiring (69.8 fF)
+  costs 5.6 ps (scratch: 125.1 ps), mostly through the mirror's noise, and is not touched here.
+
 ## Verilog-A model (helper)
 Runs: the `model` bench's block decks at tt (`signoff sim signoff/arutrim_csa.toml model --corner tt`,
 and the same decks run by hand from its run folder while fitting), schematic.
