@@ -51,7 +51,8 @@
 #   --corner slow_hot --at code=8, -j 2, extracted core, the same commit, 2026-12-22): estimated
 #   jitter 130.7 ps at code 0 (140 before this placement; 106.6 on the schematic), ENC 140.0 e,
 #   din rise 1.47 ns (1.57); amplitude at code 8 45.6 mV nominal (45.2), 43.7 to 47.6 mV over 20
-#   mismatch samples. Scratch reruns of that noise deck with one net's wiring taken out: all
+#   mismatch samples; at code 8 127.1 ps and 136.9 e. At tt: 103.1 ps and 120.1 e at code 0,
+#   52.7 mV at code 8 (50.5 to 54.8 mV over the samples). Scratch reruns of that noise deck with one net's wiring taken out: all
 #   103.6 ps, amp 114.7, ifb 125.1, in 128.3, s 130.4 ps: amp's wiring still costs most.
 import os
 import sys

@@ -468,6 +468,11 @@ hand with one net's extracted wiring capacitors taken out (not committed).
   pad 0.3 um inside the ring, in's trunk over it (dropping on it through Via2 and Via3, no base stub),
   the emitter's stub 2.2 um away. in 6.2 -> 5.8 fF (to ve 0.21). in's wiring costs little jitter
   (scratch run without it: 128.3 against 130.7 ps) but ENC (136.1 against 140.0 e).
+- **The load bank's poly bar moved under the units broke the core's dc bench** (amp 5.41 -> 5.24
+  fF, amp to vpl 0.63 -> 0.54: the drains' stubs no longer cross the bar): `signoff run
+  signoff/core.toml` lost dac_ratio at fast_cold (operating point failed, timestep too small, after
+  gmin and source stepping; a singular-matrix warning on a floating wiring node). Reverted: the bar
+  stays over the units.
 - **Open: amp's remaining 5.4 fF still costs about 16 ps** (scratch run without amp's wiring: 114.7
   ps; without all wiring 103.6 ps). What is left is length (3.0 fF to ground: a 9.8 um trunk across
   the HBT channel's 7 tracks, 20 um of track along the bank, the stubs) and the load units' own
