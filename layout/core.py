@@ -15,32 +15,45 @@
 #   the servo's NMOS: its bias, the cascoded copy's small devices, the pair M1a M1b M2 M1c M1d (M2
 #     under the output unit) and XNb;
 #   the HBT (the kit's npn13G2 cell from sg13g2_pr.gds, its substrate ring contacted), Ms left of it,
-#     Cf right of it, the cascode; then the load (5 units), the bleed switch, Rb and Rls;
-#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct and Mf; the four
-#     rhigh bars of Ms's degeneration; the two integrator capacitors and Csf.
+#     Cf right of it, the cascode, a substrate tap; then Rb, Rls and the load: 5 units in one bank
+#     centred over the cascode's drain;
+#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct, Mf and the CSA's
+#     bleed switch (its 6 um height kept out of the load's row); the four rhigh bars of Ms's
+#     degeneration; the two integrator capacitors and Csf.
 # `in`: the output unit's drain, M2's gate, Q1's base, Ms's drain and Cf's bottom plate stand in one
 #   column; `in` takes the lowest track of its three channels (its stubs cross no track) with an
 #   empty track above it, and no other trunk runs within 6 um of its trunk or crosses its tracks.
-# `amp`: the CSA rows are lined up at their tops (short stubs); amp's trunk climbs right of every
-#   other stub of the HBT's channel, so it crosses none of that channel's tracks; the load units'
-#   gate contacts sit beside the units, off their drains. ifb, s and amp each have an empty track
-#   below them.
+#   Its trunk stands over the HBT's base pad (moved 0.3 um inside the ring's Metal1) and drops on
+#   it through Via2 and Via3, so the base has no stub of its own; the emitter's stub climbs 2.2 um
+#   from it.
+# `amp`: the CSA rows are lined up at their tops (short stubs). Every wire counts, since each fF on
+#   amp costs about 3 ps of estimated jitter at slow_hot (a scratch run without amp's wiring):
+#   amp's trunk climbs straight from the cascode's drain (it crosses only vss's track); the
+#   cascode's two sources join in Metal1 under it and reach the HBT's collector on a Metal2 line
+#   under the channel, so no col stub climbs beside amp's; the load is one bank of 5 units (gates
+#   in one poly bar with its contact at the bank's right end, sources on a Metal1 rail between a
+#   well tap at each end, vdd's only stub at the left) whose drains alone climb, centred on the
+#   trunk, with Rls's amp end next to it; no other trunk crosses amp's tracks, and bl's and col's
+#   trunks and vpl's track stay off them. Metal5 for in and amp was tried and was worse (a wire's
+#   fringe to the substrate is about 60 aF/um on every metal; the via pads add length).
+#   ifb, s and amp each have an empty track below them.
 # Folded resistors (rhigh b=6, rppd b=2): the PCell's l is one segment; l is chosen so that the
 #   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
 #   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
-# Figures (signoff run signoff/core.toml, commit of this header; signoff extract
-# signoff/arutrim_csa.toml core for the nets): DRC, LVS clean; 112.9 x 233.5 um = 26,363 um2
-#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u; the clean-clone CI run of
-#   be9d9a5); wiring 1,038 fF in all (core.wiring_fF; the DAC's gate line iref 475 fF of it).
-#   Per net: in 6.2 fF (to amp 0.26, to s 0.19, to ifb 0.16 fF), amp 8.7 fF (2.0 of it to col in the
-#   cascode), s 47.9 fF (19.9 to ifb, in the mirror), ifb 69.9 fF (30.5 to ground, 19.9 to s).
-# On the channel (signoff sim signoff/arutrim_csa.toml pulse|noise --corner tt|slow_hot --samples 0
-#   -j 2, extracted against --schematic, 2026-12-22, before the DAC's reference rose 1.25x; the
-#   whole run's figures on the extracted core are in the README): amplitude at code 8 45.1 mV tt (schematic
-#   50.6), 37.4 mV slow_hot (40.5); estimated jitter at codes 0 / 8 / 15 124.6 / 113.2 / 107.7 ps tt
-#   (103.6 / 96.9 / 88.7), 144.2 / 135.9 / 132.9 ps slow_hot (121.9 / 108.3 / 106.0); ENC 126.8 /
-#   123.9 / 122.8 e tt (114.8 / 113.9 / 114.5), 154.8 / 149.2 / 146.2 e slow_hot (141.8 / 139.6 /
-#   137.8). The wiring on amp (rise time) and in's couplings to amp and s (charge gain) cost most.
+# Figures (signoff run signoff/core.toml and signoff extract signoff/arutrim_csa.toml core, commit of
+#   this header, 2026-12-22): SIGNOFF PASS (DRC, LVS, extraction); 112.9 x 231.3 um = 26,117 um2
+#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u); wiring 1,024 fF in all
+#   (core.wiring_fF; the DAC's gate line iref about 475 fF of it).
+#   Per net: in 5.8 fF (3.6 to ground, to amp 0.26 (Cf's own fringe), to s 0.19, to ifb 0.15 fF),
+#   amp 5.4 fF (3.0 to ground, 0.9 to vdd and 0.6 to vpl in the load's units, 0.35 to col),
+#   s 43.7 fF (19.9 to ifb, in the mirror), ifb 69.8 fF (30.6 to ground, 19.9 to s).
+# On the channel (signoff sim signoff/arutrim_csa.toml noise --corner slow_hot --at code=0 and pulse
+#   --corner slow_hot --at code=8, -j 2, extracted core, the same commit, 2026-12-22): estimated
+#   jitter 130.7 ps at code 0 (140 before this placement; 106.6 on the schematic), ENC 140.0 e,
+#   din rise 1.47 ns (1.57); amplitude at code 8 45.6 mV nominal (45.2), 43.7 to 47.6 mV over 20
+#   mismatch samples; at code 8 127.1 ps and 136.9 e. At tt: 103.1 ps and 120.1 e at code 0,
+#   52.7 mV at code 8 (50.5 to 54.8 mV over the samples). Scratch reruns of that noise deck with one net's wiring taken out: all
+#   103.6 ps, amp 114.7, ifb 125.1, in 128.3, s 130.4 ps: amp's wiring still costs most.
 import os
 import sys
 
@@ -119,6 +132,9 @@ class Item:
     def __init__(self):
         self.stubs = []
 
+    def offset(self, net):
+        return 0.0
+
 
 def via1_pad(x, ytop):
     """Metal1 pad 0.21 x 0.45 (its minimum area) under a Via1 whose top is ytop - 0.05; returns
@@ -167,7 +183,8 @@ class Mos(Item):
                 return self.dx + (st[0] + st[2]) / 2
         return self.dx + self.gx
 
-    def place(self, x, y, nostub=()):
+    def place(self, x, y, nostub=(), gate=True):
+        nostub = nostub or getattr(self, "nostub", ())
         ox, oy = x + self.dx, y + 0.31
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
         for i, st in enumerate(self.strips):
@@ -184,12 +201,14 @@ class Mos(Item):
         for g in self.gates:
             box("poly", ox + g[0], oy + g[3] - 0.02, ox + g[2], yb + 0.01)
         box("poly", gx0, yb, gx1, yb + 0.3)
+        self.bar = (gx0, yb, gx1, yb + 0.3)
         gx = ox + self.gx
-        box("poly", gx - 0.15, yb, gx + 0.15, yb + 0.3)
-        box("cont", gx - 0.08, yb + 0.07, gx + 0.08, yb + 0.23)
-        box("m1", gx - 0.105, yb + 0.005, gx + 0.105, yb + 0.455)
-        box("via1", gx - 0.095, yb + 0.055, gx + 0.095, yb + 0.245)
-        self.stubs.append((self.g, gx, yb + 0.005))
+        if gate:
+            box("poly", gx - 0.15, yb, gx + 0.15, yb + 0.3)
+            box("cont", gx - 0.08, yb + 0.07, gx + 0.08, yb + 0.23)
+            box("m1", gx - 0.105, yb + 0.005, gx + 0.105, yb + 0.455)
+            box("via1", gx - 0.095, yb + 0.055, gx + 0.095, yb + 0.245)
+            self.stubs.append((self.g, gx, yb + 0.005))
         # the well's extent (local to the row)
         self.box = (x, y, x + self.width + self.dx, y + 0.31 + self.height)
         self.act_abs = (ox, oy, ox + self.act[2], oy + self.atop)
@@ -211,7 +230,7 @@ class Tap(Item):
     def offset(self, net):
         return 0.74
 
-    def place(self, x, y):
+    def place(self, x, y, stub=True):
         ox, oy = x + 0.24, y + 0.24
         if self.kind == "ptap1":
             top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
@@ -222,11 +241,68 @@ class Tap(Item):
             for cx in (0.29, 0.71):
                 for cy in (0.29, 0.71):
                     box("cont", ox + cx - 0.08, oy + cy - 0.08, ox + cx + 0.08, oy + cy + 0.08)
-        box("via1", ox + 0.405, oy + 0.655, ox + 0.595, oy + 0.845)
-        self.stubs.append((self.net, ox + 0.5, oy + 0.605))
+        if stub:
+            box("via1", ox + 0.405, oy + 0.655, ox + 0.595, oy + 0.845)
+            self.stubs.append((self.net, ox + 0.5, oy + 0.605))
         self.width = 1.48
         self.box = (x, y, x + 1.48, y + 1.48)
         self.act_abs = (ox, oy, ox + 1, oy + 1)
+
+
+class LoadBank(Item):
+    """the CSA's load: n copies of one PMOS (drain d, gate g, source and well vdd) side by side in
+    one n-well, so that only their drains climb: the gates join in one poly bar with one contact at
+    the right, the sources in a Metal1 rail under the row between a well tap at each end (the left
+    one with the only vdd stub); the gate's and vdd's stubs stand at the two ends, so neither track
+    runs along the drains'"""
+
+    def __init__(self, n, w, l, ng, d, g, vdd="vdd", gap=0.8):
+        super().__init__()
+        self.devs = [Mos("pmos", w, l, ng, d, g, vdd, vdd) for _ in range(n)]
+        self.d, self.g, self.vdd, self.gap = d, g, vdd, gap
+        self.well = vdd
+        self.tapl, self.tapr = Tap("ntap1", vdd), Tap("ntap1", vdd)
+        m = self.devs[0]
+        self.pitch = m.act[2] + gap
+        self.x0 = 1.48 + 0.9  # the first device's active area
+        self.width = self.x0 + n * self.pitch - gap + 1.1 + 1.48
+        self.yo = 0.93  # the devices' origin above the item's bottom (the rail under them)
+        self.height = self.yo + m.atop + 0.22 + 0.46
+
+    def offset(self, net):
+        m = self.devs[0]
+        return self.x0 + m.offset(net) - m.dx
+
+    def place(self, x, y):
+        m = self.devs[0]
+        # drains only: the source strips (even) get no stub
+        src = tuple(i for i in range(len(m.strips)) if i % 2 == 0)
+        for k, d in enumerate(self.devs):
+            d.place(x + self.x0 + k * self.pitch - d.dx, y + self.yo - 0.31, nostub=src, gate=False)
+            self.stubs += d.stubs
+        oy = y + self.yo
+        psd = shapes_um(m.cell, "psd")[0]  # one pSD over the units (their gaps are under pSD.b)
+        box("psd", self.devs[0].act_abs[0] + psd[0], oy + psd[1], self.devs[-1].act_abs[0] + psd[2], oy + psd[3])
+        ry0, ry1 = oy - 0.58, oy - 0.38  # the vdd rail
+        for d in self.devs:
+            ox = d.act_abs[0]
+            for i in src:
+                st = m.strips[i]
+                box("m1", ox + st[0], ry0, ox + st[2], oy + st[1] + 0.05)
+        self.tapl.place(x, y)
+        xr = x + self.x0 + len(self.devs) * self.pitch - self.gap + 1.1
+        self.tapr.place(xr, y, stub=False)
+        box("m1", x + 0.32, ry0, xr + 1.16, ry1)
+        # the gates: one poly bar over all, its contact right of the last device
+        b0, b1 = self.devs[0].bar, self.devs[-1].bar
+        gx = self.devs[-1].act_abs[2] + 0.5
+        box("poly", b0[0], b0[1], gx + 0.15, b0[3])
+        box("cont", gx - 0.08, b0[1] + 0.07, gx + 0.08, b0[1] + 0.23)
+        box("m1", gx - 0.105, b0[1] + 0.005, gx + 0.105, b0[1] + 0.455)
+        box("via1", gx - 0.095, b0[1] + 0.055, gx + 0.095, b0[1] + 0.245)
+        self.stubs = self.tapl.stubs + self.stubs + [(self.g, gx, b0[1] + 0.005)]
+        self.box = (x, y, x + self.width, y + self.height)
+        self.act_abs = (x + 0.24, y + 0.24, xr + 1.24, max(d.act_abs[3] for d in self.devs))
 
 
 class Res(Item):
@@ -319,7 +395,7 @@ class Npn(Item):
         self.width, self.height = 6.7, 7.11 + 0.2
 
     def offset(self, net):
-        return 3.35 - 1.625
+        return 3.35 - 2.1
 
     def place(self, x, y):
         ox, oy = x + 3.35, y + 3.33
@@ -343,12 +419,15 @@ class Npn(Item):
         # collector: Via1 on the C strip (-0.975..0.975, 1.02..1.26)
         box("via1", ox + 0.505, oy + 1.045, ox + 0.695, oy + 1.235)
         self.stubs.append((self.c, ox + 0.6, oy + 0.995))
-        # emitter: its Metal2 (-0.925..0.925, -0.77..0.785) climbs at x = -0.5
-        self.stubs.append((self.e, ox - 0.5, oy + 0.5))
-        # base: the B strip (-0.925..0.925, -1.25..-1.01) runs left to a Via1 pad
-        box("m1", ox - 1.77, oy - 1.25, ox - 0.9, oy - 1.01)
-        box("via1", ox - 1.72, oy - 1.225, ox - 1.53, oy - 1.035)
-        self.stubs.append((self.b, ox - 1.625, oy - 1.275))
+        # emitter: its Metal2 (-0.925..0.925, -0.77..0.785) climbs at x = +0.1, 2.2 um from the base's
+        # stub
+        self.stubs.append((self.e, ox + 0.1, oy + 0.5))
+        # base: the B strip (-0.925..0.925, -1.25..-1.01) runs left to a Via1 pad at x = -2.1, 0.3 um
+        # inside the ring's Metal1; in's trunk comes down over it
+        box("m1", ox - 2.25, oy - 1.25, ox - 0.9, oy - 1.01)
+        box("via1", ox - 2.195, oy - 1.225, ox - 2.005, oy - 1.035)
+        self.base = (ox - 2.1, oy - 1.13)  # no stub: the base's net's trunk comes down to this pad
+        self.o = (ox, oy)
         # ring
         box("via1", ox + 2.705, oy + 3.135, ox + 2.895, oy + 3.325)
         self.stubs.append((self.sub, ox + 2.8, oy + 3.085))
@@ -549,13 +628,21 @@ Q1.align = ("in", 0.0)
 TS = Tap("ntap1", "vdd")
 TS.align = ("in", -5.27)
 CF = Cap(1.14, 1.15, "amp", "in")
-rows.append(Row("csaN", [TS, MS] + [Q1, CF] +
-                with_taps([nmos(4, 0.3, "amp", "vcas", "col", ng=2)]), gap=("in",), top=True))
-# --- the CSA's load, bleed switch and resistor, the level shift's rhigh
-rows.append(Row("csaP", [Res("rppd", 0.5, 22.08, "col", "bl", b=2)] +
-                with_taps([pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)] +
-                          [Mos("pmos", 2, 1, 2, "amp", "vpl", "vdd", "vdd", gate_out=True) for _ in range(5)]) +
-                [Res("rhigh", 0.5, 6.88, "amp", "s", b=2)], top=True))
+MC = nmos(4, 0.3, "amp", "vcas", "col", ng=2)
+MC.anchor = "amp"
+MC.nostub = (0, 2)  # its sources (col) join under it and go to the HBT's collector on Metal2
+rows.append(Row("csaN", [TS, MS] + [Q1, CF, MC, Tap("ptap1", "vss")], gap=("in",), top=True))
+# --- the CSA's load, Rb and the level shift's rhigh: the load bank centred over the cascode's drain
+# (amp's trunk climbs to its middle unit), the rhigh (amp end right) and Rb (col end right) in a
+# chain left of it; the bleed switch stands in the servo's PMOS row
+LB = LoadBank(5, 2, 1, 2, "amp", "vpl", gap=0.5)
+LB.align = ("amp", -2.0 * LB.pitch)
+RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)
+RB = Res("rppd", 0.5, 22.08, "bl", "col", b=2)
+xl = -2.0 * LB.pitch - LB.offset("amp") - 1.0 - RLS.width
+RLS.align = ("amp", xl)
+RB.align = ("amp", xl - 1.0 - RB.width)
+rows.append(Row("csaP", [RB, RLS, LB], top=True))
 # --- the servo's long NMOS mirror
 rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
@@ -564,7 +651,8 @@ rows.append(Row("servoP", with_taps([
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"),
     pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
     pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
-    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s")])))
+    pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s"),
+    pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])))  # the CSA's bleed switch: its height kept off csaP
 # --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
 RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]
 rows.append(Row("passive1", [Res("rhigh", 0.5, 29.205, a, b, b=6) for a, b in RS[:3]]))
@@ -639,6 +727,20 @@ for row in rows:
     y = ty0 + len(order) * TRACK + ROWGAP
     row.top = y
 
+# the cascode's two source strips join in a Metal1 bar under it; a Metal2 line 0.21 um over the
+# emitter's Metal2 runs from the HBT's collector stub to a Via1 on the left strip (no col stub
+# climbs beside amp's)
+ox, oy = Q1.o
+mx, my = MC.act_abs[0], MC.act_abs[1]
+cl, cr = [mx + (MC.strips[i][0] + MC.strips[i][2]) / 2 for i in (0, 2)]
+box("m1", cl - 0.145, my - 0.62, cl + 0.145, my + 0.1)
+box("m1", cr - 0.08, my - 0.62, cr + 0.08, my + 0.1)
+box("m1", cl - 0.145, my - 0.62, cr + 0.08, my - 0.42)
+ly2 = oy + 0.995
+assert ly2 + 0.2 < my - 0.05, (ly2, my)
+box("via1", cl - 0.095, ly2 + 0.005, cl + 0.095, ly2 + 0.195)
+box("m2", ox + 0.5, ly2, cl + 0.15, ly2 + 0.2)
+
 # ---------------------------------------------------------------------------------------------
 # tracks: x spans; trunks for nets in more than one channel
 segs = {}  # net -> list of [channel index, track, x0, x1]
@@ -663,7 +765,10 @@ XC = (dac1.items[1].box[2] + dac1.items[2].box[0]) / 2
 PREF = {n: XC for n in ("ifb", "z0", "z1", "z2", "z3")}
 # amp climbs right of everything else in the HBT's channel, so it crosses none of its tracks
 csan = [c for c in channels if c[0] == "csaN"][0]
-PREF["amp"] = max(st[1] for st in csan[1]) + 1.5
+PREF["amp"] = ANCHOR["amp"]  # straight up from the cascode's drain: it crosses only vss's track
+PREF["in"] = Q1.base[0]  # in's trunk passes over the HBT's base pad and drops on it
+PREF["bl"] = [st[1] for st in RB.stubs if st[0] == "bl"][0]  # bl's track in csaP kept off amp's
+PREF["col"] = [st[1] for st in csan[1] if st[0] == "col"][0]
 trunk_x = {}
 trunks = []  # (x, y0, y1)
 xmax = max(it.box[2] for r in rows for it in r.items)
@@ -745,10 +850,18 @@ for n in multi:
     trunks.append((x, y0, y1))
     trunk_x[n] = x
     KEEP[x] = {"in": 6.0, "s": 1.5, "amp": 1.5, "n1": 1.5}.get(n, 1.0)
-    if n == "in":  # no other trunk crosses in's tracks
+    if n == Q1.b:  # Via2 and Via3 on the base's Via1: the trunk is the base's only wire
+        assert abs(x - Q1.base[0]) < 0.03 and y0 < Q1.base[1] < y1, (x, Q1.base)
+        bx, by = x, Q1.base[1]
+        for lay in ("m2", "m3"):
+            box(lay, bx - 0.2, by - 0.2, bx + 0.2, by + 0.2)
+        for v in ("via2", "via3"):
+            box(v, bx - 0.095, by - 0.095, bx + 0.095, by + 0.095)
+    if n in ("in", "amp"):  # no other trunk crosses in's tracks or amp's
+        mx = 5.0 if n == "in" else 1.0
         for sg in segs[n]:
             xs = list(sg[2]) + [x]
-            m4_obst.append((min(xs) - 5.0, sg[1][2] - 1.0, max(xs) + 5.0, sg[1][2] + 1.0))
+            m4_obst.append((min(xs) - mx, sg[1][2] - 1.0, max(xs) + mx, sg[1][2] + 1.0))
     box("m4", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for sg in segs[n]:
         ty = sg[1][2]
