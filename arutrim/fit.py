@@ -48,6 +48,24 @@ def mirror_current(vsd, ids, ut, vmax=0.3):
     return float(a), float(b / a), float(vk)
 
 
+def mirror_difference(vsd_on, i_on, vsd_off, i_off):
+    """The mirror's output current against V_SD from two runs of the core with `in` held: i_on with the
+    mirror as it is, i_off with it held off, each the current into `in` against its own V_SD. The rest
+    of the core (the HBT's base, the servo) is the same function of V_SD in both, so the mirror's
+    current is i_on - i_off, i_off interpolated at the first run's V_SD; points outside the second
+    run's range are dropped. Returns (vsd, current)."""
+    vsd_on, i_on, vsd_off, i_off = (np.asarray(a, dtype=float) for a in (vsd_on, i_on, vsd_off, i_off))
+    _finite(vsd_on, i_on, vsd_off, i_off)
+    order = np.argsort(vsd_off)
+    x, y = vsd_off[order], i_off[order]
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError("mirror_difference: the second run's V_SD is not strictly monotonic")
+    inside = (vsd_on >= x[0]) & (vsd_on <= x[-1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("mirror_difference: the two runs' V_SD ranges do not overlap")
+    return vsd_on[inside], i_on[inside] - np.interp(vsd_on[inside], x, y)
+
+
 def gate_slope(inet_lo, vsg_lo, inet_hi, vsg_hi):
     """n U_T of the mirror's gate from two codes in weak inversion: V_SG = n U_T ln(I) + const."""
     if not (inet_lo > 0 and inet_hi > inet_lo):
@@ -263,7 +281,7 @@ def lowpass_states(t, x, tau):
     return y
 
 
-def servo_response(t, s, extra, t_from, vlins=(None,)):
+def servo_response(t, s, extra, t_from, vlins=(None,), amp=None):
     """The servo's input path on a step of s (in held). Its low-pass sf (tau_sf dsf/dt = s - sf)
     moves the pair's tail, whose capacitance to in returns c_sv dsf/dt; the pair's imbalance, up to
     its linear range vlin, is integrated onto the servo's output device, which returns
@@ -271,36 +289,49 @@ def servo_response(t, s, extra, t_from, vlins=(None,)):
         extra = c_fast ds/dt + c_sv dsf/dt + k_sv integral vlin tanh(sf / vlin) dt
     c_fast is the capacitance from s to in that follows s at once (the mirror output's and the pair's
     gate capacitances): the channel's .ac counts it in cf, so it is fitted here only so that it is
-    not taken for the servo. t, s and extra are lists of runs (a step, a pulse), fitted together
-    after t_from: tau_sf and vlin by grids, c_fast, c_sv and k_sv by linear least squares.
-    Returns (c_sv, tau_sf, k_sv, vlin)."""
+    not taken for the servo. With amp given (a list of amp's waveforms, the runs' own), a further
+    term c_amp d amp/dt takes the current of the capacitance from amp to in (Cf and its wiring, also
+    in the .ac's cf), which a run on the whole core carries. t, s and extra are lists of runs (a step,
+    a pulse), fitted together after t_from: tau_sf and vlin by grids, c_fast, c_amp, c_sv and k_sv by
+    linear least squares. Returns (c_sv, tau_sf, k_sv, vlin)."""
     runs = []
-    for tt, ss, ee in zip(t, s, extra):
+    if amp is None:
+        amp = [None] * len(t)
+    for tt, ss, ee, aa in zip(t, s, extra, amp):
         tt, ss, ee = (np.asarray(x, dtype=float) for x in (tt, ss, ee))
         _finite(tt, ss, ee)
         keep = tt >= t_from
         if np.count_nonzero(keep) < 10:
             raise MeasureError("servo_response: fewer than 10 points after t_from")
-        runs.append((tt, ss, ee, keep))
+        da = None
+        if aa is not None:
+            aa = np.asarray(aa, dtype=float)
+            _finite(aa)
+            da = np.gradient(aa, tt)[keep]
+        runs.append((tt, ss, ee, keep, da))
+    if len({r[4] is None for r in runs}) != 1:
+        raise MeasureError("servo_response: amp given for some runs only")
     best = None
     for tau in np.geomspace(5e-9, 5e-6, 100):
-        lps = [lowpass_states(tt, ss, tau) for tt, ss, _, _ in runs]
+        lps = [lowpass_states(tt, ss, tau) for tt, ss, _, _, _ in runs]
         for vlin in vlins:
             rows, rhs = [], []
-            for (tt, ss, ee, keep), sf in zip(runs, lps):
+            for (tt, ss, ee, keep, da), sf in zip(runs, lps):
                 rate = (ss - sf) / tau
                 fast = np.gradient(ss, tt)
                 drive = sf if vlin is None else vlin * np.tanh(sf / vlin)
                 integ = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(tt))])
-                rows.append(np.stack([fast[keep], rate[keep], integ[keep]], 1))
+                cols = [rate[keep], integ[keep], fast[keep]] + ([] if da is None else [da])
+                rows.append(np.stack(cols, 1))
                 rhs.append(ee[keep])
             m, r = np.concatenate(rows), np.concatenate(rhs)
             scale = np.linalg.norm(m, axis=0)
             if np.any(scale <= 0):
                 continue
             sol, *_ = np.linalg.lstsq(m / scale, r, rcond=None)
-            cfast, c, k = sol / scale
-            err = float(np.sum((m @ [cfast, c, k] - r) ** 2))
+            sol = sol / scale
+            c, k = sol[0], sol[1]
+            err = float(np.sum((m @ sol - r) ** 2))
             if best is None or err < best[0]:
                 best = (err, c, tau, k, vlin)
     if best is None or not best[1] > 0:

@@ -174,112 +174,191 @@ def ac_params(data, gin, csv, tau_sf, ksv):
     return p
 
 
-# ---- 2. the feedback's DC current per code ----
+# ---- 2. the feedback, on the core as the channel has it ----
+# Every block run that stands for part of the core instantiates `core` (csa, fb and trimdac, the
+# schematic's or the extracted one, from $SIGNOFF_NETLIST) with `in` and `amp` held by sources where
+# the run needs them held, so that the schematic and the extracted core are fitted alike. No run
+# probes a device inside the core (the extraction renames them): the parts are told apart by the
+# currents of the bench's own sources and by the core's ports (s, ifb).
+BIAS = "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias"
+CORE = "xcore vdd 0 in amp s ifb 0 vpl vcas vpb iref t0 t1 t2 t3 core"
+DC_ITL = ".options itl1=1000 itl2=1000"   # DC runs through the servo's flip (its integrator's
+                               # node swings across the supply within 1 mV of V_SD) need more
+                               # Newton iterations than the default 100 / 50
+C_HOLD = 100e-9                # holds `in` on a transient, open at DC (see held_in)
+FBDC_FROM = 2.5e-3             # fbdc's sweep starts this far above amp's level: past the servo's flip
+                               # (at the channel's V_SD at code 8, about 1 mV away at codes 0 and 15),
+                               # which a DC sweep does not cross reliably
+
+
+def mirror_off():
+    """The mirror held off: its gate node ifb held at its source s (V_SG = 0 for the diode units and
+    the output unit), and the DAC's current, which the diode units carried from s, drawn from s by a
+    copy, so that s keeps its level; what then flows into `in` is the rest of the core (the HBT's
+    base, the servo, the capacitances). The copy is a behavioural source: an F source controlled by
+    the same ammeter stopped the operating point (doc/failures.md)."""
+    return [
+        "eifb ifbx 0 s 0 1",
+        "vifb ifbx ifb 0",
+        "bdac s 0 i = i(vifb)",
+    ]
+
+
+def held_in(v_in=None):
+    """`in` held by a source (DC runs), or on a transient by a large capacitor to an ammeter: open at DC,
+    so that the servo balances the core's operating point as in the channel (V_SD at the servo's
+    offset, the base current from the servo), and a short circuit for the run (100 nF moves by under
+    1 uV for 100 nA over 1 us). Either way i(vin) is the current that the core pushes into `in`."""
+    if v_in is not None:
+        return [f"vin in 0 {v_in!r}"]
+    return [f"chold in inh {C_HOLD!r}", "vin inh 0 0"]
+
+
+def fbdc_deck(name, code, vdd, v_in, amp0, off):
+    """amp swept from FBDC_FROM above its level to 0.3 V above it, `in` held."""
+    lines = [BIAS, CORE, *held_in(v_in), f"vamp amp 0 {amp0!r}", *code_sources(code, vdd), DC_ITL]
+    lines += mirror_off() if off else []
+    control = [
+        "save v(s) v(ifb) i(vin)",
+        f"dc vamp {amp0 + FBDC_FROM!r} {amp0 + 0.3!r} 0.5m",
+        "let iin = i(vin)",
+        f"write {name}.raw v(s) v(ifb) iin",
+    ]
+    return block_deck(name, lines, control)
+
+
+def fbstep_deck(name, code, vdd, wave, off, v_in=None):
+    """amp stepped or pulsed (wave), `in` held on the transient and free at DC; the operating point
+    starts from `in` at the channel's level (v_in) with more Newton iterations: at slow_hot the default
+    ones stopped it."""
+    lines = [BIAS, CORE, *held_in(), f"vamp amp 0 {wave}", *code_sources(code, vdd), DC_ITL]
+    lines += [] if v_in is None else [f".nodeset v(in)={v_in!r}"]
+    lines += mirror_off() if off else []
+    control = [
+        "save v(s) v(ifb) v(in) i(vin)",
+        f"tran 0.1n {STEP_STOP!r} 0 0.5n",
+        "let iin = i(vin)",
+        f"write {name}.raw v(s) v(ifb) v(in) iin",
+    ]
+    return block_deck(name, lines, control)
+
+
 def fbdc(folder, point, vdd, ut):
+    """The mirror's output current against V_SD at codes 0, 8 and 15: the core with `in` held at the
+    channel's DC level and amp swept up from its DC level, once as it is and once with the mirror held
+    off; the difference of the currents into `in` at equal V_SD is the mirror's output (the HBT's base
+    and the servo, which saturates on either side of its balance, are the same in both runs)."""
     v_in, amp0 = point["in"], point["x1.amp"]
     out = {}
     for code in CODES:
-        lines = [
-            "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
-            "xfb vdd 0 in amp ifb vpb s fb",
-            "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
-            f"vin in 0 {v_in!r}",
-            f"vamp amp 0 {amp0!r}",
-            *code_sources(code, vdd),
-        ]
-        control = [
-            "save v(s) v(ifb) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vamp)",
-            f"dc vamp {amp0 - 0.004!r} {amp0 + 0.3!r} 1m",
-            "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
-            "let ils = -i(vamp)",
-            f"write fbdc_c{code}.raw v(s) v(ifb) ids ils",
-        ]
-        plot = run(folder, f"fbdc_c{code}", block_deck(f"fbdc code {code}", lines, control))[0]
-        s, ifb = plot["v(s)"], plot["v(ifb)"]
-        ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
-        ils = plot["ils"] if "ils" in plot else plot["i(ils)"]
-        vsd = s - v_in
-        inet, lam, vk = fit.mirror_current(vsd, np.abs(ids), ut)
-        at0 = int(np.argmin(np.abs(vsd)))
-        out[code] = {"inet": inet, "lam": lam, "vk": vk, "vsg": float(s[at0] - ifb[at0]), "ils": float(-ils[at0])}
+        runs = []
+        for off in (False, True):
+            name = f"fbdc_c{code}" + ("_off" if off else "")
+            plot = run(folder, name, fbdc_deck(name, code, vdd, v_in, amp0, off))[0]
+            iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
+            s, ifb = plot["v(s)"], plot["v(ifb)"]
+            runs.append((s - v_in, iin, s, ifb))
+        (vsd, i_on, s, ifb), (vsd_off, i_off, _, _) = runs
+        inet, lam, vk = fit.mirror_current(*fit.mirror_difference(vsd, i_on, vsd_off, i_off), ut)
+        # V_SG at V_SD = 0, extrapolated from the sweep's first points (it starts past the servo's flip)
+        vsg = float(np.polyval(np.polyfit(vsd[:8], (s - ifb)[:8], 1), 0.0))
+        out[code] = {"inet": inet, "lam": lam, "vk": vk, "vsg": vsg}
     nut = fit.gate_slope(out[0]["inet"], out[0]["vsg"], out[15]["inet"], out[15]["vsg"])
-    # a step of amp at each code (in held): the mirror's gate node (its share beta of s's step and
-    # its relaxation, ck) and, at code 8, the extra current into in beyond the mirror's, from the
-    # servo's input path
+    # a step of amp at each code (in held on the transient): the mirror's gate node (its share beta of
+    # s's step and its relaxation, ck), and at code 8 s's fast and slow paths from amp; then, with the
+    # mirror held off, a step and a hit-shaped pulse of amp at code 8: the current into `in` is then
+    # the servo's path plus capacitances that follow amp and s at once
     t_step = 10e-9
+    step = f"pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})"
+    pulse = f"exp({amp0!r} {amp0 + STEP_V!r} {t_step!r} {0.3e-9!r} {t_step + 1e-9!r} {PULSE_TAU!r})"
     servo_runs = []
-    for code, shape in [(c, "step") for c in CODES] + [(8, "pulse")]:
-        name = f"fbstep_c{code}" if shape == "step" else f"fbpulse_c{code}"
-        if shape == "step":
-            wave = f"pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})"
-        else:    # a hit's shape: 1 ns up by STEP_V, back down with PULSE_TAU
-            wave = (f"exp({amp0!r} {amp0 + STEP_V!r} {t_step!r} {0.3e-9!r} {t_step + 1e-9!r} {PULSE_TAU!r})")
-        lines = [
-            "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
-            "xfb vdd 0 in amp ifb vpb s fb",
-            "xdac vdd 0 iref t0 t1 t2 t3 ifb trimdac",
-            f"vin in 0 {v_in!r}",
-            f"vamp amp 0 {wave}",
-            *code_sources(code, vdd),
-        ]
-        control = [
-            "save v(s) v(ifb) @n.xfb.xmo.nsg13_lv_pmos[ids] i(vin)",
-            f"tran 0.1n {STEP_STOP!r} 0 0.5n",
-            "let ids = @n.xfb.xmo.nsg13_lv_pmos[ids]",
-            "let iin = i(vin)",
-            f"write {name}.raw v(s) v(ifb) ids iin",
-        ]
-        plot = run(folder, name, block_deck(f"{name}", lines, control))[0]
+    level = None
+    for code, shape, off in [(c, "step", False) for c in CODES] + [(8, "step", True), (8, "pulse", True)]:
+        name = f"fb{shape}_c{code}" + ("_off" if off else "")
+        wave = step if shape == "step" else pulse
+        plot = run(folder, name, fbstep_deck(name, code, vdd, wave, off, v_in))[0]
         t = plot.scale
         if t[-1] < STEP_STOP * 0.999:
             raise MeasureError(f"{name} stopped at {t[-1] * 1e9:.1f} ns")
-        ids = plot["ids"] if "ids" in plot else plot["i(ids)"]
         iin = plot["iin"] if "iin" in plot else plot["i(iin)"]
         s, ifb = plot["v(s)"], plot["v(ifb)"]
         k0 = int(np.searchsorted(t, t_step - 1e-9))
-        if shape == "step":
+        held = float(np.max(np.abs(plot["v(in)"] - plot["v(in)"][k0])))
+        if held > 1e-4:
+            raise MeasureError(f"{name}: `in` moved by {held * 1e3:.3g} mV while held")
+        if not off:
             out[code]["beta"], out[code]["ck"] = fit.gate_node(
                 t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
-        if code == 8:
-            extra = (iin - iin[k0]) - (np.abs(ids) - abs(ids[k0]))
-            servo_runs.append((t, s - s[k0], extra))
-            if shape == "step":
+            if code == 8:
                 amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
                 level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
-    ts, ss, es = zip(*servo_runs)
-    servo = fit.servo_response(ts, ss, es, t_step + 5e-9, VLINS)
+        else:
+            if shape == "step":
+                amp = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
+            else:
+                amp = pulse_wave(t, t_step)
+            servo_runs.append((t, s - s[k0], iin - iin[k0], amp))
+    ts, ss, es, amps = zip(*servo_runs)
+    servo = fit.servo_response(ts, ss, es, t_step + 5e-9, VLINS, amp=amps)
     return out, nut, servo, level
 
 
-# ---- 3. the CSA's DC transfer: ceiling and base current ----
-def csadc_deck(point, ils):
-    v_in, amp0 = point["in"], point["x1.amp"]
-    lines = [
-        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
-        "xcsa vdd 0 in amp vpl vcas 0 csa",
-        f"vin in 0 {v_in!r}",
-        f"ils 0 amp {ils!r}",
-    ]
+def pulse_wave(t, t_step):
+    """amp's hit-shaped pulse above its level (ngspice's exp source: up with 0.3 ns from t_step, down
+    with PULSE_TAU from t_step + 1 ns)."""
+    t = np.asarray(t, dtype=float)
+    up = np.where(t > t_step, 1 - np.exp(-(t - t_step) / 0.3e-9), 0.0)
+    down = np.where(t > t_step + 1e-9, 1 - np.exp(-(t - t_step - 1e-9) / PULSE_TAU), 0.0)
+    return STEP_V * (up - down)
+
+
+# ---- 3. the CSA's DC transfer (ceiling) and the HBT's base current, on the core ----
+def csadc_deck(point, vdd):
+    """The core at code 8 with `in` swept, amp free: amp carries the level shift's current and the
+    core's own loads, as in the channel."""
+    v_in = point["in"]
+    lines = [BIAS, CORE, *held_in(v_in), *code_sources(8, vdd), DC_ITL]
     control = [
-        "save v(amp) i(vin)",
+        "save v(amp)",
         f"dc vin {v_in - 0.012!r} {v_in + 0.004!r} 20u",
-        "let ib = -i(vin)",
-        "write csadc.raw v(amp) ib",
+        "write csadc.raw v(amp)",
     ]
     return block_deck("csadc", lines, control)
 
 
-def csadc(folder, point, ils):
-    """The CSA's DC transfer: the operating input v0 (where amp is at its DC level), the gain there
-    and the HBT's base current there (ib0); the curve is kept for the ceiling's fit."""
-    plot = run(folder, "csadc", csadc_deck(point, ils))[0]
+IB_AMP_BELOW = 0.05            # ibdc: amp held this far under its level, so s sits under in
+
+
+def ibdc_deck(v0, amp0, vdd):
+    """The HBT's base current alone: `in` swept around the operating input v0, amp held IB_AMP_BELOW
+    under its level (so s = amp + dV sits under `in`: the servo's pair turns its output off), the
+    mirror held off; the current into `in` is then the base current."""
+    lines = [BIAS, CORE, *held_in(v0), f"vamp amp 0 {amp0 - IB_AMP_BELOW!r}", *code_sources(8, vdd),
+             *mirror_off(), DC_ITL]
+    control = [
+        "save v(s) i(vin)",
+        f"dc vin {v0 - 0.002!r} {v0 + 0.002!r} 0.1m",
+        "let ib = -i(vin)",
+        "write ibdc.raw v(s) ib",
+    ]
+    return block_deck("ibdc", lines, control)
+
+
+def csadc(folder, point, vdd):
+    """The CSA's DC transfer: the operating input v0 (where amp is at its DC level) and the gain there
+    (the curve is kept for the ceiling's fit); then the HBT's base current at v0 (ib0)."""
+    plot = run(folder, "csadc", csadc_deck(point, vdd))[0]
     vin = plot.scale.real
     amp = plot["v(amp)"]
-    ib = plot["ib"] if "ib" in plot else plot["i(ib)"]
     v0, a0 = fit.ceiling(vin, amp, point["x1.amp"])[:2]
-    ib0 = float(np.interp(v0, vin, ib))
+    plot = run(folder, "ibdc", ibdc_deck(v0, point["x1.amp"], vdd))[0]
+    vin_b = plot.scale.real
+    ib = plot["ib"] if "ib" in plot else plot["i(ib)"]
+    if not np.all(plot["v(s)"] < vin_b - 0.01):
+        raise MeasureError("ibdc: s is not under `in`, so the servo may still source current")
+    ib0 = float(np.interp(v0, vin_b, ib))
     if not ib0 > 0:
-        raise MeasureError(f"csadc: base current {ib0:.3g} A at the operating input is not positive")
+        raise MeasureError(f"ibdc: base current {ib0:.3g} A at the operating input is not positive")
     return {"vin": vin, "amp": amp, "amp0": point["x1.amp"], "a0_dc": a0, "ib0": ib0, "v0": v0}
 
 
@@ -482,7 +561,7 @@ def main():
     point, acdata = opac(folder)
     fb, nut, servo, level = fbdc(folder, point, vdd, ut)
     csv, tau_sf, ksv, vlin = servo
-    csa = csadc(folder, point, fb[8]["ils"])
+    csa = csadc(folder, point, vdd)
     ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf, ksv)
     csa = csa_ceiling(csa, None)
     ac["csv"], ac["tau_sf"], ac["ksv"], ac["vlin"] = csv, tau_sf, ksv, vlin

@@ -285,3 +285,77 @@ def test_decision_tau_ramp_bad_delay_fails():
         fit.decision_tau_ramp(0.0, 0.4e6, 8e-3, 0.5e-3, 6e-9)
     with pytest.raises(MeasureError):
         fit.decision_tau_ramp(10e-6, 0.4e6, 8e-3, 0.5e-3, 6e-9)   # beyond tau_f = 100 ns
+
+
+def test_mirror_difference_removes_the_rest():
+    """The servo's and the base's currents, equal functions of V_SD in both runs, cancel; the second
+    run's V_SD grid may differ from the first's."""
+    rest = lambda v: -41e-9 + 160e-9 / (1 + np.exp(-v / 0.2e-3))
+    mirror = lambda v: 6.3e-9 * (1 - np.exp(-v / (1.1 * UT)))
+    v_on = np.linspace(2e-3, 0.3, 400)
+    v_off = np.linspace(1.8e-3, 0.31, 333)
+    v, i = fit.mirror_difference(v_on, mirror(v_on) + rest(v_on), v_off, rest(v_off))
+    assert np.allclose(i, mirror(v), atol=0.02e-9)
+    inet, lam, vk = fit.mirror_current(v, i, UT)
+    assert inet == pytest.approx(6.3e-9, rel=0.01)
+    assert vk == pytest.approx(1.1 * UT, rel=0.02)
+
+
+def test_mirror_difference_drops_points_outside():
+    v_on = np.linspace(0.0, 0.3, 31)
+    v, i = fit.mirror_difference(v_on, np.ones(31), np.linspace(0.1, 0.2, 11), np.zeros(11))
+    assert v.min() >= 0.1 and v.max() <= 0.2 and np.all(i == 1)
+
+
+def test_mirror_difference_bad_runs_fail():
+    with pytest.raises(MeasureError):            # no overlap
+        fit.mirror_difference(np.linspace(0, 0.1, 11), np.ones(11), np.linspace(0.2, 0.3, 11), np.ones(11))
+    with pytest.raises(MeasureError):            # the second run's V_SD not monotonic
+        fit.mirror_difference(np.linspace(0, 0.1, 11), np.ones(11), np.zeros(11), np.ones(11))
+    with pytest.raises(MeasureError):
+        fit.mirror_difference([0, np.nan], [1, 1], [0, 1], [1, 1])
+
+
+def test_servo_response_with_amp_term():
+    """A capacitance from amp to in (Cf) on top of the servo's path is taken by its own term."""
+    t = np.linspace(0, 400e-9, 4001)
+    runs = [_step(t), model.pulse_wave(t, 10e-9)]
+    amps = [s / 0.88 for s in runs]                      # s follows amp, a little smaller
+    slow = [0.1 * fit.lowpass_states(t, a, 80e-9) for a in amps]
+    ss = [0.88 * a + x for a, x in zip(amps, slow)]
+    extras = [_servo_extra(t, s, 2.7e-15, 57e-9, 0.041, 10.0) + 4e-15 * np.gradient(a, t)
+              for s, a in zip(ss, amps)]
+    c, tau, k, vlin = fit.servo_response([t, t], ss, extras, 15e-9, (10.0,), amp=amps)
+    assert c == pytest.approx(2.7e-15, rel=0.05)
+    assert tau == pytest.approx(57e-9, rel=0.05)
+    assert k == pytest.approx(0.041, rel=0.05)
+    with pytest.raises(MeasureError):
+        fit.servo_response([t, t], ss, extras, 15e-9, (10.0,), amp=[amps[0], None])
+
+
+def test_pulse_wave_shape():
+    t = np.linspace(0, 200e-9, 20001)
+    v = model.pulse_wave(t, 10e-9)
+    assert v[t < 10e-9].max() == 0
+    assert np.interp(11e-9, t, v) == pytest.approx(model.STEP_V * (1 - np.exp(-1e-9 / 0.3e-9)), rel=1e-3)
+    late = np.interp(11e-9 + model.PULSE_TAU, t, v)
+    assert late == pytest.approx(model.STEP_V * np.exp(-1), rel=1e-3)
+
+
+def test_block_decks_hold_the_core():
+    """The block runs instantiate the core, hold what the run needs held and probe no device inside
+    it (the extraction renames them)."""
+    import os
+    os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
+    os.environ.setdefault("SIGNOFF_NETLIST", "cells.spice")
+    decks = [model.fbdc_deck("fbdc_c8", 8, 1.2, 0.75, 0.69, False),
+             model.fbdc_deck("fbdc_c8_off", 8, 1.2, 0.75, 0.69, True),
+             model.fbstep_deck("fbstep_c8_off", 8, 1.2, "pwl(0 0.69 1n 0.7)", True),
+             model.csadc_deck({"in": 0.75, "x1.amp": 0.69}, 1.2),
+             model.ibdc_deck(0.75, 0.69, 1.2)]
+    for text in decks:
+        assert model.CORE in text
+        assert "@n." not in text
+        assert "xfb " not in text and "xcsa " not in text and "xdac " not in text
+    assert "eifb ifbx 0 s 0 1" in decks[1] and "eifb" not in decks[0]
+    assert "chold in inh" in decks[2] and "vin inh 0 0" in decks[2]
