@@ -10,16 +10,22 @@ compared with:
            .ac with 1 A injected into `in`: the CSA's gain in -> amp, A(s) (a rational function of
            order 3/4), the closed-loop transimpedance (cin and cf against the model's own A), din
            against amp (gsf, tau_hp).
-2. fbdc:   fb + trimdac + bias as the channel biases them: `in` held at the channel's DC level, `amp`
-           swept up from its DC level; the mirror output's current (PSP's ids) against V_SD at codes
-           0, 8 and 15: inet(code), lam, the knee vk, and the gate's n U_T from V_SG at codes 0 and 15; the level
-           shift's current into amp. Then a 45 mV step of amp at each code: the gate node ifb's share
-           of the step and its relaxation (beta, ck), and at code 8 s's fast and slow paths from amp
-           (ks1, tau_s1, ks2, tau_s2); with a pulse of amp at code 8 (up 45 mV, back with 30 ns),
-           the servo's response: its input's coupling of s into in (csv, tau_sf) and its
-           integrator (ksv).
-3. csadc:  csa + bias, `in` swept, amp loaded by the level shift's current: the ceiling of amp
-           (room, soft, rest) and the HBT's base current at the operating input (ib0).
+2. fbdc:   the core (csa, fb, trimdac as one cell, the schematic's or the extracted one) with bias,
+           `in` held at the channel's DC level, amp swept up from just past the servo's flip, once
+           as it is and once with the mirror held off (ifb held at s, the DAC's current drawn from s
+           by a copy): the difference of the currents into `in` is the mirror's output against V_SD
+           at codes 0, 8 and 15: inet(code), lam, the knee vk, and the gate's n U_T from V_SG at
+           codes 0 and 15. Then a 45 mV step of amp at each code, `in` held on the transient by a
+           large capacitor (open at DC, so the servo balances the operating point as in the
+           channel): the gate node ifb's share of the step and its relaxation (beta, ck), and at
+           code 8 s's fast and slow paths from amp (ks1, tau_s1, ks2, tau_s2); with the mirror held
+           off, that step and a pulse of amp at code 8 (up 45 mV, back with 30 ns): the current into
+           `in` is the servo's response, its input's coupling of s into in (csv, tau_sf) and its
+           integrator (ksv), beside capacitances that follow amp and s at once.
+3. csadc:  the core at code 8 with bias, `in` swept, amp free (loaded by the level shift and the
+           core's own wiring): the ceiling of amp (room, soft, rest); ibdc: `in` swept around the
+           operating input with amp held 50 mV under its level (s under `in`: the servo's output
+           off) and the mirror held off: the HBT's base current there (ib0).
 4. disc:   disc + bias, din ramped up and down around vth (rising threshold and hysteresis), then
            stepped to 5 mV over the rising and under the falling threshold (delays), then down
            through the falling threshold on a ramp of a hit's tail (0.4 mV/ns): tau_r from the
@@ -247,7 +253,7 @@ def fbdc(folder, point, vdd, ut):
     """The mirror's output current against V_SD at codes 0, 8 and 15: the core with `in` held at the
     channel's DC level and amp swept up from its DC level, once as it is and once with the mirror held
     off; the difference of the currents into `in` at equal V_SD is the mirror's output (the HBT's base
-    and the servo, which saturates on either side of its balance, are the same in both runs)."""
+    and the servo, saturated past its flip, are the same in both runs)."""
     v_in, amp0 = point["in"], point["x1.amp"]
     out = {}
     for code in CODES:

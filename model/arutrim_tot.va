@@ -12,10 +12,11 @@
 //
 // Every parameter comes from block runs of the `model` bench at the corner it is used at
 // (arutrim/model.py): an .ac run of the blocks at the channel's operating point (the gain A(s):
-// b0..b3, a1..a4; cin, cf; gsf, tau_hp), a DC run of fb, trimdac and bias as the channel biases them
-// and steps of amp there (inet, lam, nut; beta, ck; ks1, tau_s1, ks2, tau_s2; csv, tau_sf, ksv,
-// vlin), a DC run of csa and bias (room, soft, rest, ib0) and a run of disc and bias (vrise, vhys,
-// tau_r, tau_f). None comes from the channel's runs that the model is compared with.
+// b0..b3, a1..a4; cin, cf; gsf, tau_hp), DC runs of the core (csa, fb and trimdac as one cell, as
+// the channel has it) and bias with `in` held, with the mirror as it is and held off, and steps of amp
+// there (inet, lam, vk, nut; beta, ck; ks1, tau_s1, ks2, tau_s2; csv, tau_sf, ksv, vlin), a DC run of
+// the core with `in` swept (room, soft, rest) and one with the servo and the mirror off (ib0), and
+// a run of disc and bias (vrise, vhys, tau_r, tau_f). None comes from the channel's runs that the model is compared with.
 `include "constants.vams"
 `include "disciplines.vams"
 
