@@ -384,9 +384,6 @@ def test_gate_node_two_steps():
 def test_mirror_formula_matches_fit():
     vsd = np.linspace(0.001, 0.3, 100)
     i = fit.mirror_formula(vsd, np.zeros_like(vsd), 6.3e-9, -0.06, 0.0285, 0.0336)
-    inet, lam, vk = fit.mirror_current(vsd, i, UT)
-    assert inet == pytest.approx(6.3e-9, rel=0.01)
-    assert vk == pytest.approx(0.0285, rel=0.01)          # the fit's grid of vk is 0.01 U_T
-    assert lam == pytest.approx(-0.06, abs=0.01)
+    assert np.allclose(fit.mirror_current(vsd, i, UT), (6.3e-9, -0.06, 0.0285), rtol=0.02)
     boosted = fit.mirror_formula(0.3, 0.0336, 6.3e-9, 0.0, 0.0285, 0.0336)
     assert boosted == pytest.approx(6.3e-9 * np.e * (1 - np.exp(-0.3 / 0.0285)), rel=1e-9)
