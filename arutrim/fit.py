@@ -48,13 +48,6 @@ def mirror_current(vsd, ids, ut, vmax=0.3):
     return float(a), float(b / a), float(vk)
 
 
-def mirror_formula(vsd, w, inet, lam, vk, nut):
-    """The model's mirror output (model/arutrim_tot.va): inet exp(w / nut) (1 - exp(-V_SD / vk))
-    (1 + lam V_SD), w the gate's excess drive over its DC value."""
-    vsd, w = np.asarray(vsd, dtype=float), np.asarray(w, dtype=float)
-    return inet * np.exp(np.clip(w / nut, -50, 50)) * (1 - np.exp(-vsd / vk)) * (1 + lam * vsd)
-
-
 def mirror_difference(vsd_on, i_on, vsd_off, i_off):
     """The mirror's output current against V_SD from two runs of the core with `in` held: i_on with the
     mirror as it is, i_off with it held off, each the current into `in` against its own V_SD. The rest

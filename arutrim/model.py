@@ -283,7 +283,8 @@ def fbdc(folder, point, vdd, ut, step_big):
     servo_runs = []
     gate_runs = {code: [] for code in CODES}
     level = None
-    runs = [(c, "step", False) for c in CODES] + [(c, "big", False) for c in CODES] + [(8, "pulse", False)]
+    runs = ([(c, "step", False) for c in CODES] + [(c, "big", False) for c in CODES]
+            + [(8, "step", True), (8, "pulse", True)])
     for code, shape, off in runs:
         name = f"fb{shape}_c{code}" + ("_off" if off else "")
         wave = {"step": step, "big": big, "pulse": pulse}[shape]
@@ -297,20 +298,17 @@ def fbdc(folder, point, vdd, ut, step_big):
         held = float(np.max(np.abs(plot["v(in)"] - plot["v(in)"][k0])))
         if held > 1e-4:
             raise MeasureError(f"{name}: `in` moved by {held * 1e3:.3g} mV while held")
-        if shape != "pulse":
+        if not off:
             gate_runs[code].append((t, s - s[k0], ifb - ifb[k0]))
-        if code == 8 and shape != "big":
-            amp = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1) if shape == "step" else pulse_wave(t, t_step)
+            if code == 8 and shape == "step":
+                amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
+                level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
+        else:
             if shape == "step":
-                level = fit.two_lowpass(t, amp, s - s[k0], 0.0)
-            # the rest of the current into `in`: less the mirror's output as the model has it (its DC
-            # fit at the run's own V_SD and gate drive w), what stays is the servo's path and the
-            # capacitances, the output unit's to its relaxing gate among them
-            f = out[code]
-            w = (s - ifb) - (s - ifb)[k0]
-            vsd = s - plot["v(in)"]
-            mirror = fit.mirror_formula(vsd, w, f["inet"], f["lam"], f["vk"], nut)
-            servo_runs.append((t, s - s[k0], (iin - iin[k0]) - (mirror - mirror[k0]), amp))
+                amp = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
+            else:
+                amp = pulse_wave(t, t_step)
+            servo_runs.append((t, s - s[k0], iin - iin[k0], amp))
     for code in CODES:
         ts, ss, fs = zip(*gate_runs[code])
         out[code]["beta"], out[code]["ck"] = fit.gate_node(

@@ -379,11 +379,3 @@ def test_gate_node_two_steps():
     assert gck == pytest.approx(ck, rel=0.08)
     with pytest.raises(MeasureError):
         fit.gate_node([t], [np.zeros_like(t)], [np.zeros_like(t)], inet, nut, 0.0, t[-1])
-
-
-def test_mirror_formula_matches_fit():
-    vsd = np.linspace(0.001, 0.3, 100)
-    i = fit.mirror_formula(vsd, np.zeros_like(vsd), 6.3e-9, -0.06, 0.0285, 0.0336)
-    assert np.allclose(fit.mirror_current(vsd, i, UT), (6.3e-9, -0.06, 0.0285), rtol=0.02)
-    boosted = fit.mirror_formula(0.3, 0.0336, 6.3e-9, 0.0, 0.0285, 0.0336)
-    assert boosted == pytest.approx(6.3e-9 * np.e * (1 - np.exp(-0.3 / 0.0285)), rel=1e-9)
