@@ -344,31 +344,25 @@ def gate_node(t, s, ifb, inet, nut, t_from, t_to):
     """The mirror's gate node after a step of s: w = (s - ifb) - (its value before), fitted to
         dw/dt = (1 - beta) ds/dt - (inet / ck) (exp(w / nut) - 1)
     over t_from..t_to (a grid of beta and ck, integrated on a 0.1 ns grid with the measured s).
-    t, s and ifb are one run's arrays, or lists of runs (steps of different sizes), fitted together
-    with each run's error relative to its own step of s. Returns (beta, ck)."""
-    runs = list(zip(t, s, ifb)) if isinstance(t, (list, tuple)) else [(t, s, ifb)]
+    Returns (beta, ck)."""
+    t = np.asarray(t, dtype=float)
+    s = np.asarray(s, dtype=float)
+    ifb = np.asarray(ifb, dtype=float)
+    _finite(t, s, ifb)
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise MeasureError("gate_node: the fit's window is not inside the run")
+    grid = np.arange(t_from, t_to, 0.1e-9)
+    sg = np.interp(grid, t, s)
+    wg = sg - np.interp(grid, t, ifb)
+    ds = np.diff(sg)
     betas, cks = np.meshgrid(np.linspace(0.3, 0.99, 70), np.geomspace(2e-15, 500e-15, 90))
     betas, cks = betas.ravel(), cks.ravel()
+    w = np.full(betas.shape, wg[0])
     err = np.zeros(betas.shape)
-    for tt, ss, ff in runs:
-        tt, ss, ff = (np.asarray(x, dtype=float) for x in (tt, ss, ff))
-        _finite(tt, ss, ff)
-        if not (tt[0] <= t_from < t_to <= tt[-1]):
-            raise MeasureError("gate_node: the fit's window is not inside the run")
-        grid = np.arange(t_from, t_to, 0.1e-9)
-        sg = np.interp(grid, tt, ss)
-        wg = sg - np.interp(grid, tt, ff)
-        size = float(np.max(np.abs(sg - sg[0])))
-        if not size > 0:
-            raise MeasureError("gate_node: s does not move in the run")
-        ds = np.diff(sg)
-        w = np.full(betas.shape, wg[0])
-        dt = grid[1] - grid[0]
-        run_err = np.zeros(betas.shape)
-        for k in range(ds.size):
-            w = w + (1 - betas) * ds[k] - dt * inet / cks * np.expm1(np.clip(w / nut, -50, 50))
-            run_err += (w - wg[k + 1]) ** 2
-        err += run_err / size ** 2
+    dt = grid[1] - grid[0]
+    for k in range(ds.size):
+        w = w + (1 - betas) * ds[k] - dt * inet / cks * np.expm1(np.clip(w / nut, -50, 50))
+        err += (w - wg[k + 1]) ** 2
     i = int(np.argmin(err))
     return float(betas[i]), float(cks[i])
 

@@ -249,7 +249,7 @@ def fbstep_deck(name, code, vdd, wave, off, v_in=None):
     return block_deck(name, lines, control)
 
 
-def fbdc(folder, point, vdd, ut, step_big):
+def fbdc(folder, point, vdd, ut):
     """The mirror's output current against V_SD at codes 0, 8 and 15: the core with `in` held at the
     channel's DC level and amp swept up from its DC level, once as it is and once with the mirror held
     off; the difference of the currents into `in` at equal V_SD is the mirror's output (the HBT's base
@@ -270,24 +270,18 @@ def fbdc(folder, point, vdd, ut, step_big):
         vsg = float(np.polyval(np.polyfit(vsd[:8], (s - ifb)[:8], 1), 0.0))
         out[code] = {"inet": inet, "lam": lam, "vk": vk, "vsg": vsg}
     nut = fit.gate_slope(out[0]["inet"], out[0]["vsg"], out[15]["inet"], out[15]["vsg"])
-    # a step of amp at each code (in held on the transient), 45 mV and step_big (amp's room under its
-    # ceiling, the largest step of s that a hit makes): the mirror's gate node (its share beta of s's
-    # step and its relaxation, ck, fitted to both together: the 8000 e tail is read where w is
-    # several n U_T), and at code 8 s's fast and slow paths from amp; then, with the
+    # a step of amp at each code (in held on the transient): the mirror's gate node (its share beta of
+    # s's step and its relaxation, ck), and at code 8 s's fast and slow paths from amp; then, with the
     # mirror held off, a step and a hit-shaped pulse of amp at code 8: the current into `in` is then
     # the servo's path plus capacitances that follow amp and s at once
     t_step = 10e-9
     step = f"pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + STEP_V!r})"
     pulse = f"exp({amp0!r} {amp0 + STEP_V!r} {t_step!r} {0.3e-9!r} {t_step + 1e-9!r} {PULSE_TAU!r})"
-    big = (f"pwl(0 {amp0!r} {t_step!r} {amp0!r} {t_step + 1e-9!r} {amp0 + step_big!r})")
     servo_runs = []
-    gate_runs = {code: [] for code in CODES}
     level = None
-    runs = ([(c, "step", False) for c in CODES] + [(c, "big", False) for c in CODES]
-            + [(8, "step", True), (8, "pulse", True)])
-    for code, shape, off in runs:
+    for code, shape, off in [(c, "step", False) for c in CODES] + [(8, "step", True), (8, "pulse", True)]:
         name = f"fb{shape}_c{code}" + ("_off" if off else "")
-        wave = {"step": step, "big": big, "pulse": pulse}[shape]
+        wave = step if shape == "step" else pulse
         plot = run(folder, name, fbstep_deck(name, code, vdd, wave, off, v_in))[0]
         t = plot.scale
         if t[-1] < STEP_STOP * 0.999:
@@ -299,8 +293,9 @@ def fbdc(folder, point, vdd, ut, step_big):
         if held > 1e-4:
             raise MeasureError(f"{name}: `in` moved by {held * 1e3:.3g} mV while held")
         if not off:
-            gate_runs[code].append((t, s - s[k0], ifb - ifb[k0]))
-            if code == 8 and shape == "step":
+            out[code]["beta"], out[code]["ck"] = fit.gate_node(
+                t, s - s[k0], ifb - ifb[k0], out[code]["inet"], nut, t[k0], STEP_STOP)
+            if code == 8:
                 amp_step = STEP_V * np.clip((t - t_step) / 1e-9, 0, 1)
                 level = fit.two_lowpass(t, amp_step, s - s[k0], 0.0)
         else:
@@ -309,10 +304,6 @@ def fbdc(folder, point, vdd, ut, step_big):
             else:
                 amp = pulse_wave(t, t_step)
             servo_runs.append((t, s - s[k0], iin - iin[k0], amp))
-    for code in CODES:
-        ts, ss, fs = zip(*gate_runs[code])
-        out[code]["beta"], out[code]["ck"] = fit.gate_node(
-            list(ts), list(ss), list(fs), out[code]["inet"], nut, t_step - 1e-9, STEP_STOP)
     ts, ss, es, amps = zip(*servo_runs)
     servo = fit.servo_response(ts, ss, es, t_step + 5e-9, VLINS, amp=amps)
     return out, nut, servo, level
@@ -574,11 +565,11 @@ def main():
     spiceinit(folder)
     osdi = compile_model(folder)
     point, acdata = opac(folder)
-    csa = csadc(folder, point, vdd)
-    csa = csa_ceiling(csa, None)
-    fb, nut, servo, level = fbdc(folder, point, vdd, ut, csa["room"])
+    fb, nut, servo, level = fbdc(folder, point, vdd, ut)
     csv, tau_sf, ksv, vlin = servo
+    csa = csadc(folder, point, vdd)
     ac = ac_params(acdata, csa["ib0"] / ut, csv, tau_sf, ksv)
+    csa = csa_ceiling(csa, None)
     ac["csv"], ac["tau_sf"], ac["ksv"], ac["vlin"] = csv, tau_sf, ksv, vlin
     ac["ks1"], ac["tau_s1"], ac["ks2"], ac["tau_s2"] = level
     dsc = disc(folder, vdd)

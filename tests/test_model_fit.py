@@ -359,23 +359,3 @@ def test_block_decks_hold_the_core():
         assert "xfb " not in text and "xcsa " not in text and "xdac " not in text
     assert "eifb ifbx 0 s 0 1" in decks[1] and "eifb" not in decks[0]
     assert "chold in inh" in decks[2] and "vin inh 0 0" in decks[2]
-
-
-def test_gate_node_two_steps():
-    """A small and a large step of s from the same gate node are fitted together."""
-    dt = 0.1e-9
-    t = np.arange(0, 400e-9, dt)
-    beta, ck, inet, nut = 0.62, 27e-15, 6.3e-9, 0.0336
-    runs = []
-    for v in (0.045, 0.3):
-        s = _step(t, v=v)
-        w = np.zeros_like(t)
-        for k in range(1, t.size):
-            w[k] = w[k - 1] + (1 - beta) * (s[k] - s[k - 1]) - dt * inet / ck * np.expm1(w[k - 1] / nut)
-        runs.append((t, s, s - w))
-    ts, ss, fs = zip(*runs)
-    gbeta, gck = fit.gate_node(list(ts), list(ss), list(fs), inet, nut, 0.0, t[-1])
-    assert gbeta == pytest.approx(beta, abs=0.011)
-    assert gck == pytest.approx(ck, rel=0.08)
-    with pytest.raises(MeasureError):
-        fit.gate_node([t], [np.zeros_like(t)], [np.zeros_like(t)], inet, nut, 0.0, t[-1])
