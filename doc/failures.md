@@ -539,3 +539,91 @@ and the same decks run by hand from its run folder while fitting), schematic.
   15 span ToT(0)/ToT(15) = 1.35 / 0.84 = 1.61x. A wider range needs a larger LSB, and the LSB step
   is already 5.98 % (at most 6). Open: the spread itself (servo pair and mirror offsets, 4 % of ToT
   per mV) is the cause to lower.
+
+## Model fitted to the extracted core (helper)
+Runs: `signoff sim signoff/arutrim_csa.toml model --corner C -j 1` (extracted core, after `make
+layout`) and with `--schematic`, 2026-12-22; block decks run by hand from those run folders while
+fitting.
+- **The block runs fitted a core that the channel does not have.** On the extracted core the model
+  missed by 4.8 to 17.7 % at 1600 e, code 8, and by up to 53 % at 8000 e, code 15: fbdc, its steps
+  and csadc instantiated the schematic fb, trimdac and csa, so the gate node, the level shift's node
+  s, the servo's path and the ceiling lacked the core's wiring (at tt the extracted core's gate node
+  takes beta 0.62 of a step of s at code 8 against 0.73 on the schematic, s follows amp with 3.9 ns
+  against 1.7 ns). Fix: every block run that stands for part of the core instantiates `core` from
+  $SIGNOFF_NETLIST, with `in` and `amp` held by the bench's sources; no run probes a device inside
+  the core (the extraction renames them). At tt the worst error over 1000 to 8000 e fell from 39.9
+  to 19.9 % (8000 e, code 15 alone above 5 %).
+- **Without the mirror's ids, the current into `in` mixes the mirror, the servo and the base.** Fix:
+  each fbdc sweep runs twice, the second time with the mirror held off (ifb held at s by a VCVS, so
+  V_SG = 0 in every unit, and the DAC's current drawn from s by a copy, so that s keeps its level);
+  the servo and the HBT's base current are the same functions of V_SD in both, so the difference at
+  equal V_SD is the mirror's output: on the schematic at tt inet 4.29 / 6.32 / 8.08 nA at codes
+  0 / 8 / 15 against PSP's ids 4.28 / 6.31 / 8.10, vk 27.7 / 28.5 / 29.0 mV against 27.7 / 28.5 /
+  29.2. The HBT's base current (ib0) comes from a sweep of `in` with amp held 50 mV under its level
+  (s under `in`: the servo's output off) and the mirror off: 40.95 nA, as from the csa alone.
+- **A CCCS copy of the DAC's current stopped the operating point.** `fdac s 0 vifb 1` (controlled
+  by the ammeter in series with the VCVS on ifb) failed at the first point ('trouble with
+  xbias.xq1', also with gmin and source stepping). Fix: a behavioural source, `bdac s 0 i =
+  i(vifb)`, the same relation: s matched the first run's within 0.04 mV over the sweep.
+- **DC sweeps of the core stop in the servo's flip.** With `in` held the servo's integrator has no
+  DC balance except at one V_SD, where its output node swings across the supply within 1 mV;
+  sweeps through it stopped ('timestep too small', 'trouble with xbias.xq1') at 0.25 and 0.5 mV
+  steps, and so did csadc's first point. Fix: fbdc's sweep starts 2.5 mV above amp's level (past
+  the flip at every code, which moves by I_ifb R, about 1 mV, from code 8), with itl1 = itl2 =
+  1000; csadc with the same options.
+- **A slow transient ramp instead of the DC sweep misread the knee.** Ramping amp 0.3 V in 20 us
+  (`in` held) passed the flip, but the servo's output then slews through the first 15 mV of V_SD,
+  and the difference of the two runs there carried its timing: vk 26.1 mV against 28.5 mV from
+  PSP's ids on the same devices, lam +0.08 against -0.06 /V. Not kept: the DC sweep past the flip
+  gives 28.45 mV and -0.061 /V (tt, code 8).
+- **`in` held by a source leaves the servo's integrator railed at the operating point.** Any
+  microvolts between the held V_SD and the servo's own offset rail its output, and a step then
+  meets a clipped integrator. Fix: the step runs hold `in` by 100 nF to a grounded ammeter: open at
+  DC, so the servo balances the core as in the channel, and a short for the run (`in` moved by under
+  0.01 uV). At slow_hot that operating point stopped ('timestep too small', fbstep_c8); fix: a
+  nodeset of `in` at the channel's level and itl1 = itl2 = 1000.
+- **The servo's path on the whole core.** Taken from the step and pulse at code 8 with the mirror
+  held off; with csa in the run, Cf carries cf d(amp)/dt into `in` (6 nA on the pulse's decay) and
+  the fit takes it with its own term, beside the fast c ds/dt one. On the schematic at tt this gives
+  csv 2.65 fF, tau_sf 57 ns, ksv 0.041 nA/(mV us) against 3.96 fF, 66 ns, 0.057 from the former runs
+  of fb alone (current into `in` less PSP's ids, mirror on): with ifb tied to s the output unit's
+  capacitance to its relaxing gate returns nothing into `in`. On the schematic model_tot then reads
+  7.3 % at tt (2.0 before) and 20.7 % at fast_cold (12.4 before); on the extracted core it is the
+  variant that keeps model_tot within 10 % at all five corners (figures below).
+- **Tried and not kept: the servo's path from the mirror-on runs.** The mirror-on step and pulse less
+  the mirror's output as the model computes it (its DC fit at the run's own V_SD and gate drive w,
+  from the ports) gave csv 3.54 fF, tau_sf 54 ns, ksv 0.032 on the extracted core at tt, and
+  model_tot / worst 4.5 / 12.6 % at tt, 1.4 / 6.3 % slow, 12.0 / 15.6 % slow_hot (model short,
+  over the 10 % bound), 6.8 / 15.7 % fast_cold; on the schematic at tt 3.0 / 16.2 % (commit fb070fb,
+  reverted).
+- **Tried and not kept: the HBT's large-signal drive.** Driving A(s) with U_T (exp(V(in)/U_T) - 1)
+  instead of V(in) (the collector current's compression as a large hit pulls the base down) moved
+  no figure by more than 0.5 % (8000 e, code 15 at tt 20.1 %, at fast 45.1 %; model runs on the
+  same fits).
+- **Tried and not kept: an anti-windup of the gain's states.** Feeding the ceiling's excess u - amp
+  back into A(s)'s input (kaw (u - amp) / b0, kaw 10 and 100) lengthened 8000 e, code 15 at tt
+  from 73.6 to 74.1 and 77.9 ns (transistors 61.4): the linear states' wind-up is not the cause.
+- **Tried and not kept: the gate node fitted to two step sizes.** At tt, code 15, the model's 8000 e
+  ToT moves from 19.9 to 8.2 % error with ck 1.2x and to 69 % with ck 0.5x (same fits otherwise):
+  the gate node's relaxation sets the large hits. A 250 mV step of amp on the core gives beta 0.61
+  and ck 34.7 fF at code 15 against 0.59 and 28.8 fF from the 45 mV step. Fitting beta and ck to the
+  45 mV step and a step of amp's room together (each run's error relative to its own step) gave
+  worst 16.1 % at tt (from 19.9) and 43.0 % at fast, but model_tot 10.1 % at fast_cold (from 8.2)
+  (commit 0f488c6, reverted). At fast even ck 2x leaves 8000 e, code 15 at 13.6 % while code 0
+  goes 11 % short: one relaxation constant does not carry the code dependence there.
+- **Open: 8000 e at the high codes, fast and tt.** At tt, code 15, 8000 e the model reads 73.6 ns
+  against 61.4: between 12 and 30 ns of the tail the transistors bring 15 to 20 nA more into `in`
+  than the mirror's formula gives on the transistors' own s, ifb and `in` (channel run with those
+  nodes saved, a diagnostic only); the mirror's formula matches the core's mirror within 1 nA on a
+  250 mV step of amp from 40 ns on (block run), and the servo's path on that step stays under its
+  linear fit. Their amp peaks at 247 mV where the model's stops at 222 mV (its ceiling fitted from the
+  DC transfer, within 5 mV of it): the missing current and the higher peak point at the CSA's own
+  large-signal return of charge while it is near its ceiling, which no block run fits yet.
+- **Figures of the kept variant** (commit 364b02a, `signoff sim signoff/arutrim_csa.toml model
+  --corner C -j 1`, extracted core, 2026-12-22): model_tot 1.6 / 1.1 / 9.1 / 1.6 / 8.2 % at tt /
+  slow / slow_hot / fast / fast_cold (at most 10; before 4.8 / 5.4 / 7.8 / 4.3 / 17.7); worst over
+  1000 to 8000 e and codes 0, 8, 15: 19.9 / 9.1 / 12.1 / 44.7 / 17.8 % (at most 15; before 39.9 /
+  30.3 / 20.8 / 53.0 / 38.4), worst at 8000 e, code 15 at tt (73.6 against 61.4 ns) and fast (70.4
+  against 48.7 ns), 3200 e, code 8 at fast_cold (70.5 against 59.9 ns). Every other point at tt,
+  slow and slow_hot is within 12.1 %. The bench takes about 4 core-minutes a corner (3.7 before).
+
