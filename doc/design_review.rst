@@ -29,13 +29,17 @@ does not show it.
 *Answer: built, and not yet within its bounds.* ``model/arutrim_tot.va`` (OpenVAF) carries the
 ``amp`` ceiling and the base-current change ``ib0 (exp(V_in/U_T) - 1)`` beside the mirror's
 discharge, the gate node and the servo's path; its ``model`` bench fits them at each corner from
-block runs (a DC sweep of csa and bias for the ceiling and the base current) and compares the model
-with the transistors at 1000, 1600, 3200 and 8000 e at codes 0, 8 and 15, every error printed, the
-worst in its own row ``model_tot_range`` (at most 15 %, 1.5 x the locked 1600 e bound). Against the
-extracted core the worst is 20.8 to 51.9 % over the corners, at 8000 e and code 15 (fast) or at
-the code's ends: the clipped ``amp`` and the servo's surplus return the charge faster than the fitted
-ceiling and servo path give, and the block runs use the schematic csa and fb, without the core's
-wiring. Both model rows are pending with their figures (the whole run named in the README).
+block runs of the core as the channel has it (csa, fb and trimdac, extracted; a DC sweep of ``in``
+for the ceiling and the base current; the mirror and the servo told apart by the currents of the
+bench's own sources) and compares the model with the transistors at 1000, 1600, 3200 and 8000 e at
+codes 0, 8 and 15, every error printed, the worst in its own row ``model_tot_range`` (at most 15 %,
+1.5 x the locked 1600 e bound). Against the extracted core the 1600 e, code 8 error is 1.2 to 5.8 %
+(row ``model_tot`` met) and the worst is 12.3 to 18.8 % over the corners: 8000 e at code 15 (fast,
+18.8 %), 1000 e at code 0 (fast_cold 16.8 %, slow 16.6 %); at 8000 e the transistors return 15 to
+20 nA more into ``in`` than the fitted mirror and servo give (the CSA's large-signal return near its
+ceiling, which no block run fits yet; a diagnostic run of the model's author, on the core before the
+level shift's change, doc/failures.md). ``model_tot_range`` is pending with its figures (the whole
+run named in the README).
 
 3. ``hit`` can break into several pulses on the slow falling edge
 -----------------------------------------------------------------

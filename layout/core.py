@@ -41,8 +41,9 @@
 #   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
 #   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
 # Figures (signoff run signoff/core.toml and signoff extract signoff/arutrim_csa.toml core, commit of
-#   this header, 2026-12-22): SIGNOFF PASS (DRC, LVS, extraction); 112.9 x 231.3 um = 26,117 um2
-#   (core.area_um2, with the servo's integrator at 2 x 10.5u x 10.5u); wiring 1,024 fF in all
+#   this header, 2026-12-22): SIGNOFF PASS (DRC, LVS, extraction); 112.9 x 231.8 um = 26,173 um2
+#   (core.area_um2, with the servo's integrator at 2 x 11u x 11u; the core's run of the whole
+#   sign-off named in the README; 26,117 um2 at 2 x 10.5u x 10.5u); wiring 1,024 fF in all
 #   (core.wiring_fF; the DAC's gate line iref about 475 fF of it).
 #   Per net: in 5.8 fF (3.6 to ground, to amp 0.26 (Cf's own fringe), to s 0.19, to ifb 0.15 fF),
 #   amp 5.4 fF (3.0 to ground, 0.9 to vdd and 0.6 to vpl in the load's units, 0.35 to col),

@@ -9,9 +9,9 @@
 *   vndi the same NMOS reference on its own node; disc
 *   vcas V_GS(NMOS w=1u l=1u at 1 uA) + I x RCAS (0.50 V at tt, retune with RCAS); csa cascode gate
 *   iref sourced into trimdac's NMOS diode (works from 0 V to ~0.8 V): 71.0 nA at tt, 27 C; it rises
-*        with temperature (40.1 / 71.0 / 99.8 nA at -20 / 27 / 60 C, tt, codes bench) and is higher
+*        with temperature (40.1 / 71.0 / 99.8 nA at -20 / 27 / 60 C, tt, codes bench of that run) and is higher
 *        at slow than at fast (nominal, trim bench on the extracted core: 51.6 slow, 133.3 slow_hot,
-*        80.5 fast, 34.0 fast_cold; signoff sim ... trim --samples 0, 2026-12-22, lead/exp). A deck that includes this block needs the kit's HBT library (npn13G2).
+*        80.5 fast, 34.0 fast_cold; the whole run named in the README). A deck that includes this block needs the kit's HBT library (npn13G2).
 * 1 uA reference: M1 (w=1u l=15u) sees V_GS1 = I x RC on its gate; M2 follows d and feeds RC.
 *   I = V_GS1(I/4)/RC: the CTAT of V_GS1 at M1's density cancels rppd's spread and TC
 *   (L1 = 15u chosen so that I is flat over tt/slow/fast, within -4%/+1%).
@@ -184,7 +184,7 @@ XMB b3 gb vdd vdd sg13_lv_pmos w=1u l=2u
 * MB: 1/20 of PD, feeds Q3's base: the loop sets XN2's current so that Q3 carries 4 P
 XMBo bir gb vdd vdd sg13_lv_pmos w=1u l=2u m=43
 * MBo: 43 x I_B to iref (62 nA tt): the copy ratio sets iref's magnitude (ToT at code 8, tt, on the
-*   extracted core: 37.1 / 34.5 / 33.5 ns at -20 / 27 / 60 C; codes bench, lead/exp, 2026-12-22)
+*   extracted core: 36.98 / 34.36 / 33.35 ns at -20 / 27 / 60 C; codes bench, the whole run named in the README)
 XCM c3 b3 cap_cmim w=4u l=4u
 * CM: 24 fF Miller capacitor across Q3: the extractor loop's only compensation (13.5 fF: 3-4%
 *   overshoot on a 0.1 nA step into b3 at fast_cold; 24 fF: none; 150 fF: a 10 us tail after the

@@ -18,13 +18,13 @@
 *   The channel draws 70.8 uA (supply bench, tt; limit 75; the run named in the README): 58.5 uA
 *   with this csa and the first follower, 69.2 uA with the 13 uA follower of sfhp's third pass.
 * Noise bench (the whole run named in the README, extracted core, codes 0 / 8 / 15): estimated
-*   jitter 135.4 / 131.3 / 128.9 ps and ENC 149.9 / 145.1 / 142.9 e at slow_hot, the worst corner;
-*   din rise 1.38 (slow) to 2.13 ns (fast) at code 8.
+*   jitter 135.3 / 130.4 / 129.0 ps and ENC 143.8 / 139.5 / 138.0 e at slow_hot, the worst corner;
+*   din rise 1.28 (fast_cold) to 1.48 ns (slow_hot) at code 8.
 * Current (tt): load 10 x 1 uA (9.9 uA) + collector bleed 20.4 uA from vdd; HBT collector 32.1 uA
 *   = load + bleed + fb's 1 uA level shift; the cascode and amp carry only load + level shift.
-* Charge gain (pulse bench, the same run, extracted core, code 8): 1600 e -> 43.5 / 47.2 / 36.6 /
-*   42.5 / 54.2 mV at amp at tt / slow / slow_hot / fast / fast_cold; 35.3 to 55.7 mV over 20
-*   mismatch samples at each corner (slow_hot under 40: pending); amp3200_ratio at least 2.01.
+* Charge gain (pulse bench, the same run, extracted core, code 8): 1600 e -> 53.3 / 56.6 / 46.2 /
+*   50.7 / 62.6 mV at amp at tt / slow / slow_hot / fast / fast_cold; 44.2 to 64.6 mV over 20
+*   mismatch samples at each corner; amp3200_ratio at least 1.995.
 *   Cf_eff (about 5.3 fF at slow_hot, schematic) = cap_cmim 2.4 fF (wcs) + fb's mirror output
 *   unit (its gate-drain capacitance carries ifb, which follows s, into in) + C_in / A: the CSA's
 *   open-loop gain A at the edge's frequencies (47 at 62.5 MHz, slow_hot) is set by amp's load,
@@ -40,6 +40,8 @@
 *   amp DC          0.688   0.712   0.670
 *   amp ceiling     1.006   0.959   1.056   (room 0.32 / 0.25 / 0.39 V = 6.1 / 4.8 / 7.1 x amplitude)
 *   bl (bleed)      1.127   1.091   1.131   (bleed 20.4 / 16.8 / 24.1 uA)
+*   (taken before the level shift went to 1 uA through 74 kOhm; amp DC is now 0.694 / 0.718 / 0.675 V,
+*   pulse bench of the run named in the README, and the bleed about 1 uA more)
 .subckt csa vdd vss in amp vpl vcas ve
 * Input HBT, Nx=1: 32 uA gives gm = 1.24 mS (beta ~780 at tt; base current 17 to 79 nA over corners
 * and temperature). The kit's self-heating stays on (selft=1, the default that an extracted device

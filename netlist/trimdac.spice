@@ -20,8 +20,8 @@
 * Supply current (from vdd, the steered-off units only): 15 x I_u = 55 nA at code 0, 0 at code 15
 *   (tt); iref comes from bias.
 * Figures: ToT per code from transients (codes bench, tt, extracted core; the whole run named in the
-*   README): ToT(0)/ToT(8) 1.34 to 1.35, ToT(15)/ToT(8) 0.84 to 0.85 over -20 / 27 / 60 C, every step
-*   of one code at most 5.97 %, monotonic.
+*   README): ToT(0)/ToT(8) 1.29 to 1.33, ToT(15)/ToT(8) 0.85 to 0.87 over -20 / 27 / 60 C, every step
+*   of one code at most 5.03 %, monotonic.
 *   First-cut figures (16 cells, not rerun): mismatch (20 tt samples) sigma(I_u) 2.7%, code 0
 *   0.9%, code 8 0.7%; settling after code 7 -> 8 with ifb held at 0.4 V, 1.2 us to 1%, 3.1 us to
 *   0.25% (charge kicked into the iref gate line through the tops' C_gd).
