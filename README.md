@@ -21,13 +21,11 @@ model (`model/arutrim_tot.va`) is compared with the transistors at every corner,
 placed and routed with the kit's cells at its 500 MHz bench clock (`flow/`), and the datasheet is
 `doc/datasheet.md`.
 
-Release: `signoff run signoff/arutrim_csa.toml --release` (a clean clone of commit 2255a57's
-design, 2026-12-22 17:08 UTC, after the core's own `signoff run signoff/core.toml --release`, which
-passed) ended SIGNOFF FAIL: at a release no item may be open, so the five rows then pending failed
-spec; and faults stopped with an error, because the dead-time fault's patch no longer applied after a
-comment beside DEAD_NS in rtl/trim_search.sv changed. The patch is regenerated for the current
-source; every other check passed. The release run was not repeated on the current design; with two
-rows still open it would again end SIGNOFF FAIL.
+Release: `signoff run signoff/arutrim_csa.toml --release` on a clean clone of commit 47dd372 (the
+design of the run named in the results; 2026-12-22 22:35 UTC, 19.7 min), after the core's own
+`signoff run signoff/core.toml --release` (SIGNOFF PASS), ended SIGNOFF FAIL: at a release no item
+may be open, and the two pending rows (din_rise, model_tot_range) failed spec with the same figures;
+every other row of spec passed, and faults caught 4 of 4.
 
 ## Block diagram
 
