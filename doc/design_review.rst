@@ -64,7 +64,7 @@ the run; the din noise it shows over the 300 ns before the first hit is printed 
 ---------------------------------------------------------------
 
 *Case.* A bias with a start-up that acts only on a ramp also has a zero-current DC solution; .noise
-solves its own operating point and may land there, giving near-zero jitter and ENC at one corner,
+solves its own operating point and may land there, giving near-zero estimated jitter and ENC at one corner,
 while the same bench's transient (ramped) passes the iref and HBT current check.
 
 *Answer: fixed, twice.* The bias start-up acts in DC (it injects into the core while a copy of the

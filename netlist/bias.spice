@@ -54,7 +54,7 @@
 *       --samples 0 -j 2
 *   Supply of the channel 70.66 uA at tt, 63.91 uA at slow (signoff sim signoff/arutrim_csa.toml
 *   supply --corner tt,slow --samples 0 -j 2; 69.16 at tt before this reference).
-*   Mismatch, 20 samples (trim bench, --samples 20, at the 36x copy and 28-cell diode, iref 13%
+*   Mismatch, 20 samples (trim bench, --samples 20, at the 36x copy and 28-cell diode, iref 16%
 *   lower than now): every sample in the window at slow_hot and at fast, tot_err_pct at most 6.3%,
 *   codes 0 to 14; iref spread -17% / +7% about nominal (the 1/20 copy XMB's 2 um2 dominates).
 * Current (tt, 1.2 V, 27 C): 7.35 uA from vdd including iref (69 nA), the PTAT core (2 P), Q3 (4 P)

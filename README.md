@@ -16,7 +16,7 @@ the rows marked "extracted layout" on the drawn and extracted core (csa, fb and 
 Still missed, each on `signoff/pending` (which CI prints) with its best figure and attempts: two of
 the project's own rows, the model's worst ToT error over 1000 to 8000 e at codes 0, 8 and 15
 (18.8 %, own bound 15 %; at 1600 e and code 8 the locked row is met) and the architecture's 1.2 ns
-rise budget at `din` (1.28 to 1.48 ns; the jitter it serves is met). The Verilog-A
+rise budget at `din` (1.28 to 1.48 ns; the estimated jitter it serves is met). The Verilog-A
 model (`model/arutrim_tot.va`) is compared with the transistors at every corner, the trim search is
 placed and routed with the kit's cells at its 500 MHz bench clock (`flow/`), and the datasheet is
 `doc/datasheet.md`.

@@ -23,7 +23,7 @@ at `din` over the slope where the 1600 e edge crosses the threshold.
 ```
 
 A hit of Q electrons on `in` moves `amp` up by Q/Cf_eff (53.3 mV for 1600 e at tt on the extracted
-core, 44.2 mV at least over the corners and samples; Cf_eff is about 5 to 6 fF: the 2.1 fF MIM, the mirror's output
+core, 44.2 mV at least over the corners and samples; Cf_eff is about 4.8 (tt) to 5.5 fF (slow_hot): the 2.1 fF MIM, the mirror's output
 unit, the wiring and the CSA's finite gain). The mirror's
 output unit, whose source `s` follows `amp` through a level shift, returns the charge with the
 current I_net(code) (1 - exp(-V_SD/U_T)): a nearly constant current while V_SD is over a few U_T,

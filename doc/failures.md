@@ -466,7 +466,7 @@ hand with one net's extracted wiring capacitors taken out (not committed).
 - **in's base stub ran 6 um 0.6 um from the emitter's Metal2 and 1.1 um beside the emitter's stub**
   (in to ve 0.51 fF); in's trunk lay on the servo pair's tail stub (in to tail 0.27 fF). Fix: the base
   pad 0.3 um inside the ring, in's trunk over it (dropping on it through Via2 and Via3, no base stub),
-  the emitter's stub 2.2 um away. in 6.2 -> 5.8 fF (to ve 0.21). in's wiring costs little jitter
+  the emitter's stub 2.2 um away. in 6.2 -> 5.8 fF (to ve 0.21). in's wiring costs little estimated jitter
   (scratch run without it: 128.3 against 130.7 ps) but ENC (136.1 against 140.0 e).
 - **The load bank's poly bar moved under the units broke the core's dc bench** (amp 5.41 -> 5.24
   fF, amp to vpl 0.63 -> 0.54: the drains' stubs no longer cross the bar): `signoff run
@@ -587,7 +587,7 @@ under every kit mismatch library (mos_tt_mismatch, res, cap, hbt), one ngspice r
 signoff/arutrim_csa.toml servo|noise ... --schematic -j 2` on a scratch copy of the tree with a
 variant of fb. Against them the clean fb gives, on the schematic: offset sigma 2.50 mV (100
 samples); servo 169.8 kHz and 58.8 deg at fast_cold code 0, 21.3 kHz at slow_hot code 15, start-up
-15.0 us (fast_cold) and 30.9 / 41.3 us (slow_hot codes 0 / 15); ENC 139.7 e and jitter 109.3 ps
+15.0 us (fast_cold) and 30.9 / 41.3 us (slow_hot codes 0 / 15); ENC 139.7 e and estimated jitter 109.3 ps
 (estimate) at slow_hot code 0, 104.6 e and 107.0 ps at fast code 0.
 - **The offset was judged on 20 samples** (2.59 mV in the header's run, 2.31 mV on seeds 1 to 20
   here): a sigma from 20 samples is good to about +-16 %, and adding or removing an instance
@@ -655,8 +655,8 @@ at one corner, schematic and extracted, 2026-12-22.
   charge that grows with I_net is not it. Taking the output unit's drain off `in` raised 1600 e
   from 39.2 to 67.7 mV, and units of half the area 47.3 mV: the unit's gate-drain capacitance carries
   the gate node ifb, which follows s on the edge, into `in`. Smaller units cost matching, and every
-  try that lowered Cf_eff this way cost jitter: diodes 0.5u x 2u +14 % amplitude, +5.4 % jitter and
-  ToT -34 %; all units 0.7u x 2.8u with K = 16 +23 %, +16 % jitter. Not kept.
+  try that lowered Cf_eff this way cost estimated jitter: diodes 0.5u x 2u +14 % amplitude, +5.4 % estimated jitter and
+  ToT -34 %; all units 0.7u x 2.8u with K = 16 +23 %, +16 % estimated jitter. Not kept.
 - **Cause found: the level shift's rhigh loads amp.** Per branch at 62.5 MHz (ammeters in each
   branch of amp), the 37 kOhm rhigh to s took 26 fF of the ~38 fF on amp: s, with the mirror's
   ~50 fF, cannot follow amp at the edge's frequencies, so the rhigh is a load there and the CSA's
@@ -670,7 +670,7 @@ at one corner, schematic and extracted, 2026-12-22.
   extracted core (codes bench). The DAC's reference back to 43 I_B + P/31.2 (x0.82): 37.1 / 34.5 /
   33.5 ns at -20 / 27 / 60 C. The lower g_f raises the servo's crossover (fast_cold, code 0, 189 kHz
   at x0.89): the integrator 2 x 11u x 11u (0.36 pF): 22.1 to 188.5 kHz, margin at least 61.5 deg.
-- **The lower g_f costs jitter at slow_hot, code 0.** Extracted: 140.0 ps at the old reference,
+- **The lower g_f costs estimated jitter at slow_hot, code 0.** Extracted: 140.0 ps at the old reference,
   142.9 at x0.89, 145.5 at x0.82 (base shot noise 77.6 -> 83.7 e: the feedback's time constant
   Cf/g_f integrates the parallel noise longer). 2.5 uA more bleed gave 144.7 ps for 1.9 uA more
   supply (72.7 uA): not kept.

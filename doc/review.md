@@ -19,7 +19,7 @@ answered in `doc/design_review.rst`.
 | R8 | Discriminator offset spreads ToT beyond the trim range | `trim` tot_mid_err_pct over 20 samples at each corner (tot_untrimmed, printed); disc offset on 100 samples (disc header) | untrimmed spread at most 22.4 % (full run); after trim at most 6.2 % (tot_trimmed met), all 100 samples in the search's window (trim_in_window met); disc offset sigma 1.43 mV |
 | R9 | A DAC-only model misses the mirror, the knee, the leakage | `model` (Verilog-A, OpenVAF): I_net per code from DC runs of the core and bias, the knee, the gate node's relaxation, the servo's path, fitted at each corner | 1600 e, code 8: 1.2 to 5.8 % at the five corners against the extracted core (model_tot met); worst over 1000 to 8000 e and codes 0, 8, 15: 12.3 to 18.8 % (pending, model_tot_range) (full run). The block runs are runs of the core (csa, fb, trimdac as drawn) and bias, the mirror and the servo told apart by the bench's source currents |
 | R10 | A self-biased reference can stay off and pass a max-only row | `supply` ramps vdd from 0; every bench's post fails its run when iref or the HBT current is under half its design value; tests/test_bias_startup.py; planted fault bias_no_startup | iref 71.0 nA, HBT 32.2 uA at tt; start-up at most 40.3 us (slow_hot, code 15; row startup, at most 50); the fault is caught (full run) |
-| R11 | The supply split leaves no margin | `supply` at tt (row supply_current) | 70.7 uA (limit 75) at tt (full run). Over the architecture's 60 uA plan: the HBT at 32 uA and a 13 uA follower bought the jitter (csa and sfhp headers) |
+| R11 | The supply split leaves no margin | `supply` at tt (row supply_current) | 70.7 uA (limit 75) at tt (full run). Over the architecture's 60 uA plan: the HBT at 32 uA and a 13 uA follower bought the estimated jitter (csa and sfhp headers) |
 | R12 | The high pass droops ToT at code 0 | `codes` and `model` | ToT at code 0 45.18 ns, 1.31 x code 8's 34.36 ns at tt, with the high pass in the channel (full run); the model carries the follower's gain and the high pass's time constant from block runs |
 | R13 | An AC-coupled base and a servo on `amp` make a second-order loop | `servo`: loop-gain crossover and phase margin at every corner, codes 0 and 15 (rows servo_crossover 20 to 200 kHz, servo_margin at least 60 deg) | crossover 22.1 kHz (slow_hot, code 15) to 188.6 kHz (fast_cold, code 0), phase margin at least 61.3 deg (fast_cold, code 0) (full run) |
 | R14 | Noise injected at an AC-coupled base counts four times | `noise` split | base shot 40 to 83 e over corners and codes; servo and mirror together (core) 98 to 100 e at slow_hot (full run) |
