@@ -1,8 +1,8 @@
 # arutrim_csa trim search: the routed block's figures, from the flow's final database.
 # openroad -exit flow/figures.tcl, with RESULTS (the flow's results folder) and CDL_OUT set.
 # Prints 'name = number' lines: worst setup and hold slack at the slow and the fast corner on the
-# extracted parasitics (6_final.spef), antenna violations of the routed wires, areas; writes the
-# routed netlist as CDL for LVS.
+# extracted parasitics (6_final.spef), with the specification's 5 % derate, antenna violations of
+# the routed wires, areas; writes the routed netlist as CDL for LVS.
 set results $::env(RESULTS)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
@@ -14,6 +14,10 @@ read_sdc $results/6_final.sdc
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 set_propagated_clock [all_clocks]
+
+# the specification's 5 % derate: late paths 5 % slower, early paths 5 % faster
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
 # worst slack over every path group (the clock's and the asynchronous reset's), in ns
 proc worst {scene minmax} {
