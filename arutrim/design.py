@@ -11,9 +11,8 @@ TOT_FILE = ROOT / "rtl" / "tot_typical.svh"
 # Design values of the two currents every bench prints (architecture, 'Budgets'; review R10): a run
 # whose transient shows either under half of its design value fails, so a bias that never started
 # cannot pass a max-only row.
-IREF_NA_DESIGN = 51.2     # bias -> trimdac reference current (netlist/bias.spice): 50 nA at 42 I_B + P/32,
-                          # scaled with the reference's copies 43 I_B + P/31.2 (about 72 nA at tt, 34 at fast_cold)
-IC_UA_DESIGN = 32.0       # HBT collector current at tt (netlist/csa.spice)
+IREF_NA_DESIGN = 50.0     # bias -> trimdac reference current (netlist/bias.spice), at the low end of its corners
+IC_UA_DESIGN = 30.0       # HBT collector current at tt (netlist/csa.spice)
 
 ELECTRONS_REF = 1600.0    # the reference hit
 

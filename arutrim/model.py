@@ -56,7 +56,8 @@ CHARGES = [1000, 1600, 3200, 8000]
 SCHEDULE = [8, 0, 15]          # the train's code windows; the first is the operating point's code
 WINDOW = 46e-6
 HIT_AT = [8e-6, 18e-6, 28e-6, 38e-6]   # one per charge, from the window's start
-TOT_WINDOW = 600e-9            # time points every 0.5 ns over each hit's first 600 ns
+TOT_WINDOW = 600e-9            # time points every TRAIN_STEP over each hit's first 600 ns
+TRAIN_STEP = 1e-9              # 0.5 ns moved the transistors' ToTs by 0.05 ns at most (tt) and took twice the time
 T_THR = 100e-9
 VBL = 0.5                      # the fixture's vbl (bench/fixture.spice)
 Q_E = 1.602176634e-19
@@ -186,8 +187,8 @@ def ac_params(data, gin, csv, tau_sf, ksv):
 # the run needs them held, so that the schematic and the extracted core are fitted alike. No run
 # probes a device inside the core (the extraction renames them): the parts are told apart by the
 # currents of the bench's own sources and by the core's ports (s, ifb).
-BIAS = "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias"
-CORE = "xcore vdd 0 in amp s ifb 0 vpl vcas vpb iref t0 t1 t2 t3 core"
+BIAS = "xbias vdd 0 vpl vcas vnsf vndi vpb iref vpd bias"
+CORE = "xcore vdd 0 in amp s ifb 0 vpl vcas vpb iref t0 t1 t2 t3 vpd core"
 DC_ITL = ".options itl1=1000 itl2=1000"   # DC runs through the servo's flip (its integrator's
                                # node swings across the supply within 1 mV of V_SD) need more
                                # Newton iterations than the default 100 / 50
@@ -379,7 +380,7 @@ def csa_ceiling(csa, gain=None):
 # ---- 4. the discriminator's thresholds and delay ----
 def disc_deck(title, pwl, stop):
     lines = [
-        "xbias vdd 0 vpl vcas vnsf vndi vpb iref bias",
+        "xbias vdd 0 vpl vcas vnsf vndi vpb iref vpd bias",
         "xdisc vdd 0 din vth vndi hit disc",
         f"vth vth 0 {VBL + DISC_VTH!r}",
         f"vdin din 0 pwl({pwl})",
@@ -459,7 +460,7 @@ def model_deck(title, osdi, params, vth, hits, stop, windows):
         f"vth vth 0 {vth!r}",
         "ntot in vth din hit arutrim",
         f".model arutrim arutrim_tot {card}",
-        f"vbrk nbrk 0 pwl({breakpoints(*windows)})",
+        f"vbrk nbrk 0 pwl({breakpoints(*windows, step=TRAIN_STEP)})",
         "rbrk nbrk 0 1k",
         ".control",
         "set num_threads=1",
@@ -532,7 +533,7 @@ def transistors(folder, vdd):
         "vdd vdd 0 {vdd}",
         "xdet in 0 detector q_e=0 ileak=1e-10",
         f"ihits in 0 pwl({hit_pwl(hits)})",
-        f"vbrk nbrk 0 pwl({breakpoints(*[(t - 10e-9, t + TOT_WINDOW) for t, _ in hits])})",
+        f"vbrk nbrk 0 pwl({breakpoints(*[(t - 10e-9, t + TOT_WINDOW) for t, _ in hits], step=TRAIN_STEP)})",
         "rbrk nbrk 0 1k",
     ]
     control = [f"alter vth = {vth!r}"]

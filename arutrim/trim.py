@@ -44,6 +44,10 @@ TOT_SPAN = 80e-9           # the final pulse's ToT lies inside this span after T
 T_VTH = 1e-6               # the search deck's threshold steps in here, before the first injection (2 us)
 TMAX_SEARCH = 250e-9       # the search transient's largest step: the dead times are the servo's us settling
 
+# Where Newton, gmin and source stepping all fail on an operating point, ngspice finds it by a
+# transient: here with the supplies ramped over 20 us and 100 us in all, as the bias starts on a chip
+# (the same line as the [spice] init of signoff/arutrim_csa.toml).
+OPTRAN = "optran 1 1 1 100n 100u 20u"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -56,7 +60,7 @@ def env(name):
 
 def spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", OPTRAN]
     lines += [f"osdi {pdk / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{design.ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")

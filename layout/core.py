@@ -639,7 +639,7 @@ rows.append(Row("csaN", [TS, MS] + [Q1, CF, MC, Tap("ptap1", "vss")], gap=("in",
 LB = LoadBank(5, 2, 1, 2, "amp", "vpl", gap=0.5)
 LB.align = ("amp", -2.0 * LB.pitch)
 RLS = Res("rhigh", 0.5, 6.88, "s", "amp", b=2)
-RB = Res("rppd", 0.5, 22.08, "bl", "col", b=2)
+RB = Res("rppd", 0.5, 12.21, "vdd", "bl", b=2)
 xl = -2.0 * LB.pitch - LB.offset("amp") - 1.0 - RLS.width
 RLS.align = ("amp", xl)
 RB.align = ("amp", xl - 1.0 - RB.width)
@@ -653,7 +653,7 @@ rows.append(Row("servoP", with_taps([
     pmos(1, 8, "d3", "d1", "vdd"), pmos(1, 8, "u", "d2", "vdd"), pmos(1, 8, "kb", "d1", "vdd"),
     pmos(1, 4, "nb", "vpb", "vdd"), pmos(1, 1, "s", "vpb", "vdd"),
     pmos(4, 3, "tail", "vdd", "vdd"), pmos(0.15, 3, "sf", "vss", "s"),
-    pmos(20, 0.5, "bl", "vpl", "vdd", ng=4)])))  # the CSA's bleed switch: its height kept off csaP
+    pmos(20, 0.5, "col", "vpd", "bl", ng=4)])))  # the CSA's bleed source: its height kept off csaP
 # --- the servo's rhigh chain n1 - r1 - r2 - r3 - vdd (four folded bars) and its capacitors
 RS = [("n1", "r1"), ("r2", "r1"), ("r2", "r3"), ("vdd", "r3")]
 rows.append(Row("passive1", [Res("rhigh", 0.5, 29.205, a, b, b=6) for a, b in RS[:3]]))
@@ -887,7 +887,7 @@ for n, sgl in segs.items():
         box("m3", x0, t[2] - 0.1, x1, t[2] + 0.1)
 
 # ports: a Metal3 pin and text on one track of each port's net
-PORTS = ["vdd", "vss", "in", "amp", "s", "ifb", "ve", "vpl", "vcas", "vpb", "iref", "t0", "t1", "t2", "t3"]
+PORTS = ["vdd", "vss", "in", "amp", "s", "ifb", "ve", "vpl", "vcas", "vpb", "iref", "t0", "t1", "t2", "t3", "vpd"]
 for p in PORTS:
     sgl = [sg for sg in segs[p] if sg[2] and sg[1][1] is None]
     ci, t, xs = sgl[0]

@@ -11,9 +11,9 @@
 * to Cinj (about 5 um, 0.5 fF) and `amp` to the follower's gate (about 10 um, 1 fF). The core's own
 * wiring comes from its extraction (on the schematic it is left out).
 .subckt arutrim_csa vdd vss in inj vbl vth t0 t1 t2 t3 hit
-xbias vdd vss vpl vcas vnsf vndi vpb irefb bias
+xbias vdd vss vpl vcas vnsf vndi vpb irefb vpd bias
 viref irefb iref 0
-xcore vdd vss in amp s ifb ve vpl vcas vpb iref t0 t1 t2 t3 core
+xcore vdd vss in amp s ifb ve vpl vcas vpb iref t0 t1 t2 t3 vpd core
 vie ve vss 0
 xsf vdd vss amp vnsf vbl din sfhp
 xdisc vdd vss din vth vndi hit disc

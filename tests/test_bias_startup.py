@@ -1,8 +1,10 @@
 """Review R10 at block level: the bias, loaded as the channel loads it, starts after a supply ramp
-from a zero state and gives the trim DAC its reference current. The planted fault
-tests/faults/bias_no_startup.patch must make this test fail ('the bias did not start').
+from a zero state and gives the trim DAC its reference current. It runs at the slow corner (ss,
+wcs, 1.14 V, -20 C), where start-up is hardest: there the bias stays off without its start-up
+injectors. The planted fault tests/faults/bias_no_startup.patch must make this test fail ('the
+bias did not start').
 
-Runs ngspice on the kit's typical models; a missing ngspice or kit fails the test, never skips it."""
+Runs ngspice on the kit's slow corner models; a missing ngspice or kit fails the test, never skips it."""
 import os
 import shutil
 import subprocess
@@ -18,29 +20,30 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 def deck(root):
     models = KIT / "models"
-    return f"""bias start-up from a zero state, tt
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
+    return f"""bias start-up from a zero state, slow
+.lib {models}/cornerMOSlv.lib mos_ss
+.lib {models}/cornerRES.lib res_wcs
+.lib {models}/cornerCAP.lib cap_wcs
+.lib {models}/cornerHBT.lib hbt_wcs
 .option method=gear reltol=1e-4
-.temp 27
+.temp -20
 .include {root}/netlist/bias.spice
 .include {root}/netlist/trimdac.spice
-vdd vdd 0 pwl(0 0 5u 1.2)
-xb vdd 0 vpl vcas vnsf vndi vpb irefb bias
+vdd vdd 0 pwl(0 0 5u 1.14)
+xb vdd 0 vpl vcas vnsf vndi vpb irefb vpd bias
 vm irefb iref 0
-xd vdd 0 iref 0 0 0 1 ifb trimdac
+xd vdd 0 iref 0 0 0 1.14 ifb trimdac
 vifb ifb 0 0.45
 * the consumers' reference copies, as the channel loads each output
 xlpl dpl vpl vdd vdd sg13_lv_pmos w=1u l=1u
-vdpl dpl 0 0.7
+vdpl dpl 0 0.65
 xlpb dpb vpb vdd vdd sg13_lv_pmos w=1u l=1u
-vdpb dpb 0 0.7
+vdpb dpb 0 0.65
 xlsf dsf vnsf 0 0 sg13_lv_nmos w=1u l=1u
 vdsf dsf 0 0.5
 xldi ddi vndi 0 0 sg13_lv_nmos w=1u l=1u
 vddi ddi 0 0.5
+xlpd vdd vpd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 .control
 set num_threads=1
 tran 10n 30u 0 20n uic
