@@ -73,3 +73,14 @@ zero state for its start-up row, also solves the operating point that .ac and .n
 its ``iref``, HBT current and ``amp`` level with the ramp's settled state; the post fails the run
 beyond 5% (row ``noise_op``, figure ``servo.op_dev_pct``, codes 0 and 15 at every corner). The noise
 bench itself now starts from that operating point rather than from its own supply ramp (review R22).
+
+Corrections after the review of the signed-off channel
+------------------------------------------------------
+
+- The trim ran out at crossings of transistors against passives. iref is now a PTAT current less
+  V_BE over rhigh, and the trim bench runs four crossings (rows ``tot_trimmed_crossings``,
+  ``trim_code_crossings``).
+- The supply row now holds at tt, slow, fast and two crossings (``supply_crossings``): the 1 uA
+  lines hold over the resistor corners, and the bleed is a degenerated PMOS source.
+- A trim code is valid at the supply and temperature of its search (datasheet), and the search's
+  slack is read with the specification's 5 % derate.

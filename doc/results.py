@@ -69,10 +69,10 @@ LABELS = {
 
 
 def rows():
-    """The specification's rows and the project's own, and the corners' names."""
+    """The specification's rows and the project's own, and the names of both files' corners."""
     config = tomllib.loads((ROOT / "signoff" / "arutrim_csa.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "arutrim_csa.limits.toml").read_text())
-    corners = [c["name"] for c in limits.get("corner", [])]
+    corners = [c["name"] for c in limits.get("corner", []) + config.get("corner", [])]
     return limits.get("spec", []) + config.get("spec", []), corners
 
 
