@@ -58,6 +58,7 @@ WINDOW = 46e-6
 HIT_AT = [8e-6, 18e-6, 28e-6, 38e-6]   # one per charge, from the window's start
 TOT_WINDOW = 600e-9            # time points every TRAIN_STEP over each hit's first 600 ns
 TRAIN_STEP = 1e-9              # 0.5 ns moved the transistors' ToTs by 0.05 ns at most (tt) and took twice the time
+TRAIN_TMAX = 100e-9            # the train's largest step between the hits' windows (its ToTs at tt as with 20 ns to 0.001 ns)
 T_THR = 100e-9
 VBL = 0.5                      # the fixture's vbl (bench/fixture.spice)
 Q_E = 1.602176634e-19
@@ -540,7 +541,7 @@ def transistors(folder, vdd):
     control += [f"alter @vt{b}[pwl] = [ {bit_pwl(b, vdd)} ]" for b in range(4)]
     control += [
         "save v(x1.din) v(hit) i(v.x1.viref) i(v.x1.vie)",
-        f"tran 1n {stop!r} 0 20n",
+        f"tran 1n {stop!r} 0 {TRAIN_TMAX!r}",
         "let iref = i(v.x1.viref)",
         "let ic = i(v.x1.vie)",
         "write train.raw v(x1.din) v(hit) iref ic",
