@@ -27,6 +27,7 @@ import shutil
 import subprocess
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -45,9 +46,9 @@ T_VTH = 1e-6               # the search deck's threshold steps in here, before t
 TMAX_SEARCH = 250e-9       # the search transient's largest step: the dead times are the servo's us settling
 
 # Where Newton, gmin and source stepping all fail on an operating point, ngspice finds it by a
-# transient: here with the supplies ramped over 20 us and 100 us in all, as the bias starts on a chip
-# (the same line as the [spice] init of signoff/arutrim_csa.toml).
-OPTRAN = "optran 1 1 1 100n 100u 20u"
+# transient with the supplies ramped: the [spice] init of the project's configuration, which the
+# command benches' own .spiceinit carries too.
+OPTRAN = tomllib.loads((design.ROOT / "signoff" / "arutrim_csa.toml").read_text())["spice"]["init"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -60,7 +61,7 @@ def env(name):
 
 def spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", OPTRAN]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *OPTRAN]
     lines += [f"osdi {pdk / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{design.ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -20,8 +20,8 @@ vt1 t1 0 dc {vdd*b1} pwl(0 {vdd*b1} 1 {vdd*b1})
 vt2 t2 0 dc {vdd*b2} pwl(0 {vdd*b2} 1 {vdd*b2})
 vt3 t3 0 dc {vdd*b3} pwl(0 {vdd*b3} 1 {vdd*b3})
 x1 vdd 0 in inj vbl vth t0 t1 t2 t3 hit arutrim_csa
-* The channel's DC has a second, unstable equilibrium with amp near 0.85 V, on which the solver
-* once landed (tt, one mismatch sample). The hint starts it in the working one. The servo bench's
-* row noise_op compares the solved point with the state after a supply ramp.
+* The channel's DC also has unstable equilibria with amp high, where the solver can land. The hint
+* starts it in the working one. The servo bench's row noise_op compares the solved point with the
+* state after a supply ramp.
 .nodeset v(x1.amp)=0.7
 chit hit 0 5f
