@@ -13,13 +13,14 @@
 #   the mirror in its own n-well on s: row B the 15th diode unit under the output unit, row A the
 #     output unit between 2 x 7 diode units, dummy units (shorted to s) at the ends;
 #   the servo's NMOS: its bias, the cascoded copy's small devices, the pair M1a M1b M2 M1c M1d (M2
-#     under the output unit) and XNb;
+#     under the output unit) and XNb, which stands on a substrate tie along its length;
 #   the HBT (the kit's npn13G2 cell from sg13g2_pr.gds, its substrate ring contacted), Ms left of it,
 #     Cf right of it, the cascode, a substrate tap; then Rb, Rls and the load: 5 units in one bank
 #     centred over the cascode's drain;
-#   the servo's long NMOS mirror; the servo's PMOS, the level shift's sources, Ct, Mf and the CSA's
-#     bleed switch (its 6 um height kept out of the load's row); the four rhigh bars of Ms's
-#     degeneration; the two integrator capacitors and Csf.
+#   the servo's long NMOS mirror, each device on a substrate tie along its length; the servo's
+#     PMOS, the level shift's sources, Ct, Mf and the CSA's bleed switch (its 6 um height kept out
+#     of the load's row); the four rhigh bars of Ms's degeneration; the two integrator capacitors
+#     and Csf.
 # `in`: the output unit's drain, M2's gate, Q1's base, Ms's drain and Cf's bottom plate stand in one
 #   column; `in` takes the lowest track of its three channels (its stubs cross no track) with an
 #   empty track above it, and no other trunk runs within 6 um of its trunk or crosses its tracks.
@@ -40,21 +41,6 @@
 # Folded resistors (rhigh b=6, rppd b=2): the PCell's l is one segment; l is chosen so that the
 #   length LVS reads, (b + 1) l + 1.18 um a bend, and the model's, (b + 1) l + (2 weff / 1.85 + ps)
 #   a bend, lie within 1 % of the schematic's (+0.7 / -0.7 % for the rhigh, +0.6 / -0.6 % for Rb).
-# Figures (signoff run signoff/core.toml and signoff extract signoff/arutrim_csa.toml core, commit of
-#   this header, 2026-12-22): SIGNOFF PASS (DRC, LVS, extraction); 112.9 x 231.8 um = 26,173 um2
-#   (core.area_um2, with the servo's integrator at 2 x 11u x 11u; the core's run of the whole
-#   sign-off named in the README; 26,117 um2 at 2 x 10.5u x 10.5u); wiring 1,024 fF in all
-#   (core.wiring_fF; the DAC's gate line iref about 475 fF of it).
-#   Per net: in 5.8 fF (3.6 to ground, to amp 0.26 (Cf's own fringe), to s 0.19, to ifb 0.15 fF),
-#   amp 5.4 fF (3.0 to ground, 0.9 to vdd and 0.6 to vpl in the load's units, 0.35 to col),
-#   s 43.7 fF (19.9 to ifb, in the mirror), ifb 69.8 fF (30.6 to ground, 19.9 to s).
-# On the channel (signoff sim signoff/arutrim_csa.toml noise --corner slow_hot --at code=0 and pulse
-#   --corner slow_hot --at code=8, -j 2, extracted core, the same commit, 2026-12-22): estimated
-#   jitter 130.7 ps at code 0 (140 before this placement; 106.6 on the schematic), ENC 140.0 e,
-#   din rise 1.47 ns (1.57); amplitude at code 8 45.6 mV nominal (45.2), 43.7 to 47.6 mV over 20
-#   mismatch samples; at code 8 127.1 ps and 136.9 e. At tt: 103.1 ps and 120.1 e at code 0,
-#   52.7 mV at code 8 (50.5 to 54.8 mV over the samples). Scratch reruns of that noise deck with one net's wiring taken out: all
-#   103.6 ps, amp 114.7, ifb 125.1, in 128.3, s 130.4 ps: amp's wiring still costs most.
 import os
 import sys
 
@@ -149,9 +135,11 @@ class Mos(Item):
     """sg13_lv MOS from the kit's PCell. nets: (d, g, s, b); strips alternate s, d, s, ... from the
     left. The gates join in a poly bar above the active area with one contact and Via1."""
 
-    def __init__(self, kind, w, l, ng, d, g, s, b, name="", gate_out=False):
+    def __init__(self, kind, w, l, ng, d, g, s, b, name="", gate_out=False, tie=False):
         super().__init__()
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.tie = 0.7 if tie else 0.0  # height of the substrate tie drawn under the device
+        assert not tie or (kind == "nmos" and s == b == "vss"), "a tie joins a grounded source"
         self.d, self.g, self.s, self.b = d, g, s, b
         self.name = name
         self.cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
@@ -175,7 +163,7 @@ class Mos(Item):
         else:
             self.gx = self.act[2] + 0.5
             self.width = self.gx + 0.25
-        self.height = self.atop + 0.22 + 0.46
+        self.height = self.atop + 0.22 + 0.46 + self.tie
 
     def offset(self, net):
         """local x of this device's first stub on `net`"""
@@ -186,8 +174,16 @@ class Mos(Item):
 
     def place(self, x, y, nostub=(), gate=True):
         nostub = nostub or getattr(self, "nostub", ())
-        ox, oy = x + self.dx, y + 0.31
+        ox, oy = x + self.dx, y + 0.31 + self.tie
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(nm(ox), nm(oy))))
+        if self.tie:
+            # A long NMOS gets a substrate tie along its whole length, joined to its source in
+            # Metal1, because its middle lies over 20 um from the row's taps (LU.b).
+            ty = y + 0.31
+            tap = pcell("ptap1", w="%gu" % (self.act[2] - self.act[0]), l="0.36u")
+            top.insert(db.CellInstArray(tap.cell_index(), db.Trans(nm(ox + self.act[0]), nm(ty))))
+            st = self.strips[0]
+            box("m1", ox + st[0], ty + 0.05, ox + st[2], oy + st[1] + 0.01)
         for i, st in enumerate(self.strips):
             net = self.s if i % 2 == 0 else self.d
             cx = ox + (st[0] + st[2]) / 2
@@ -520,8 +516,8 @@ def pmos(w, l, d, g, s, b="vdd", ng=1):
     return Mos("pmos", w, l, ng, d, g, s, b)
 
 
-def nmos(w, l, d, g, s, b="vss", ng=1):
-    return Mos("nmos", w, l, ng, d, g, s, b)
+def nmos(w, l, d, g, s, b="vss", ng=1, tie=False):
+    return Mos("nmos", w, l, ng, d, g, s, b, tie=tie)
 
 
 def with_taps(items, every=15.0):
@@ -620,7 +616,7 @@ M1[0].align = ("in", -2 * 3.68 - 0.0)
 rows.append(Row("servoN", with_taps([
     nmos(2.6, 2, "nb", "nb", "vss"), nmos(2.6, 2, "tail", "nb", "vss"),
     nmos(1, 2, "u", "kb", "m3"), nmos(1, 2, "kb", "kb", "mb"),
-    M1[0], M1[1], M2, M1[2], M1[3], nmos(1, 40, "mb", "mb", "vss")]), gap=("in",)))
+    M1[0], M1[1], M2, M1[2], M1[3], nmos(1, 40, "mb", "mb", "vss", tie=True)]), gap=("in",)))
 # --- the CSA's HBT (base under the output unit), Cf, the servo's output device Ms and the cascode
 MS = pmos(0.5, 0.5, "in", "u", "n1")
 MS.align = ("in", -3.0)
@@ -645,7 +641,8 @@ RLS.align = ("amp", xl)
 RB.align = ("amp", xl - 1.0 - RB.width)
 rows.append(Row("csaP", [RB, RLS, LB], top=True))
 # --- the servo's long NMOS mirror
-rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss"), nmos(1, 40, "m3", "d3", "vss")])))
+rows.append(Row("servoNL", with_taps([nmos(1, 40, "d3", "d3", "vss", tie=True),
+                                      nmos(1, 40, "m3", "d3", "vss", tie=True)])))
 # --- the servo's PMOS, the level shift's sources, the tail capacitor, the s low-pass
 rows.append(Row("servoP", with_taps([
     pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d1", "d1", "vdd"), pmos(10, 4, "d2", "d2", "vdd"),
