@@ -33,9 +33,10 @@ block runs of the core as the channel has it (csa, fb and trimdac, extracted; a 
 for the ceiling and the base current; the mirror and the servo told apart by the currents of the
 bench's own sources) and compares the model with the transistors at 1000, 1600, 3200 and 8000 e at
 codes 0, 8 and 15, every error printed, the worst in its own row ``model_tot_range`` (at most 15 %,
-1.5 x the locked 1600 e bound). Against the extracted core the 1600 e, code 8 error is 1.2 to 5.8 %
-(row ``model_tot`` met) and the worst is 12.3 to 18.8 % over the corners: 8000 e at code 15 (fast,
-18.8 %), 1000 e at code 0 (fast_cold 16.8 %, slow 16.6 %); at 8000 e the transistors return 15 to
+1.5 x the locked 1600 e bound). Against the extracted core the 1600 e, code 8 error is 2.3 to 7.1 %
+at the five corners (row ``model_tot`` met) and the worst is 16.2 to 23.9 % over them: 1000 e at
+code 0 (slow 23.9 %, tt 20.7 %, fast_cold 19.0 %, slow_hot 16.2 %), 8000 e at code 15 (fast,
+17.6 %); at 8000 e the transistors return 15 to
 20 nA more into ``in`` than the fitted mirror and servo give (the CSA's large-signal return near its
 ceiling, which no block run fits yet; a diagnostic run of the model's author, on the core before the
 level shift's change, doc/failures.md). ``model_tot_range`` is pending with its figures (the whole
